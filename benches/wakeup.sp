@@ -23,6 +23,7 @@ xdut rfin rfout vdd 0 pd iref fairload
 .control
 set num_threads=1
 save vdd virefsup#branch vdd#branch xdut.drn xdut.xmatch.xlch.mid xdut.vb2 xdut.g2 pd
+save @m.xdut.xdriver.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 0.2n 800n 0 0.5n
 
 * Power-down currents before release
@@ -48,6 +49,10 @@ let error_frac = abs(iout - iout_final)/iout_final
 meas tran tlast when error_frac=0.05 fall=last
 let settle_ns = (tlast - trelease)*1e9
 
+* Driver idle current, read from M1 itself because the driver stays schematic
+meas tran idrv_final avg @m.xdut.xdriver.xm1.msky130_fd_pr__nfet_01v8[id] from=750n to=800n
+let idrv_ma = idrv_final*1e3
+
 * DC power with no drive, host reference included
 meas tran ivdd_on avg i(vdd) from=750n to=800n
 meas tran iiref_on avg i(virefsup) from=750n to=800n
@@ -69,6 +74,7 @@ echo "settle_ns = $&settle_ns"
 echo "overshoot_pct = $&overshoot_pct"
 echo "pdc_mw = $&pdc_mw"
 echo "iout_ma = $&iout_ma"
+echo "idrv_ma = $&idrv_ma"
 echo "vb2_peak_v = $&vb2_peak_v"
 echo "g2_peak_v = $&g2_peak_v"
 echo "vb2_charge_ns = $&vb2_charge_ns"

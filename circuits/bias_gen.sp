@@ -6,44 +6,45 @@
 * power-down, so no single device sees the full 1.9 V supply.
 
 * Reference diode
-* One 4 um finger on the IREF pin; its node is small, so both copies start at once
-xmref iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
+* 4 um by 2 um: a long, strongly inverted pair keeps the 1:1 copy within
+* about 1 %, and its 130 fF leaves the host's 1 pF the larger load on IREF
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS mirror input
-* Same finger as the reference, sinks 50 uA
-xmn3 nsink iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
+* Same device as the reference, sinks 50 uA
+xmn3 nsink iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Gate on VDD keeps the sink's drain near 1.4 V in power-down
 xmn4 pgate vdd nsink vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Long PMOS mirror for matching, 3 um fingers
-xmp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=6 nf=2
-+ ad=0.87 as=1.74 pd=6.58 ps=13.16
+* PMOS mirror, 3 um by 1 um fingers at 12.5 uA each.
+* L of 1 um halves the copies' spread against 0.5 um and keeps 0.4 pF on PGATE.
+xmp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=12 nf=4
++ ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * Output stage copy
-* Three fingers, 75 uA, so VB2 charges at 1.5 times IREF after power-down
-xmp4 psrc2 pgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=9 nf=3
-+ ad=1.74 as=1.74 pd=13.16 ps=13.16
-* Gate on GMID, takes half the supply from XMP4 in power-down
-xmp5 vb2 gmid psrc2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* One 4 um finger of M2, diode connected: 1:100, about 6 mA in M2 at its lower drain voltage
-xmr2 vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 27 fingers, 337.5 uA, 56 uA for each of the six M2 replica fingers
+xmp4 psrc2 pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=81 nf=27
++ ad=12.18 as=12.18 pd=92.12 ps=92.12
+* Gate on GMID, takes half the supply from XMP4 in power-down.
+* Wide enough that XMP4 stays saturated at 1.7 V.
+xmp5 vb2 gmid psrc2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=4
++ ad=2.61 as=3.915 pd=19.16 ps=28.74
 
 * Driver copy
-* Output side 3:2, 75 uA, so M1 idles near 5 mA where its gain holds at full swing
-xmp2 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=9 nf=3
-+ ad=1.74 as=1.74 pd=13.16 ps=13.16
+* Six fingers, 75 uA
+xmp2 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=18 nf=6
++ ad=2.61 as=3.48 pd=19.74 ps=26.32
 * Gate on GMID, takes half the supply from XMP2 in power-down
 xmp3 vb1 gmid psrc vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Driver reference
-* One 2 um finger of M1: M1 idles at 65 x the copy
-xmr1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Three 2 um fingers of M1's width at L 0.45 um: M1 idles near 3.8 mA at tt,
+* and the larger gate area holds the driver's spread near 2.5 %
+xmr1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 l=0.45 w=6 nf=3
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Cascode gate divider
 * Header, about 130 ohm on with its gate at 0.25 VDD

@@ -6,7 +6,7 @@
 xrg1 g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrg2 g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
-* M1, 65 fingers of 2 um, about 5 mA (1:65 to a 75 uA replica), so its gain holds at full drive
+* M1, 65 fingers of 2 um, about 3.8 mA from a 75 uA replica, so its gain holds at full drive
 xm1 d1 g1i vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=130 nf=65
 + ad=19.14 as=19.14 pd=151.14 ps=151.14
 
@@ -16,10 +16,10 @@ xld d1 dfeed ind_q10 l=15n
 * Damping resistor across the drain inductor, about 200 ohm, sets the gain and K
 xrd d1 dfeed vss sky130_fd_pr__res_high_po w=5.73 l=2.3
 
-* Dropping resistor, 101 ohm beside 203 ohm (67 ohm) plus the inductor's 23 ohm.
-* Holds the drain near 1.25 V at 1.7 V for headroom, and M1 under 1.8 V at 1.9 V.
+* Dropping resistor, 101 ohm beside 390 ohm (80 ohm) plus the inductor's 23 ohm.
+* Holds the drain near 1.3 V at 1.7 V for headroom, and M1 under 1.76 V at 1.9 V.
 xrdropa vdd dfeed vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdropb vdd dfeed vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xrdropb vdd dfeed vss sky130_fd_pr__res_high_po w=5.73 l=5.5
 
 * Feed decoupling, 10 pF
 xcdeca dfeed vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50

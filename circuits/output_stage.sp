@@ -11,8 +11,8 @@ xrg4 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrg5 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrg6 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
-* M2, 100 fingers of 4 um for a 50 mA peak, idling near 6 mA (1:100 to a one-finger
-* replica), low enough in class AB that the gain expands a little before it compresses
+* M2, 100 fingers of 4 um for a 50 mA peak, idling near 5.5 mA (100:6 to the replica),
+* low enough in class AB that the gain expands a little before it compresses
 xm2 mid g2i vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
 + ad=58 as=59.16 pd=429 ps=437.58
 
@@ -24,6 +24,11 @@ xm3 drn vcas mid mid sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
 
 * Cascode gate bypassed by 5 pF (13 ohm at f0)
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* M2 replica, six fingers of M2's geometry at 56 uA each, diode connected on VB2.
+* Sits at the edge of M2's array. Six fingers hold the idle spread under 3 %.
+xmr2 vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=6
++ ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * Bias feed from VB2, about 2.2 kohm, so G2 needs no inductor return
 xrfeed vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=1.2
