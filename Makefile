@@ -1,23 +1,33 @@
 # fairload build and verification
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/fairload.toml
 BENCH ?= drive
 CORNER ?= tt
 
-.PHONY: test signoff sim sizing knee pending
+.PHONY: test signoff layout layout-plots sim sizing knee crossings pdstress pending
 
-# Unit tests of the sizing and measurement code
+# Unit tests of the sizing and measurement code, after their requirements
 test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off run on every configuration
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Drawn core cells into build/gds
+layout:
+	$(LAYOUT_PYTHON) layout/draw_core.py
+
+# Pictures of the drawn cells for the datasheet
+layout-plots: layout
+	$(LAYOUT_PYTHON) layout/plot_cells.py output_stage bias_gen --out doc
 
 # One bench at one corner while designing
 sim:
@@ -33,6 +43,19 @@ knee:
 	mkdir -p build/knee
 	printf 'set ngbehavior=hsa\n' > build/knee/.spiceinit
 	cd build/knee && ngspice -b ../../benches/knee.sp
+
+# Every bench at the crossings of benches/crossings.toml, outside CI.
+# The configuration keeps its name, so the limits it includes still match it.
+crossings:
+	mkdir -p build/crossings
+	cat $(CONFIG) benches/crossings.toml > build/crossings/fairload.toml
+	signoff run build/crossings/fairload.toml --only spec --out build/crossings/report
+
+# Device voltages with PD high and at release, at 1.9 V and every corner, outside CI
+pdstress:
+	mkdir -p build/pdstress
+	cat $(CONFIG) benches/pdstress.toml > build/pdstress/fairload.toml
+	signoff sim build/pdstress/fairload.toml pdstress --out build/pdstress/report $(SIM_FLAGS)
 
 # Figures not met yet
 pending:

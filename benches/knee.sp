@@ -6,52 +6,74 @@ Output stack knee at ss, VDD 1.7 V
 
 .param vdd=1.7
 
+* Bus resistances of the drawn output stage, from layout/draw_core.py's printed
+* budget (metal3 and metal4 planes with their via arrays). The first pass runs
+* without them.
+.param rvss=1u rmid=1u rdrn=1u
+
 * Supplies
 vd d 0 {vdd}
 vcas cas 0 {0.90*vdd}
 vg g2 0 1.0
 
 * M2-M3 stack as in output_stage, 100 fingers of 4 um, M3 body on its source
-xm3 d cas mid mid sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
+rdrn d dbus {rdrn}
+xm3 dbus cas mid3 mid3 sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
 + ad=58 as=59.16 pd=429 ps=437.58
-xm2 mid g2 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
+rmid mid3 mid {rmid}
+xm2 mid g2 sbus 0 sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
 + ad=58 as=59.16 pd=429 ps=437.58
+rvss sbus 0 {rvss}
 
 .control
 set num_threads=1
 set numdgt=6
 
-* Run the cold corner first, then 27 C and 85 C
-foreach temp_c -40 27 85
-  option temp=$temp_c
+* Run the stack alone (pass 0), then with the drawn buses (pass 1)
+foreach pass 0 1
+  if $pass = 1
+    alterparam rvss = 0.027
+    alterparam rmid = 0.061
+    alterparam rdrn = 0.039
+    reset
+  end
 
-  * Set the gate for 50 mA at 1.7 V
-  alter vd dc=1.7
-  dc vg 0 1.8 0.001
-  let ids = -i(vd)
-  meas dc vgs_peak find v(g2) when ids=0.05 > /dev/null
-  set vgs_peak = $&vgs_peak
+  * Run the cold corner first, then 27 C and 85 C
+  foreach temp_c -40 27 85
+    option temp=$temp_c
 
-  * Sweep the drain at that gate voltage
-  alter vg dc=$vgs_peak
-  dc vd 0 1.7 0.001
-  let ids = -i(vd)
-  let ipeak_ma = 1000*ids[length(ids)-1]
-  let ratio = ids/ids[length(ids)-1]
-  meas dc vknee find v(d) when ratio=0.97 cross=1 > /dev/null
-  meas dc vknee_hard find v(d) when ratio=0.9 cross=1 > /dev/null
+    * Set the gate for 50 mA at 1.7 V
+    alter vd dc=1.7
+    dc vg 0 1.8 0.001
+    let ids = -i(vd)
+    meas dc vgs_peak find v(g2) when ids=0.05 > /dev/null
+    set vgs_peak = $&vgs_peak
 
-  * Report, keeping meas quiet so every name is printed once
-  if $temp_c = -40
-    echo "vgs_peak = $vgs_peak"
-    echo "vknee = $&vknee"
-    echo "vknee_hard = $&vknee_hard"
-    echo "ipeak_ma = $&ipeak_ma"
-  else
-    echo "vgs_peak_{$temp_c}c = $vgs_peak"
-    echo "vknee_{$temp_c}c = $&vknee"
-    echo "vknee_hard_{$temp_c}c = $&vknee_hard"
-    echo "ipeak_ma_{$temp_c}c = $&ipeak_ma"
+    * Sweep the drain at that gate voltage
+    alter vg dc=$vgs_peak
+    dc vd 0 1.7 0.001
+    let ids = -i(vd)
+    let ipeak_ma = 1000*ids[length(ids)-1]
+    let ratio = ids/ids[length(ids)-1]
+    meas dc vknee find v(d) when ratio=0.97 cross=1 > /dev/null
+    meas dc vknee_hard find v(d) when ratio=0.9 cross=1 > /dev/null
+
+    * Report, keeping meas quiet so every name is printed once
+    if $pass = 1
+      echo "vknee_bus_{$temp_c}c = $&vknee"
+    else
+      if $temp_c = -40
+        echo "vgs_peak = $vgs_peak"
+        echo "vknee = $&vknee"
+        echo "vknee_hard = $&vknee_hard"
+        echo "ipeak_ma = $&ipeak_ma"
+      else
+        echo "vgs_peak_{$temp_c}c = $vgs_peak"
+        echo "vknee_{$temp_c}c = $&vknee"
+        echo "vknee_hard_{$temp_c}c = $&vknee_hard"
+        echo "ipeak_ma_{$temp_c}c = $&ipeak_ma"
+      end
+    end
   end
 end
 .endc

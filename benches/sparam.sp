@@ -39,5 +39,15 @@ let delta_max = vecmax(mag(det))
 
 echo "k_min = $&k_min"
 echo "delta_max = $&delta_max"
+
+* Stability above the band, where the cascode's drain-source capacitance and
+* the trap inductor can close a loop near 12 GHz
+sp dec 100 1e10 3e10
+let det = s_1_1*s_2_2 - s_1_2*s_2_1
+let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(det)^2)/(2*mag(s_1_2*s_2_1))
+let k_min_wide = vecmin(rollett)
+let delta_max_wide = vecmax(mag(det))
+echo "k_min_wide = $&k_min_wide"
+echo "delta_max_wide = $&delta_max_wide"
 .endc
 .end

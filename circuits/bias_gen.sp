@@ -18,6 +18,9 @@ xmn3 nsink iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1
 * Gate on VDD keeps the sink's drain near 1.4 V in power-down
 xmn4 pgate vdd nsink vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Holds the sink's drain at release. Alone, it floats in power-down and the sink's
+* gate charge lifts it to 2.4 V as IREF rises.
+xcnsink nsink vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * PMOS mirror, 3 um by 1 um fingers at 12.5 uA each.
 * L of 1 um halves the copies' spread against 0.5 um and keeps 0.4 pF on PGATE.
 xmp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=12 nf=4
@@ -96,13 +99,4 @@ xmc4 vb2 gc vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 xmc3 vcas gc vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* Estimated wire loads, removed once the block is drawn
-cw_iref iref vss 10f
-cw_vb2 vb2 vss 20f
-cw_vb1 vb1 vss 30f
-cw_vcas vcas vss 30f
-cw_gc gc vss 20f
-cw_gmid gmid vss 20f
-cw_hgate hgate vss 10f
-cw_pgate pgate vss 10f
 .ends bias_gen

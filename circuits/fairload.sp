@@ -8,7 +8,7 @@ xout g2 drn vb2 vcas vss output_stage
 xmatch drn rfout vdd vss output_match
 xbias iref pd vb1 vb2 vcas vdd vss bias_gen
 
-* Estimated wire loads between blocks, removed once the core is drawn
+* Estimated wire loads between blocks, kept because the top level is not drawn
 cw_g1 g1 vss 20f
 cw_d1 d1 vss 30f
 cw_g2 g2 vss 30f

@@ -2,14 +2,15 @@
 
 .subckt output_stage g2 drn vb2 vcas vss
 
-* Gate resistor Rg2, six 101 ohm strips in parallel (about 17 ohm)
+* Gate resistor Rg2, six 101 ohm strips in parallel (about 17 ohm).
+* Each strip is 0.51 um long because Magic trims 0.08 um from both ends of a drawn body.
 * Sets the stage's input Q and keeps K above 1 at low frequency.
-xrg1 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrg2 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrg3 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrg4 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrg5 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrg6 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrg1 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrg2 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrg3 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrg4 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrg5 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrg6 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * M2, 100 fingers of 4 um for a 50 mA peak, idling near 5.5 mA (100:6 to the replica),
 * low enough in class AB that the gain expands a little before it compresses
@@ -21,6 +22,14 @@ xm2 mid g2i vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
 * follows VCAS - Vth without body effect and M3 stays under 1.8 V at 1.9 V.
 xm3 drn vcas mid mid sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
 + ad=58 as=59.16 pd=429 ps=437.58
+
+* Drain snubber, 34 ohm in series with 0.2 pF.
+* The drawn cascode has about 90 fF from drain to source, and with the trap inductor
+* it closes a loop near 12 GHz. The snubber is 175 ohm there and 3.6 kohm at f0.
+xrsn1 drn nsn vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrsn2 drn nsn vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrsn3 drn nsn vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xcsn nsn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Cascode gate bypassed by 5 pF (13 ohm at f0)
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -36,8 +45,4 @@ xrfeed vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=1.2
 * VB2 bypass, 1 pF, keeps RF off the replica gate
 xcvb2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* Estimated wire loads, removed once the block is drawn
-cw_g2i g2i vss 30f
-cw_mid mid vss 40f
-cw_drn drn vss 60f
 .ends output_stage

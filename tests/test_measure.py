@@ -16,7 +16,6 @@ from fairload.measure import (
     fit_harmonics,
     gain_db,
     harmonic_dbc,
-    mos_devices,
     pae_pct,
     peak_stress,
     pout_dbm,
@@ -25,6 +24,7 @@ from fairload.measure import (
     read_raw,
     source_peak_for_pavs,
 )
+from fairload.netlist import mos_devices
 
 CASES = Path(__file__).parent / "cases" / "measure"
 F0 = 2.44e9

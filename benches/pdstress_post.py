@@ -1,0 +1,35 @@
+# Peak device voltages with PD high and after its release
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
+
+import numpy as np
+
+from fairload import measure
+from stress_post import devices, report
+
+# Power-down window after the start-up edge, and the release window
+WINDOWS = {"pd_peak_v": (100e-9, 299e-9), "release_peak_v": (300e-9, 600e-9)}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    mos = devices(folder)
+    vectors, _ = measure.read_raw(os.path.join(folder, "pdstress.raw"))
+    time = vectors["time"]
+    for figure, (start, stop) in WINDOWS.items():
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
+        window = {name: values[inside] for name, values in vectors.items()}
+        report(figure.removesuffix("_peak_v"), window, mos, figure)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError) as error:
+        print(f"pdstress_post: {error}", file=sys.stderr)
+        sys.exit(1)

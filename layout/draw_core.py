@@ -1,0 +1,945 @@
+"""Drawn core cells"""
+
+import argparse
+import pathlib
+
+import klayout.db as db
+
+# Map layer names to sky130A GDS numbers
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
+    "m4": (71, 20), "via4": (71, 44), "m5": (72, 20), "capm": (89, 44),
+    "boundary": (235, 4),
+}
+LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
+METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
+
+# List cuts as (name, lower, upper, size, space, lower enclosure, upper enclosure)
+CUTS = [
+    ("mcon", "li", "m1", 0.17, 0.19, 0.0, 0.06),
+    ("via1", "m1", "m2", 0.15, 0.17, 0.085, 0.085),
+    ("via2", "m2", "m3", 0.20, 0.20, 0.085, 0.065),
+    ("via3", "m3", "m4", 0.20, 0.20, 0.09, 0.065),
+    ("via4", "m4", "m5", 0.80, 0.80, 0.19, 0.31),
+]
+
+# Take sheet (ohm/sq) and cut (ohm) resistances from the kit's Magic tech file
+SHEET = {"li": 12.8, "m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.029}
+CUT_OHMS = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+
+# Set MOS array rules
+SD = 0.29                   # diffusion between gates and past the end gates
+BAR_GAP = {"n": 0.19, "p": 0.235}   # gate bar contact to diffusion
+LICON = 0.17
+LICON_PITCH = 0.34
+MCON_PITCH = 0.36
+VIA1_PITCH = 0.32
+IMPLANT = 0.125
+TAP_W = 0.29
+
+# Set res_high_po rules
+RES_HEAD = 2.08             # a 0.19 x 2.0 um slot with 0.08 um of poly around it
+RES_SLOT = (0.19, 2.0)
+RES_SLOT_PITCH = 0.71
+# Magic trims 0.08 um off each end of a resistor body read from GDS and then wants
+# 0.35 um left, so no body is drawn shorter than 0.51 um.
+RES_MIN_L = 0.51
+
+# Set deep n-well ring and MIM rules
+NWELL_OUT = 0.4             # n-well past the deep n-well
+NWELL_IN = 1.26             # n-well over the deep n-well (1.03 is the rule)
+MIM_BOTTOM = 0.2
+MIM_CUT_INSET = 0.3
+MIM_TOP_INSET = 0.195
+MIM_CLEAR = 1.5             # unrelated metal3 to capm (1.34 is the rule)
+
+# Size the output stage as in circuits/output_stage.sp
+M2_FINGERS = 100
+M3_FINGERS = 100
+FINGER_W = 4.0
+FINGER_L = 0.15
+REPLICA_FINGERS = 6
+DUMMIES = 2
+RG2_STRIPS = 6
+RG2_W = 5.73
+RG2_L = 0.51
+RFEED_W = 0.35
+RFEED_L = 1.2
+CCAS_W = 50.0
+CCAS_L = 50.0
+CVB2_W = 22.0
+CVB2_L = 22.0
+SNUBBER_STRIPS = 3
+SNUBBER_W = 5.73
+SNUBBER_L = 0.51
+CSN_W = 10.0
+CSN_L = 10.0
+
+# Size the bias generator as in circuits/bias_gen.sp
+REF_W = 4.0                 # xmref and xmn3
+REF_L = 2.0
+N4_W = 2.0
+N4_L = 0.15
+MIRROR_W = 3.0              # one finger of xmp1, xmp2 and xmp4
+MIRROR_L = 1.0
+P1_FINGERS = 4
+P2_FINGERS = 6
+P4_FINGERS = 27
+SWITCH_L = 0.15             # xmp3, xmp5, xmh1 and xmh2
+P3_W = 4.0
+P5_W = 18.0
+P5_FINGERS = 4
+H1_W = 40.0
+H1_FINGERS = 8
+H2_W = 80.0
+H2_FINGERS = 16
+R1_W = 6.0
+R1_FINGERS = 3
+R1_L = 0.45
+CLAMP_L = 0.15
+CLAMP_FINGERS = 2
+C1_W = 4.0
+C2_W = 10.0
+C3_W = 8.0
+C4_W = 4.0
+RTOP_W = 1.41
+RTOP_L = 5.35
+RB_W = 1.41
+RB_L = 7.0
+RB_COUNT = 8
+RHI_W = 0.35                # xrh1, xrh2, xrc1, xrc2 and xrc3
+RH1_L = 150.0
+RH2_L = 50.0
+RC1_L = 120.0
+RC2_L = 100.0
+RC3_L = 180.0
+CS1_W = 7.0
+CS2_W = 4.0
+
+# Cut the long resistors into equal strips, one length for each divider
+RH_STRIP = 12.5
+RC_STRIP = 10.0
+
+# Interleave the mirror in drain-sharing pairs: A is xmp1, B xmp2, C xmp4.
+# xmp4's odd finger closes the row on its drain, next to a dummy on psrc2.
+MIRROR_PAIRS = "CCBCCACCBCCCACCBCC"
+
+# Lay out the output stage's buses
+BAND_GAP = 0.4              # between S/D bands, for wide metal3 and metal4
+# Space M3's bands wider than M2's to cut the drn to mid coupling. 1.0 um is the
+# widest gap that still leaves four via1 rows in each band.
+M3_BAND_GAP = 1.0
+BAR_METAL = 0.3             # extra gate bar metal1 for via1 landings
+JUMPER = 0.53               # gate jumper height
+
+OUTPUT = pathlib.Path("build/gds")
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 4)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    corners = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(db.DBox(*corners))
+    return corners
+
+
+def label(cell, layer, x, y, text):
+    cell.shapes(cell.layout().layer(*LABELS[layer])).insert(db.DText(text, snap(x), snap(y)))
+
+
+def ring(cell, layer, x0, y0, x1, y1, width):
+    box(cell, layer, x0, y0, x1, y0 + width)
+    box(cell, layer, x0, y1 - width, x1, y1)
+    box(cell, layer, x0, y0, x0 + width, y1)
+    box(cell, layer, x1 - width, y0, x1, y1)
+
+
+def cut_line(start, stop, size, pitch):
+    """Positions of cuts of one size that fit from start to stop, centred."""
+    if stop - start < size - 1e-6:
+        return []
+    count = int((stop - start - size) / pitch + 1e-6) + 1
+    offset = snap((stop - start - size - (count - 1) * pitch) / 2)
+    return [snap(start + offset + index * pitch) for index in range(count)]
+
+
+def cuts(cell, cut, x0, y0, x1, y1):
+    """Fill a rectangle with cuts, leaving both metals their enclosure. Returns the count."""
+    name, _, _, size, space, lower, upper = next(row for row in CUTS if row[0] == cut)
+    inset = max(lower, upper)
+    count = 0
+    for x in cut_line(x0 + inset, x1 - inset, size, size + space):
+        for y in cut_line(y0 + inset, y1 - inset, size, size + space):
+            box(cell, name, x, y, x + size, y + size)
+            count += 1
+    return count
+
+
+def stack(cell, x0, y0, x1, y1, bottom, top):
+    """Metals from bottom to top over one rectangle, joined by full cut arrays. Returns the cut counts."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    for metal in METALS[first:last + 1]:
+        box(cell, metal, x0, y0, x1, y1)
+    return {row[0]: cuts(cell, row[0], x0, y0, x1, y1)
+            for row in CUTS if first <= METALS.index(row[1]) and METALS.index(row[2]) <= last}
+
+
+class Row:
+    """Finger positions of one MOS array: gate k spans gate(k), S/D strip i is centred on sd(i)."""
+
+    def __init__(self, kind, x, y, fingers, width, length):
+        self.kind, self.x, self.y, self.fingers, self.width, self.length = kind, x, y, fingers, width, length
+        self.pitch = snap(length + SD)
+        self.right = snap(x + fingers * self.pitch + SD)
+        self.top = snap(y + width)
+        self.gap = BAR_GAP[kind]
+        self.reach = snap(self.gap + 0.22)
+
+    def gate(self, k):
+        left = snap(self.x + SD + k * self.pitch)
+        return left, snap(left + self.length)
+
+    def sd(self, i):
+        return snap(self.x + SD / 2 + i * self.pitch)
+
+    def strip(self):
+        """S/D contacts: (licon count, first licon y, strip bottom, strip top)."""
+        count = int((self.width - 0.12 - LICON) / LICON_PITCH + 1e-6) + 1
+        span = (count - 1) * LICON_PITCH + LICON
+        first = snap(self.y + (self.width - span) / 2)
+        return count, first, snap(first - 0.08), snap(first + span + 0.08)
+
+
+def mos_array(cell, kind, x, y, fingers, width, length):
+    row = Row(kind, x, y, fingers, width, length)
+    box(cell, "diff", row.x, row.y, row.right, row.top)
+    box(cell, "nsdm" if kind == "n" else "psdm", row.x - IMPLANT, row.y - IMPLANT, row.right + IMPLANT, row.top + IMPLANT)
+    if kind == "p":
+        box(cell, "nwell", row.x - 0.18, row.y - 0.18, row.right + 0.18, row.top + 0.18)
+    for k in range(fingers):
+        left, right = row.gate(k)
+        box(cell, "poly", left, row.y - row.reach, right, row.top + row.reach)
+
+    count, first, low, high = row.strip()
+    for i in range(fingers + 1):
+        centre = row.sd(i)
+        for j in range(count):
+            box(cell, "licon", centre - 0.085, first + j * LICON_PITCH, centre + 0.085, first + j * LICON_PITCH + LICON)
+        box(cell, "li", centre - 0.085, low, centre + 0.085, high)
+        for y0 in cut_line(low + 0.06, high - 0.06, 0.17, MCON_PITCH):
+            box(cell, "mcon", centre - 0.085, y0, centre + 0.085, y0 + 0.17)
+        box(cell, "m1", centre - 0.13, low, centre + 0.13, high)
+    return row
+
+
+def nfet_array(cell, x, y, fingers, width, length):
+    """n-MOS fingers on one shared diffusion, S/D strips contacted up to metal1. Returns its Row."""
+    return mos_array(cell, "n", x, y, fingers, width, length)
+
+
+def pfet_array(cell, x, y, fingers, width, length):
+    """p-MOS fingers on one shared diffusion in an n-well (tap it yourself). Returns its Row."""
+    return mos_array(cell, "p", x, y, fingers, width, length)
+
+
+def gate_contact(cell, row, first, count, side, extra=0.0):
+    """Contact gates first..first+count-1 on one side ("top" or "bottom"). Returns the metal1 box.
+
+    Several fingers share a poly bar contacted between them. A lone finger gets a raised
+    head beyond its neighbours' bars.
+    """
+    sign = 1 if side == "top" else -1
+    edge = row.top if side == "top" else row.y
+
+    def span(near, far):
+        return snap(edge + sign * near), snap(edge + sign * far)
+
+    if count > 1:
+        poly = span(row.gap - 0.05, row.reach)
+        contact = span(row.gap, row.gap + LICON)
+        box(cell, "poly", row.gate(first)[0], poly[0], row.gate(first + count - 1)[1], poly[1])
+        centres = [row.sd(i) for i in range(first + 1, first + count)]
+        for centre in centres:
+            box(cell, "licon", centre - 0.085, contact[0], centre + 0.085, contact[1])
+            box(cell, "mcon", centre - 0.085, contact[0], centre + 0.085, contact[1])
+        box(cell, "li", centres[0] - 0.165, contact[0], centres[-1] + 0.165, contact[1])
+        metal = span(row.gap - 0.03, row.gap + LICON + 0.03 + extra)
+        x0, x1 = centres[0] - 0.145, centres[-1] + 0.145
+        npc = span(row.gap - 0.1, row.gap + LICON + 0.1)
+    else:
+        left, right = row.gate(first)
+        centre = snap((left + right) / 2)
+        poly = span(row.reach + 0.21, row.reach + 0.48)
+        contact = span(row.reach + 0.26, row.reach + 0.43)
+        box(cell, "poly", left, edge + sign * row.reach, right, poly[1])
+        box(cell, "poly", centre - 0.165, poly[0], centre + 0.165, poly[1])
+        box(cell, "licon", centre - 0.085, contact[0], centre + 0.085, contact[1])
+        box(cell, "mcon", centre - 0.085, contact[0], centre + 0.085, contact[1])
+        box(cell, "li", centre - 0.175, contact[0], centre + 0.175, contact[1])
+        metal = span(row.reach + 0.23, row.reach + 0.46 + extra)
+        x0, x1 = centre - 0.2, centre + 0.2
+        npc = span(row.gap - 0.1, row.reach + 0.53)
+    # Draw NPC across the whole row, so that bar segments leave no slivers
+    box(cell, "npc", row.x, npc[0], row.right, npc[1])
+    return box(cell, "m1", x0, metal[0], x1, metal[1])
+
+
+def tie_strip(cell, row, index, target):
+    """Run S/D strip index in metal1 onto a gate contact's metal1 box."""
+    _, _, low, high = row.strip()
+    centre = row.sd(index)
+    if target[1] > row.top:
+        return box(cell, "m1", centre - 0.13, high - 0.1, centre + 0.13, target[3])
+    return box(cell, "m1", centre - 0.13, target[1], centre + 0.13, low + 0.1)
+
+
+def sd_band(cell, row, strips, y0, y1, x0=None, x1=None):
+    """A metal2 band across the row with via1 on the listed S/D strips. Returns (box, via1 count)."""
+    x0 = row.sd(min(strips)) - 0.2 if x0 is None else x0
+    x1 = row.sd(max(strips)) + 0.2 if x1 is None else x1
+    count = 0
+    for i in strips:
+        centre = row.sd(i)
+        for y in cut_line(y0 + 0.085, y1 - 0.085, 0.15, VIA1_PITCH):
+            box(cell, "via1", centre - 0.075, y, centre + 0.075, y + 0.15)
+            count += 1
+    return box(cell, "m2", x0, y0, x1, y1), count
+
+
+def tap_ring(cell, x0, y0, x1, y1, kind="p", width=TAP_W, metal="nsew"):
+    """A contacted tap ring whose outer edge is the box, with metal1 on the listed sides (n, s, e, w)."""
+    ring(cell, "tap", x0, y0, x1, y1, width)
+    implant = "psdm" if kind == "p" else "nsdm"
+    ring(cell, implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT, width + 2 * IMPLANT)
+    half = snap(width / 2)
+    ring(cell, "li", x0 + half - 0.085, y0 + half - 0.085, x1 - half + 0.085, y1 - half + 0.085, 0.17)
+    sides = {
+        "s": (y0 + half, True), "n": (y1 - half, True),
+        "w": (x0 + half, False), "e": (x1 - half, False),
+    }
+    for side, (centre, across) in sides.items():
+        layers = ["licon", "mcon"] if side in metal else ["licon"]
+        for layer in layers:
+            pitch = LICON_PITCH if layer == "licon" else MCON_PITCH
+            if across:
+                for x in cut_line(x0 + width + 0.1, x1 - width - 0.1, 0.17, pitch):
+                    box(cell, layer, x, centre - 0.085, x + 0.17, centre + 0.085)
+            else:
+                for y in cut_line(y0 + width + 0.1, y1 - width - 0.1, 0.17, pitch):
+                    box(cell, layer, centre - 0.085, y, centre + 0.085, y + 0.17)
+        if side in metal and across:
+            box(cell, "m1", x0, centre - 0.115, x1, centre + 0.115)
+        elif side in metal:
+            box(cell, "m1", centre - 0.115, y0, centre + 0.115, y1)
+    return x0, y0, x1, y1
+
+
+def res_high_po(cell, x, y, width, length, strips=1, gap=0.5):
+    """Vertical res_high_po strips side by side, sharing their markers. Returns [(bottom, top) metal1 boxes]."""
+    length = max(length, RES_MIN_L)
+    total = strips * width + (strips - 1) * gap
+    height = 2 * RES_HEAD + length
+    grow = max(0.2, snap((1.27 - total) / 2 + 0.0025))
+    box(cell, "rpm", x - grow, y - 0.2, x + total + grow, y + height + 0.2)
+    box(cell, "psdm", x - 0.11, y - 0.11, x + total + 0.11, y + height + 0.11)
+    box(cell, "npc", x - 0.095, y - 0.095, x + total + 0.095, y + height + 0.095)
+    ends = []
+    for strip in range(strips):
+        x0 = snap(x + strip * (width + gap))
+        x1 = snap(x0 + width)
+        box(cell, "poly", x0, y, x1, y + height)
+        box(cell, "polyres", x0, y + RES_HEAD, x1, y + RES_HEAD + length)
+        terminals = []
+        for y0, li_low, li_high in ((y, 0, 0.08), (y + RES_HEAD + length, 0.08, 0)):
+            for slot in cut_line(x0 + 0.08, x1 - 0.08, RES_SLOT[0], RES_SLOT_PITCH):
+                box(cell, "licon", slot, y0 + 0.08, slot + RES_SLOT[0], y0 + 0.08 + RES_SLOT[1])
+            box(cell, "li", x0, y0 - li_low, x1, y0 + RES_HEAD + li_high)
+            inner = (x0 + 0.05, y0 + 0.06, x1 - 0.05, y0 + RES_HEAD - 0.06)
+            for mx in cut_line(inner[0] + 0.03, inner[2] - 0.03, 0.17, MCON_PITCH):
+                for my in cut_line(inner[1] + 0.03, inner[3] - 0.03, 0.17, MCON_PITCH):
+                    box(cell, "mcon", mx, my, mx + 0.17, my + 0.17)
+            terminals.append(box(cell, "m1", *inner))
+        ends.append(tuple(terminals))
+    return ends
+
+
+def mim_m3(cell, x, y, width, length):
+    """cap_mim_m3_1 with its capm corner at (x, y). Returns (top metal4 box, bottom metal3 box)."""
+    box(cell, "capm", x, y, x + width, y + length)
+    bottom = box(cell, "m3", x - MIM_BOTTOM, y - MIM_BOTTOM, x + width + MIM_BOTTOM, y + length + MIM_BOTTOM)
+    for cx in cut_line(x + MIM_CUT_INSET, x + width - MIM_CUT_INSET, 0.2, 0.4):
+        for cy in cut_line(y + MIM_CUT_INSET, y + length - MIM_CUT_INSET, 0.2, 0.4):
+            box(cell, "via3", cx, cy, cx + 0.2, cy + 0.2)
+    top = box(cell, "m4", x + MIM_TOP_INSET, y + MIM_TOP_INSET, x + width - MIM_TOP_INSET, y + length - MIM_TOP_INSET)
+    return top, bottom
+
+
+def deep_nwell(cell, x0, y0, x1, y1, metal="e"):
+    """Deep n-well with its n-well ring and n+ tap ring (metal1 on the listed sides). Returns the isolated p-well box."""
+    box(cell, "dnwell", x0, y0, x1, y1)
+    outer = (x0 - NWELL_OUT, y0 - NWELL_OUT, x1 + NWELL_OUT, y1 + NWELL_OUT)
+    ring(cell, "nwell", *outer, NWELL_OUT + NWELL_IN)
+    inset = snap((NWELL_OUT + NWELL_IN - TAP_W) / 2)
+    tap_ring(cell, outer[0] + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset, "n", TAP_W, metal)
+    return x0 + NWELL_IN, y0 + NWELL_IN, x1 - NWELL_IN, y1 - NWELL_IN
+
+
+def gate_jumper(cell, bottom_bar, top_bar, x0, x1):
+    """Join a row's bottom and top gate bars in metal2, around the row's right end."""
+    for bar, y0 in ((bottom_bar, bottom_bar[1]), (top_bar, top_bar[3] - JUMPER)):
+        cuts(cell, "via1", bar[2] - 0.6, y0, bar[2], y0 + JUMPER)
+        box(cell, "m2", bar[2] - 0.6, y0, x1, y0 + JUMPER)
+    return box(cell, "m2", x0, bottom_bar[1], x1, top_bar[3])
+
+
+def draw_output_stage(layout):
+    assert M2_FINGERS % 2 == 0 and M3_FINGERS % 2 == 0, "M2 and M3 must end on sources to share their dummies"
+    cell = layout.create_cell("output_stage")
+    pitch = snap(FINGER_L + SD)
+    half = snap(FINGER_W / 2)
+    odd = REPLICA_FINGERS % 2 == 1
+    rg2_l = max(RG2_L, RES_MIN_L)
+    if rg2_l != RG2_L:
+        print(f"output_stage: Rg2 drawn with l = {rg2_l} um, the shortest body that Magic accepts")
+
+    # Plan M2's row: dummies, replica, dummies, M2, dummies. An odd replica ends on its
+    # drain, so two empty poly slots break the diffusion before the outer dummies.
+    break_slots = 2 if odd else 0
+    replica_slot = DUMMIES + break_slots
+    m2_slot = replica_slot + REPLICA_FINGERS + DUMMIES
+    slots = m2_slot + M2_FINGERS + DUMMIES
+    m3_slots = M3_FINGERS + 2 * DUMMIES
+
+    # Plan the rows bottom up from M2's diffusion
+    m2_y = 0.0
+    res_top = m2_y - 1.0
+    res_bottom = snap(res_top - 2 * RES_HEAD - rg2_l)
+    guard_bottom = snap(res_bottom - 1.0)
+    guard_top = m2_y + FINGER_W + 0.85
+    deep_bottom = snap(guard_top + TAP_W + 0.5 + NWELL_OUT)
+    mid_tap_bottom = deep_bottom + NWELL_IN + 0.25
+    m3_y = snap(mid_tap_bottom + TAP_W + 0.95)
+    mid_tap_top = m3_y + FINGER_W + 1.2
+    deep_top = mid_tap_top + 0.25 + NWELL_IN
+
+    # Plan the columns
+    feed_x = 1.6
+    m2_x = snap(feed_x + RFEED_W + 1.2)
+    guard_left = feed_x - 1.0
+    m2_end = snap(m2_x + slots * pitch + SD)
+    guard_right = m2_end + 1.25
+    m3_x = snap(m2_x + (m2_slot - DUMMIES) * pitch)
+    m3_end = snap(m3_x + m3_slots * pitch + SD)
+    deep_left = m3_x - 0.76 - NWELL_IN
+    deep_right = m3_end + 0.76 + NWELL_IN
+
+    def tie_dummies(row, first):
+        bar = gate_contact(cell, row, first, DUMMIES, "top")
+        for i in range(first + 1, first + DUMMIES) if DUMMIES > 1 else (first, first + 1):
+            tie_strip(cell, row, i, bar)
+
+    print("output_stage: drawing M2, its replica and dummies")
+    if odd:
+        outer = nfet_array(cell, m2_x, m2_y, DUMMIES, FINGER_W, FINGER_L)
+        tie_dummies(outer, 0)
+        main = nfet_array(cell, snap(m2_x + replica_slot * pitch), m2_y, slots - replica_slot, FINGER_W, FINGER_L)
+        box(cell, "nsdm", outer.right, m2_y - IMPLANT, main.x, m2_y + FINGER_W + IMPLANT)
+        base = replica_slot
+    else:
+        outer = None
+        main = nfet_array(cell, m2_x, m2_y, slots, FINGER_W, FINGER_L)
+        base = 0
+
+    # Name the S/D strips of the main diffusion
+    replica = replica_slot - base
+    m2_first = m2_slot - base
+    nets = ["vss"] * (main.fingers + 1)
+    nets[replica] = "vb2" if odd else "vss"
+    for k in range(REPLICA_FINGERS):
+        nets[replica + k + 1] = "vb2" if (k % 2 == 0) != odd else "vss"
+    for k in range(M2_FINGERS):
+        nets[m2_first + k + 1] = "mid" if k % 2 == 0 else "vss"
+
+    # Tie every dummy to its own strips on top
+    dummy_groups = [m2_first - DUMMIES, m2_first + M2_FINGERS] + ([] if odd else [0])
+    for first in dummy_groups:
+        tie_dummies(main, first)
+
+    # Tie the replica's drains to its gate below the row
+    replica_bar = gate_contact(cell, main, replica, REPLICA_FINGERS, "bottom")
+    for i in range(replica, replica + REPLICA_FINGERS + 1):
+        if nets[i] == "vb2":
+            tie_strip(cell, main, i, replica_bar)
+
+    # Contact M2's gates on both sides and join the bars around the right end
+    m2_bottom = gate_contact(cell, main, m2_first, M2_FINGERS, "bottom", BAR_METAL)
+    m2_top = gate_contact(cell, main, m2_first, M2_FINGERS, "top", BAR_METAL)
+    gate_jumper(cell, m2_bottom, m2_top, snap(m2_end + 0.3), snap(m2_end + 0.9))
+
+    # Pick up M2's sources in the low band and its drains in the high band
+    _, _, strip_low, strip_high = main.strip()
+    low_band = (strip_low, snap(m2_y + half - BAND_GAP / 2))
+    high_band = (snap(m2_y + half + BAND_GAP / 2), strip_high)
+    vss_band, vss_via1 = sd_band(cell, main, [i for i, net in enumerate(nets) if net == "vss"], *low_band,
+                                 x0=m2_x - 0.2, x1=main.sd(main.fingers) + 0.2)
+    if outer:
+        vss_via1 += sd_band(cell, outer, range(DUMMIES + 1), *low_band, x0=m2_x - 0.2, x1=main.sd(0))[1]
+    mid_band, mid_via1 = sd_band(cell, main, [i for i, net in enumerate(nets) if net == "mid"], *high_band)
+
+    print("output_stage: drawing M3 in its deep n-well")
+    m3_row = nfet_array(cell, m3_x, m3_y, m3_slots, FINGER_W, FINGER_L)
+    for first in (0, DUMMIES + M3_FINGERS):
+        tie_dummies(m3_row, first)
+    m3_bottom = gate_contact(cell, m3_row, DUMMIES, M3_FINGERS, "bottom", BAR_METAL)
+    m3_top = gate_contact(cell, m3_row, DUMMIES, M3_FINGERS, "top", BAR_METAL)
+    m3_jumper = gate_jumper(cell, m3_bottom, m3_top, snap(m3_end + 0.3), snap(m3_end + 0.9))
+
+    # Pick up M3's sources low and its drains high
+    m3_nets = ["mid"] * (m3_slots + 1)
+    for k in range(M3_FINGERS):
+        m3_nets[DUMMIES + k + 1] = "drn" if k % 2 == 0 else "mid"
+    _, _, m3_strip_low, m3_strip_high = m3_row.strip()
+    m3_low = (m3_strip_low, snap(m3_y + half - M3_BAND_GAP / 2))
+    m3_high = (snap(m3_y + half + M3_BAND_GAP / 2), m3_strip_high)
+    m3_source_band, m3_source_via1 = sd_band(cell, m3_row, [i for i, net in enumerate(m3_nets) if net == "mid"], *m3_low)
+    drn_band, drn_via1 = sd_band(cell, m3_row, [i for i, net in enumerate(m3_nets) if net == "drn"], *m3_high)
+
+    # Ring the isolated p-well: n-well ring on vcas, p+ tap on mid
+    pwell = deep_nwell(cell, deep_left, deep_bottom, deep_right, deep_top, metal="e")
+    tap_ring(cell, pwell[0] + 0.2, mid_tap_bottom, pwell[2] - 0.2, mid_tap_top, "p", TAP_W, "nsew")
+    stack(cell, pwell[0] + 0.7, snap(mid_tap_bottom - 0.55), pwell[2] - 0.7, mid_tap_bottom + TAP_W, "m1", "m3")
+
+    print("output_stage: drawing Rg2, Rfeed and the guard ring")
+    m2_gates = (main.gate(m2_first)[0], main.gate(m2_first + M2_FINGERS - 1)[1])
+    rg2_span = RG2_STRIPS * RG2_W + (RG2_STRIPS - 1) * 0.5
+    rg2 = res_high_po(cell, snap((sum(m2_gates) - rg2_span) / 2), res_bottom, RG2_W, RG2_L, RG2_STRIPS)
+    feed = res_high_po(cell, feed_x, res_bottom, RFEED_W, RFEED_L)[0]
+    tap_ring(cell, guard_left, guard_bottom, guard_right, guard_top + TAP_W, "p", TAP_W, "nsew")
+    vss_tap = (guard_left + 0.5, snap(guard_bottom - 0.6), guard_right - 0.5, guard_bottom + TAP_W)
+    stack(cell, *vss_tap, "m1", "m3")
+
+    # Run g2i from Rg2's top heads straight into M2's bottom bar
+    box(cell, "m1", rg2[0][1][0], rg2[0][1][1], rg2[-1][1][2], m2_bottom[3])
+
+    # Gather g2 from the bottom heads on one metal2 bus out to the left edge
+    g2_bus = (0.0, snap(res_bottom + 0.3), rg2[-1][0][2], snap(res_bottom + 1.8))
+    for bottom, _ in rg2:
+        cuts(cell, "via1", bottom[0], g2_bus[1], bottom[2], g2_bus[3])
+    cuts(cell, "via1", *box(cell, "m1", feed[0][0] - 0.5, g2_bus[1], feed[0][2], g2_bus[3]))
+    box(cell, "m2", *g2_bus)
+    label(cell, "m2", 0.3, (g2_bus[1] + g2_bus[3]) / 2, "g2")
+
+    # Join Rfeed's top head to the replica's gate and drains
+    feed_top = feed[1]
+    box(cell, "m1", feed_top[0], replica_bar[1], replica_bar[2], replica_bar[3])
+    box(cell, "m1", feed_top[0], feed_top[1], feed_top[2], replica_bar[3])
+
+    # Join M3's gates and the n-well ring to vcas on the right
+    ntap_x = snap(deep_right + NWELL_OUT - (NWELL_OUT + NWELL_IN) / 2)
+    vcas_y0, vcas_y1 = snap(m3_y + 1.0), snap(m3_y + 3.0)
+    cuts(cell, "via1", *box(cell, "m1", ntap_x - 0.3, vcas_y0, ntap_x + 0.3, vcas_y1))
+    vcas_stack = (snap(deep_right + NWELL_OUT + 0.6), vcas_y0, snap(deep_right + NWELL_OUT + 1.6), vcas_y1)
+    box(cell, "m2", m3_jumper[0], vcas_y0, vcas_stack[2], vcas_y1)
+    stack(cell, *vcas_stack, "m2", "m4")
+
+    print("output_stage: drawing the VSS, mid and DRN planes")
+    plane_x1 = snap(max(main.sd(main.fingers), m3_row.sd(m3_row.fingers)) + 0.2)
+    planes = {
+        "vss": (m2_x - 0.2, vss_tap[1], plane_x1, low_band[1]),
+        "mid": (snap(m3_x - 0.2), high_band[0], snap(m3_end - 0.1), m3_low[1]),
+        "drn": (snap(m3_x - 0.2), m3_high[0], snap(m3_end - 0.1), snap(m3_y + FINGER_W + 1.0)),
+    }
+    bands = {"vss": [vss_band], "mid": [mid_band, m3_source_band], "drn": [drn_band]}
+    buses = {}
+    for name, plane in planes.items():
+        counts = stack(cell, *plane, "m3", "m4")
+        counts["via2"] = sum(cuts(cell, "via2", *band) for band in bands[name])
+        for band in bands[name]:
+            box(cell, "m3", *band)
+        buses[name] = {"plane": plane, "bands": bands[name], "cuts": counts}
+    buses["vss"]["cuts"]["via1"] = vss_via1
+    buses["mid"]["cuts"]["via1"] = mid_via1 + m3_source_via1
+    buses["drn"]["cuts"]["via1"] = drn_via1
+
+    print("output_stage: drawing Ccas and Cvb2")
+    # Place Cvb2 above M3 beside the snubber, so the cell stays as tall as Ccas
+    ring_top = snap(deep_top + NWELL_OUT)
+    band_y = snap(ring_top + 1.0)
+    cvb2_top, cvb2_bottom = mim_m3(cell, snap(guard_left + MIM_BOTTOM), band_y, CVB2_W, CVB2_L)
+    ccas_x = snap(max(vcas_stack[2], plane_x1) + MIM_CLEAR)
+    ccas_y = snap(cvb2_bottom[3] - MIM_BOTTOM - CCAS_L)
+    ccas_top, ccas_bottom = mim_m3(cell, ccas_x, ccas_y, CCAS_W, CCAS_L)
+    box(cell, "m4", vcas_stack[0], vcas_stack[1], ccas_top[0] + 1.0, vcas_stack[3])
+
+    # Join Ccas's bottom plate to the VSS plane, and Cvb2's along the top edge
+    vss_plane = planes["vss"]
+    box(cell, "m3", plane_x1 - 1.0, ccas_bottom[1], ccas_bottom[0] + 0.5, vss_plane[3])
+    box(cell, "m3", cvb2_bottom[2] - 0.5, cvb2_bottom[3] - 3.0, ccas_bottom[0] + 0.5, cvb2_bottom[3])
+
+    # Take vb2 up to metal4 over Rfeed's top head and on to Cvb2's top plate
+    centre = snap((feed_top[0] + feed_top[2]) / 2)
+    vb2_stack = (centre - 0.4, snap(feed_top[3] - 0.8), centre + 0.4, feed_top[3])
+    stack(cell, *vb2_stack, "m1", "m4")
+    box(cell, "m4", vb2_stack[0], vb2_stack[1], vb2_stack[2], cvb2_top[1] + 1.0)
+
+    print("output_stage: drawing the drain snubber")
+    snubber_l = max(SNUBBER_L, RES_MIN_L)
+    snubber_span = SNUBBER_STRIPS * SNUBBER_W + (SNUBBER_STRIPS - 1) * 0.5
+    csn_x = snap(ccas_x - MIM_CLEAR - CSN_W)
+    snubber_x = snap(csn_x - MIM_CLEAR - snubber_span)
+    assert snubber_x >= planes["drn"][0] and cvb2_bottom[2] + MIM_CLEAR <= snubber_x, "the snubber must sit over the DRN plane"
+    snubber = res_high_po(cell, snubber_x, band_y, SNUBBER_W, snubber_l, SNUBBER_STRIPS)
+    csn_top, csn_bottom = mim_m3(cell, csn_x, band_y, CSN_W, CSN_L)
+    box(cell, "m3", csn_bottom[2] - 0.5, csn_bottom[1], ccas_bottom[0] + 0.5, csn_bottom[3])
+
+    # Extend the DRN plane over the ring onto the strips' lower heads
+    for bottom, top in snubber:
+        stack(cell, *bottom, "m1", "m4")
+        stack(cell, *top, "m1", "m4")
+    lower_top = snubber[0][0][3]
+    for metal in ("m3", "m4"):
+        box(cell, metal, snubber_x, planes["drn"][3] - 0.5, snubber_x + snubber_span, lower_top)
+
+    # Run nsn from the upper heads to Csn's top plate in metal4
+    upper = snubber[0][1]
+    box(cell, "m4", upper[0], upper[1], csn_top[0] + 1.0, upper[3])
+
+    print("output_stage: labelling the ports")
+    label(cell, "m4", (vss_plane[0] + vss_plane[2]) / 2, vss_plane[1] + 1.0, "vss")
+    label(cell, "m4", (planes["drn"][0] + planes["drn"][2]) / 2, planes["drn"][3] - 0.5, "drn")
+    label(cell, "m4", (ccas_top[0] + ccas_top[2]) / 2, (ccas_top[1] + ccas_top[3]) / 2, "vcas")
+    label(cell, "m4", (cvb2_top[0] + cvb2_top[2]) / 2, (cvb2_top[1] + cvb2_top[3]) / 2, "vb2")
+
+    outline = cell.dbbox()
+    box(cell, "boundary", outline.left, outline.bottom, outline.right, outline.top)
+    return cell, {
+        "buses": buses,
+        "wells": {
+            "deep n-well": (deep_left, deep_bottom, deep_right, deep_top),
+            "n-well ring, outer edge": (deep_left - NWELL_OUT, deep_bottom - NWELL_OUT, deep_right + NWELL_OUT, deep_top + NWELL_OUT),
+            "isolated p-well": pwell,
+        },
+    }
+
+
+def res_chain(cell, x, y, width, length, strips, gap=0.5):
+    """res_high_po strips in series, joined end to end in metal1.
+
+    Returns the metal1 nodes: the first end, the joint after each strip, then the last end.
+    """
+    ends = res_high_po(cell, x, y, width, length, strips, gap)
+    nodes = [ends[0][0]]
+    for k in range(1, strips):
+        side = k % 2
+        left, right = ends[k - 1][side], ends[k][side]
+        nodes.append(box(cell, "m1", left[0], left[1], right[2], right[3]))
+    nodes.append(ends[-1][strips % 2])
+    return nodes
+
+
+def column(cell, x, y0, y1):
+    """A metal3 column 0.4 um wide, centred on x."""
+    return box(cell, "m3", x - 0.2, y0, x + 0.2, y1)
+
+
+def via_on_bar(cell, bar, y0, y1):
+    """One via1 on a gate bar's metal1, centred across it."""
+    centre = snap((bar[0] + bar[2]) / 2)
+    return box(cell, "via1", centre - 0.075, snap((y0 + y1) / 2) - 0.075, centre + 0.075, snap((y0 + y1) / 2) + 0.075)
+
+
+def draw_bias_gen(layout):
+    rh1, rh2 = round(RH1_L / RH_STRIP), round(RH2_L / RH_STRIP)
+    rc1, rc2, rc3 = round(RC1_L / RC_STRIP), round(RC2_L / RC_STRIP), round(RC3_L / RC_STRIP)
+    assert (rh1 * RH_STRIP, rh2 * RH_STRIP) == (RH1_L, RH2_L), "the strips must add up to xrh1 and xrh2"
+    assert (rc1 * RC_STRIP, rc2 * RC_STRIP, rc3 * RC_STRIP) == (RC1_L, RC2_L, RC3_L), "the strips must add up to xrc*"
+    pairs = {name: MIRROR_PAIRS.count(name) for name in "ABC"}
+    assert (2 * pairs["A"], 2 * pairs["B"], 2 * pairs["C"] + 1) == (P1_FINGERS, P2_FINGERS, P4_FINGERS)
+    cell = layout.create_cell("bias_gen")
+
+    # Plan the bands: resistors, NMOS row, then the PMOS wells
+    left, right = 0.2, 65.71
+    res_y = 1.2
+    yn = 19.4
+    vss_top = snap(yn + 7.49)
+    well_bottom = 27.51
+    y2 = 30.0
+    ym = 37.0
+    gc_track = (snap(yn + 6.2), snap(yn + 6.6))
+    gmid_track = (snap(y2 - 1.5), snap(y2 - 1.1))
+
+    # Place the metal3 columns
+    vcas_x, vdd_res_x, pgate_x, hgate_x = 2.0, 17.25, 23.2, 27.25
+    gc_x, vb1_x, gmid_x, vb2_x = 40.85, 46.7, 49.35, 57.6
+
+    print("bias_gen: drawing the resistor strings")
+    rb = res_chain(cell, 1.2, res_y, RB_W, RB_L, RB_COUNT)
+    rh_x = 17.3
+    rh = res_chain(cell, rh_x, res_y, RHI_W, RH_STRIP, rh1 + rh2)
+    rc_x = snap(rh_x + (rh1 + rh2) * (RHI_W + 0.5))
+    rc = res_chain(cell, rc_x, res_y, RHI_W, RC_STRIP, rc1 + rc2 + rc3)
+
+    # Merge the markers of both dividers across the strip gap between them
+    rc_top = res_y + 2 * RES_HEAD + RC_STRIP
+    for layer, grow in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+        box(cell, layer, rc_x - 0.5, res_y - grow, rc_x, rc_top + grow)
+    pd_joint = box(cell, "m1", rh[-1][0], rh[-1][1], rc[0][2], rc[0][3])
+    box(cell, "m1", rb[-1][0], TAP_W / 2, rb[-1][2], rb[-1][3])
+    box(cell, "m1", rc[-1][0], rc[-1][1], right, rc[-1][3])
+    vdd_pad = box(cell, "m1", rh[0][0] - 0.45, rh[0][1], rh[0][2], rh[0][3])
+
+    # Land the columns on the string taps
+    for x, node in ((vcas_x, rb[0]), (vdd_res_x, vdd_pad), (hgate_x, rh[rh1]), (gc_x, rc[rc1]),
+                    (gmid_x, rc[rc1 + rc2])):
+        assert node[0] <= x - 0.2 and x + 0.2 <= node[2], f"column at {x} misses its tap"
+        stack(cell, x - 0.2, node[1], x + 0.2, node[3], "m1", "m3")
+    stack(cell, pd_joint[0], pd_joint[1], pd_joint[2], pd_joint[3], "m1", "m4")
+
+    print("bias_gen: drawing the NMOS row")
+    c3 = nfet_array(cell, 2.6, yn, CLAMP_FINGERS, C3_W / CLAMP_FINGERS, CLAMP_L)
+    c2 = nfet_array(cell, 4.8, yn, CLAMP_FINGERS, C2_W / CLAMP_FINGERS, CLAMP_L)
+    ref = nfet_array(cell, 7.0, yn, 2, REF_W, REF_L)
+    sink = nfet_array(cell, 12.57, yn, 2, REF_W, REF_L)
+    spare = nfet_array(cell, 18.14, yn, 1, REF_W, REF_L)
+    n4 = nfet_array(cell, 21.7, yn, 1, N4_W, N4_L)
+    r1 = nfet_array(cell, 42.2, yn, R1_FINGERS + 2, R1_W / R1_FINGERS, R1_L)
+    c1 = nfet_array(cell, 47.2, yn, CLAMP_FINGERS, C1_W / CLAMP_FINGERS, CLAMP_L)
+    c4 = nfet_array(cell, 57.0, yn, CLAMP_FINGERS, C4_W / CLAMP_FINGERS, CLAMP_L)
+
+    # Tie sources and dummies down to the VSS rails, which stop short of the MIM
+    rails = [box(cell, "m1", left, yn - 1.05, 24.0, yn - 0.6), box(cell, "m1", 41.6, yn - 1.05, right, yn - 0.6)]
+    for row, strips in ((c3, [0, 2]), (c2, [0, 2]), (ref, [0, 1]), (sink, [0, 1]), (spare, [0, 1]),
+                        (r1, [0, 1, 3]), (c1, [0, 2]), (c4, [0, 2])):
+        rail = rails[row.x > 30]
+        for i in strips:
+            tie_strip(cell, row, i, rail)
+    for row in (ref, sink, spare, r1):
+        gate_contact(cell, row, 0, 1, "bottom")
+
+    # Join the reference pair's gates and the diode's drain
+    ref_head = gate_contact(cell, ref, 1, 1, "top")
+    sink_head = gate_contact(cell, sink, 1, 1, "top")
+    iref_line = box(cell, "m1", ref_head[0], ref_head[1], sink_head[2], ref_head[3])
+    tie_strip(cell, ref, 2, iref_line)
+    sd_band(cell, c2, [1], yn + 2.0, yn + 2.6, x1=ref.sd(2) + 0.2)
+    sd_band(cell, ref, [2], yn + 2.0, yn + 2.6)
+
+    # Run nsink to xmn4 and land pgate and vdd
+    sd_band(cell, sink, [2], yn + 0.3, yn + 0.9, x1=n4.sd(0) + 0.2)
+    sd_band(cell, n4, [0], yn + 0.3, yn + 0.9)
+    sd_band(cell, n4, [1], yn + 1.2, yn + 1.8, x1=pgate_x + 0.2)
+    cuts(cell, "via2", pgate_x - 0.2, yn + 1.2, pgate_x + 0.2, yn + 1.8)
+    n4_head = gate_contact(cell, n4, 0, 1, "top", 0.3)
+    stack(cell, *n4_head, "m1", "m3")
+    vdd_gate_x = snap((n4_head[0] + n4_head[2]) / 2)
+
+    # Tie the replica's drains to its gate bar and land vb1
+    r1_bar = gate_contact(cell, r1, 1, R1_FINGERS + 1, "top", 0.3)
+    for i in (2, 4, 5):
+        tie_strip(cell, r1, i, r1_bar)
+    box(cell, "m1", r1_bar[0], r1_bar[1], vb1_x + 0.25, r1_bar[3])
+    stack(cell, vb1_x - 0.2, r1_bar[1], vb1_x + 0.2, r1_bar[3], "m1", "m3")
+    sd_band(cell, c1, [1], yn + 0.3, yn + 0.9, x0=vb1_x - 0.2)
+    cuts(cell, "via2", vb1_x - 0.2, yn + 0.3, vb1_x + 0.2, yn + 0.9)
+
+    # Land vb2 and vcas on their clamps
+    sd_band(cell, c4, [1], yn + 0.2, yn + 0.9, x0=vb2_x - 0.25, x1=vb2_x + 0.25)
+    cuts(cell, "via2", vb2_x - 0.2, yn + 0.2, vb2_x + 0.2, yn + 0.9)
+    sd_band(cell, c3, [1], yn + 1.0, yn + 1.6, x0=vcas_x - 0.2)
+    cuts(cell, "via2", vcas_x - 0.2, yn + 1.0, vcas_x + 0.2, yn + 1.6)
+
+    # Join the clamp gates on the gc track
+    box(cell, "m2", c3.sd(1) - 0.3, gc_track[0], c4.sd(1) + 0.3, gc_track[1])
+    for row in (c3, c2, c1, c4):
+        bar = gate_contact(cell, row, 0, CLAMP_FINGERS, "top")
+        box(cell, "m1", bar[0], bar[1], bar[2], gc_track[1])
+        via_on_bar(cell, bar, *gc_track)
+    cuts(cell, "via2", gc_x - 0.2, gc_track[0], gc_x + 0.2, gc_track[1])
+
+    print("bias_gen: drawing the MIMs")
+    _, cs1_bottom = mim_m3(cell, 32.0, 18.0, CS1_W, CS1_W)
+    cs2_top, cs2_bottom = mim_m3(cell, 51.0, 19.9, CS2_W, CS2_W)
+
+    # Widen each bottom plate over its column. Magic wants 1.34 um between capm and
+    # any metal3 edge other than the plate's outline, even on the same net.
+    box(cell, "m3", cs1_bottom[0], cs1_bottom[1], gc_x + 0.2, cs1_bottom[3])
+    box(cell, "m3", gmid_x - 0.2, cs2_bottom[1], cs2_bottom[2], cs2_bottom[3])
+    box(cell, "m4", pd_joint[0], pd_joint[1], pd_joint[2], 21.0)
+    pd_strap = box(cell, "m4", pd_joint[0], 20.0, cs2_top[2], 21.0)
+
+    # Ring the NMOS row and the resistors in p+ on vss
+    tap_ring(cell, left, 0.0, right, vss_top, "p")
+
+    print("bias_gen: drawing xmh2 in its own well, and xrtop")
+    h2_ring = tap_ring(cell, left, well_bottom, 9.92, 40.2, "n")
+    box(cell, "nwell", h2_ring[0] - 0.18, h2_ring[1] - 0.18, h2_ring[2] + 0.18, h2_ring[3] + 0.18)
+    h2 = pfet_array(cell, 1.4, y2, H2_FINGERS, H2_W / H2_FINGERS, SWITCH_L)
+    h2_bar = gate_contact(cell, h2, 0, H2_FINGERS, "bottom", 1.1)
+    _, _, low, high = h2.strip()
+    sd_band(cell, h2, list(range(1, H2_FINGERS, 2)), low, y2 + 2.35)
+    sd_band(cell, h2, list(range(0, H2_FINGERS + 1, 2)), y2 + 2.65, high, x1=h2_ring[2])
+    box(cell, "m1", h2_ring[2] - 0.45, y2 + 2.65, h2_ring[2], high)
+    cuts(cell, "via1", h2_ring[2] - 0.45, y2 + 2.65, h2_ring[2], high)
+    cuts(cell, "via2", vcas_x - 0.2, y2 + 0.4, vcas_x + 0.2, y2 + 1.6)
+    rtop = res_high_po(cell, 10.62, y2 - 0.2, RTOP_W, RTOP_L)[0]
+    box(cell, "m1", h2_ring[2] - 0.23, rtop[1][1], rtop[1][2], rtop[1][3])
+
+    print("bias_gen: drawing the PMOS well")
+    vdd_ring = tap_ring(cell, 12.73, well_bottom, right, 41.6, "n")
+    box(cell, "nwell", vdd_ring[0] - 0.18, vdd_ring[1] - 0.18, vdd_ring[2] + 0.18, vdd_ring[3] + 0.18)
+    for x in (vdd_res_x, vdd_gate_x):
+        stack(cell, x - 0.2, well_bottom + 0.03, x + 0.2, well_bottom + 0.6, "m1", "m3")
+
+    # Run the header's sources to the ring and its drains out to xrtop
+    h1 = pfet_array(cell, 25.5, y2, H1_FINGERS, H1_W / H1_FINGERS, SWITCH_L)
+    h1_bar = gate_contact(cell, h1, 0, H1_FINGERS, "bottom", 0.3)
+    _, _, low, high = h1.strip()
+    sd_band(cell, h1, list(range(1, H1_FINGERS, 2)), low, y2 + 2.35, x0=rtop[0][0])
+    cuts(cell, "via1", rtop[0][0], max(low, rtop[0][1]), rtop[0][2], min(y2 + 2.35, rtop[0][3]))
+    sd_band(cell, h1, list(range(0, H1_FINGERS + 1, 2)), y2 + 2.65, high, x0=vdd_ring[0])
+    box(cell, "m1", vdd_ring[0], y2 + 2.65, vdd_ring[0] + 0.45, high)
+    cuts(cell, "via1", vdd_ring[0], y2 + 2.65, vdd_ring[0] + 0.45, high)
+    stack(cell, hgate_x - 0.2, h1_bar[1], hgate_x + 0.2, h1_bar[3], "m1", "m3")
+
+    # Join the switch gates and run gmid over to xmh2
+    p3 = pfet_array(cell, 46.0, y2, 1, P3_W, SWITCH_L)
+    p5 = pfet_array(cell, 56.5, y2, P5_FINGERS, P5_W / P5_FINGERS, SWITCH_L)
+    p3_head = gate_contact(cell, p3, 0, 1, "bottom")
+    p5_bar = gate_contact(cell, p5, 0, P5_FINGERS, "bottom", 0.48)
+    box(cell, "m1", p3_head[0], p3_head[1], p5_bar[2], p3_head[3])
+    box(cell, "m1", gmid_x - 0.95, gmid_track[0], gmid_x - 0.35, p3_head[3])
+    cuts(cell, "via1", gmid_x - 0.95, gmid_track[0], gmid_x - 0.35, gmid_track[1])
+    box(cell, "m2", h2_bar[2] - 1.0, gmid_track[0], gmid_x + 0.2, gmid_track[1])
+    cuts(cell, "via1", h2_bar[2] - 0.9, gmid_track[0], h2_bar[2], gmid_track[1])
+    cuts(cell, "via2", gmid_x - 0.2, gmid_track[0], gmid_x + 0.2, gmid_track[1])
+    sd_band(cell, p3, [1], y2 + 0.2, y2 + 0.9, x1=vb1_x + 0.2)
+    cuts(cell, "via2", vb1_x - 0.2, y2 + 0.2, vb1_x + 0.2, y2 + 0.9)
+    _, _, low, high = p5.strip()
+    sd_band(cell, p5, [1, 3], low, y2 + 2.1)
+    p5_source, _ = sd_band(cell, p5, [0, 2, 4], y2 + 2.4, high)
+    cuts(cell, "via2", vb2_x - 0.2, y2 + 0.4, vb2_x + 0.2, y2 + 1.6)
+
+    # Draw the mirror row with its gate bar below and its sources up to the ring
+    mirror = pfet_array(cell, 13.92, ym, 2 * len(MIRROR_PAIRS) + 3, MIRROR_W, MIRROR_L)
+    m_bar = gate_contact(cell, mirror, 1, 2 * len(MIRROR_PAIRS) + 1, "bottom", 0.3)
+    last = mirror.fingers
+    first_dummy = gate_contact(cell, mirror, 0, 1, "top")
+    last_dummy = gate_contact(cell, mirror, last - 1, 1, "top")
+    box(cell, "m1", mirror.sd(0) - 0.13, first_dummy[1], mirror.sd(1) + 0.13, first_dummy[3])
+    box(cell, "m1", mirror.sd(last - 1) - 0.13, last_dummy[1], mirror.sd(last) + 0.13, last_dummy[3])
+    for i in (last - 1, last):
+        tie_strip(cell, mirror, i, last_dummy)
+    _, _, low, high = mirror.strip()
+    ring_m1 = vdd_ring[3] - TAP_W / 2
+    for i in [0] + list(range(1, last - 1, 2)):
+        box(cell, "m1", mirror.sd(i) - 0.13, high - 0.1, mirror.sd(i) + 0.13, ring_m1)
+    drains = {name: [2 * p + 2 for p, pair in enumerate(MIRROR_PAIRS) if pair == name] for name in "ABC"}
+    for i in drains["A"]:
+        tie_strip(cell, mirror, i, m_bar)
+    psrc_band, _ = sd_band(cell, mirror, drains["B"], low, snap(ym + 1.345))
+    psrc2_band, _ = sd_band(cell, mirror, drains["C"] + [last - 1, last], snap(ym + 1.655), high)
+    stack(cell, pgate_x - 0.2, m_bar[1], pgate_x + 0.2, m_bar[3], "m1", "m3")
+
+    # Drop psrc and psrc2 to their switches
+    psrc_x = p3.sd(0)
+    sd_band(cell, p3, [0], y2 + 2.0, y2 + 3.7, x0=psrc_x - 0.15, x1=psrc_x + 0.15)
+    box(cell, "m2", psrc_x - 0.15, y2 + 1.9, psrc_x + 0.15, psrc_band[3])
+    box(cell, "m2", p5_source[2] - 0.4, p5_source[1], p5_source[2], psrc2_band[3])
+
+    print("bias_gen: drawing the columns and labels")
+    column(cell, vcas_x, rb[0][1], y2 + 1.6)
+    column(cell, vdd_res_x, vdd_pad[1], well_bottom + 0.6)
+    column(cell, vdd_gate_x, n4_head[1], well_bottom + 0.6)
+    column(cell, pgate_x, yn + 1.2, m_bar[3])
+    column(cell, hgate_x, rh[rh1][1], h1_bar[3])
+    column(cell, gc_x, rc[rc1][1], gc_track[1])
+    column(cell, vb1_x, yn + 0.3, y2 + 0.9)
+    column(cell, gmid_x, rc[rc1 + rc2][1], gmid_track[1])
+    column(cell, vb2_x, yn + 0.2, y2 + 1.6)
+
+    label(cell, "m3", vcas_x, yn + 8.0, "vcas")
+    label(cell, "m3", vb1_x, yn + 8.0, "vb1")
+    label(cell, "m3", vb2_x, yn + 8.0, "vb2")
+    label(cell, "m1", (iref_line[0] + iref_line[2]) / 2, (iref_line[1] + iref_line[3]) / 2, "iref")
+    label(cell, "m4", (pd_strap[0] + pd_strap[2]) / 2, (pd_strap[1] + pd_strap[3]) / 2, "pd")
+    label(cell, "m1", (vdd_ring[0] + vdd_ring[2]) / 2, ring_m1, "vdd")
+    label(cell, "m1", (left + right) / 2, TAP_W / 2, "vss")
+
+    outline = cell.dbbox()
+    box(cell, "boundary", outline.left, outline.bottom, outline.right, outline.top)
+    wells = {"vdd n-well": vdd_ring, "hsrc n-well": h2_ring}
+    return cell, {"wells": {name: (x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+                            for name, (x0, y0, x1, y1) in wells.items()}}
+
+
+def bus_resistance(bus):
+    """Hand estimate of one bus: the metal3 and metal4 planes in parallel from band to band or band
+    to the plane's far edge, plus the via1, via2 and via3 arrays that it passes."""
+    plane, bands, counts = bus["plane"], bus["bands"], bus["cuts"]
+    centres = [(band[1] + band[3]) / 2 for band in bands]
+    if len(centres) == 2:
+        length = abs(centres[1] - centres[0])
+    else:
+        length = max(centres[0] - plane[1], plane[3] - centres[0])
+    width = plane[2] - plane[0]
+    sheet = 1 / (1 / SHEET["m3"] + 1 / SHEET["m4"])
+    ends = len(bands)
+    cut = sum(ends * CUT_OHMS[name] / (counts[name] / ends) for name in ("via1", "via2"))
+    cut += CUT_OHMS["via3"] / counts["via3"]
+    return width, length, sheet * length / width, cut
+
+
+def write(cell):
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    path = OUTPUT / f"{cell.name}.gds"
+    target = db.Layout()
+    target.dbu = cell.layout().dbu
+    target.create_cell(cell.name).copy_tree(cell)
+    target.write(str(path))
+    return path
+
+
+def report(name, cell, facts):
+    outline = cell.dbbox()
+    print(f"{name}: {outline.width():.2f} x {outline.height():.2f} um, {outline.width() * outline.height():.0f} um2")
+    for well, (x0, y0, x1, y1) in facts.get("wells", {}).items():
+        width, height = x1 - x0, y1 - y0
+        print(f"{name}: {well} {width:.2f} x {height:.2f} um, area {width * height:.1f} um2, "
+              f"perimeter {2 * (width + height):.2f} um")
+    total = 0.0
+    for bus, values in facts.get("buses", {}).items():
+        width, length, plane, cut = bus_resistance(values)
+        total += plane + cut
+        counts = ", ".join(f"{count} {cut_name}" for cut_name, count in values["cuts"].items())
+        print(f"{name}: bus {bus}: met3+met4 {width:.2f} um wide, {length:.2f} um long, {plane * 1e3:.1f} mohm; "
+              f"cuts {cut * 1e3:.1f} mohm ({counts})")
+    if facts.get("buses"):
+        print(f"{name}: buses {total * 1e3:.1f} mohm in all")
+
+
+CELLS = {"output_stage": draw_output_stage, "bias_gen": draw_bias_gen}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the core's analog cells into build/gds.")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help=f"cells to draw: {', '.join(CELLS)} (default: all)")
+    args = parser.parse_args()
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        parser.error(f"no such cell: {', '.join(unknown)}")
+    for name in args.cells or list(CELLS):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell, facts = CELLS[name](layout)
+        print(f"{name}: written to {write(cell)}")
+        report(name, cell, facts)
+
+
+if __name__ == "__main__":
+    main()
