@@ -16,10 +16,11 @@ xld d1 dfeed ind_q10 l=15n
 * Damping resistor across the drain inductor, about 200 ohm, sets the gain and K
 xrd d1 dfeed vss sky130_fd_pr__res_high_po w=5.73 l=2.3
 
-* Dropping resistor, 101 ohm beside 390 ohm (80 ohm) plus the inductor's 23 ohm.
-* Holds the drain near 1.3 V at 1.7 V for headroom, and M1 under 1.76 V at 1.9 V.
+* Dropping resistor, 101 ohm beside 640 ohm (87 ohm) plus the inductor's 23 ohm.
+* Holds the drain near 1.3 V at 1.7 V for headroom, and M1 under 1.8 V at 1.9 V
+* with low resistors.
 xrdropa vdd dfeed vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdropb vdd dfeed vss sky130_fd_pr__res_high_po w=5.73 l=5.5
+xrdropb vdd dfeed vss sky130_fd_pr__res_high_po w=5.73 l=10
 
 * Feed decoupling, 10 pF
 xcdeca dfeed vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -13,8 +13,8 @@ xl1 na nmid ind_q10 l=5.8n
 * Shunt capacitor
 xcsh nmid vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
-* Series arm toward G2, also resonates the output-stage gate
-xl2 nmid g2 ind_q10 l=11n
+* Series arm toward G2, also resonates the output-stage gate as drawn and extracted
+xl2 nmid g2 ind_q10 l=10n
 
 * Estimated wire loads, removed once the block is drawn
 cw_mid nmid vss 20f

@@ -119,6 +119,7 @@ RC2_L = 100.0
 RC3_L = 180.0
 CS1_W = 7.0
 CS2_W = 4.0
+CNSINK_W = 10.0
 
 # Cut the long resistors into equal strips, one length for each divider
 RH_STRIP = 12.5
@@ -772,6 +773,20 @@ def draw_bias_gen(layout):
     box(cell, "m3", gmid_x - 0.2, cs2_bottom[1], cs2_bottom[2], cs2_bottom[3])
     box(cell, "m4", pd_joint[0], pd_joint[1], pd_joint[2], 21.0)
     pd_strap = box(cell, "m4", pd_joint[0], 20.0, cs2_top[2], 21.0)
+
+    # Place xcnsink below xmn3, clear of the vdd column and the vss rail
+    cn_x = snap(vdd_res_x - 0.2 - MIM_CLEAR - CNSINK_W)
+    cn_y = snap(rails[0][1] - MIM_CLEAR - CNSINK_W)
+    cn_top, cn_bottom = mim_m3(cell, cn_x, cn_y, CNSINK_W, CNSINK_W)
+
+    # Extend its bottom plate at full width down onto the vss rail
+    box(cell, "m3", cn_bottom[0], cn_bottom[1], cn_bottom[2], rails[0][3])
+    stack(cell, cn_bottom[0], rails[0][1], cn_bottom[2], rails[0][3], "m1", "m3")
+
+    # Lift nsink off its band and bring it over to the top plate in metal4
+    stack(cell, vdd_res_x + 1.0, yn + 0.3, vdd_res_x + 2.2, yn + 0.9, "m2", "m4")
+    box(cell, "m4", cn_top[2] - 1.0, cn_top[3] - 1.0, cn_top[2], yn + 0.9)
+    box(cell, "m4", cn_top[2] - 1.0, yn + 0.3, vdd_res_x + 2.2, yn + 0.9)
 
     # Ring the NMOS row and the resistors in p+ on vss
     tap_ring(cell, left, 0.0, right, vss_top, "p")
