@@ -14,17 +14,21 @@ from stress_post import devices, report
 WINDOWS = {"pd_peak_v": (100e-9, 299e-9), "release_peak_v": (300e-9, 600e-9)}
 
 
+def window(vectors, start, stop):
+    """Every vector cut to the points from start to stop seconds, both included."""
+    time = np.asarray(vectors["time"], dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
+    return {name: np.asarray(values)[inside] for name, values in vectors.items()}
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     mos = devices(folder)
     vectors, _ = measure.read_raw(os.path.join(folder, "pdstress.raw"))
-    time = vectors["time"]
     for figure, (start, stop) in WINDOWS.items():
-        inside = (time >= start) & (time <= stop)
-        if np.count_nonzero(inside) < 2:
-            raise measure.MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
-        window = {name: values[inside] for name, values in vectors.items()}
-        report(figure.removesuffix("_peak_v"), window, mos, figure)
+        report(figure.removesuffix("_peak_v"), window(vectors, start, stop), mos, figure)
 
 
 if __name__ == "__main__":

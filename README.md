@@ -4,18 +4,21 @@ fairload is a 2.44 GHz two-stage class-AB power amplifier driver on SKY130. It i
 
 The output load follows Cripps' load line as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4), Ropt = (VDD - Vknee - Rchoke*Idc)^2 / (2*Popt). The load is 22 to 24 ohm (`make sizing` gives 22.3 ohm), so the output power comes from current rather than swing and every device stays under 1.8 V at 1.9 V. Both stages carry a series gate resistor for stability, as in the same paper (section 3).
 
+The output stage and the bias generator form the drawn core. `layout/draw_core.py` draws them with klayout.db, `signoff` checks them with Magic DRC and netgen LVS, and every whole-amplifier bench simulates their extracted netlists. The other blocks (the matching networks, the driver and the lumped Q=10 inductors) stay schematic.
+
 ## Block diagram
 
 ```
          +-------------+   +----------+   +------------+   +--------------+   +--------------+
 RFIN --->| input_match |-->|  driver  |-->| interstage |-->| output_stage |-->| output_match |---> RFOUT
          | series C,   | G1| Rg1, M1, |D1 | 1.5 pF,    | G2| Rg2, M2, M3, |DRN| choke, 2f0   |
-         | shunt L     |   | Ld, Rd   |   | low-pass T |   | G2 feed      |   | trap, T, DC  |
+         | shunt L     |   | Ld, Rd   |   | low-pass T |   | replica,     |   | trap, T, DC  |
+         |             |   |          |   |            |   | snubber      |   | block        |
          +-------------+   +----------+   +------------+   +--------------+   +--------------+
                 ^ VB1                                          ^ VB2  ^ VCAS
          +------+----------------------------------------------+------+------+
 IREF --->|                          bias_gen                                 |
-PD ----->|   reference diode, PMOS copies, replicas, VCAS divider, clamps     |
+PD ----->|   reference pair, PMOS copies, M1 replica, VCAS divider, clamps   |
          +-------------------------------------------------------------------+
 ```
 
@@ -30,49 +33,78 @@ PD ----->|   reference diode, PMOS copies, replicas, VCAS divider, clamps     |
 
 ## Results
 
-The table gives every locked row of the specification with the worst value and its corner from the last whole run of `signoff run signoff/fairload.toml` (signoff 1.6c, ngspice 45, verdict SIGNOFF OPEN). Every value comes from the schematic. No layout is drawn yet, so no row is on an extracted netlist, and the model is not built yet.
+The tables give the worst value of every row and its corner from the last whole run of `make signoff` (signoff 1.6c, ngspice 45), which ran `signoff run` on `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. The corners are the five locked ones and ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`). fairload ends SIGNOFF OPEN with only model_agreement open, because the model is not built yet, and output_stage and bias_gen end SIGNOFF PASS. Both planted faults are caught: the IREF clamp left out (by powerdown_current) and the VCAS clamp's via left out of the layout (by the LVS of bias_gen).
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| function_typical (Pout at the spot drive) | at least 7 dBm | 7.98 dBm | tt | schematic |
-| function | at least 7 dBm | 7.08 dBm | ss_hot | schematic |
-| s21 | at least 12 dB | 22.4 dB | ss_hot | schematic |
-| s21_mismatch (30 samples) | at least 12 dB | 23.7 dB | tt sample 23 | schematic |
-| compression | at most 1 dB | 0.92 dB | ss_hot | schematic |
-| pae | at least 12 % | 12.39 % | ss_hot | schematic |
-| stability_k | above 1 | 14.4 | ff_cold | schematic |
-| stability_delta | below 1 | 0.972 | ff_hot | schematic |
-| wakeup_settling | at most 200 ns | 180 ns | ss_cold | schematic |
-| wakeup_overshoot | at most 10 % | 0.0006 % | ss_cold | schematic |
-| powerdown_current | at most 10 uA | 0.21 uA | ff_hot | schematic |
-| dc_power (30 samples) | at most 40 mW | 23.5 mW | tt sample 28 | schematic |
-| stress (1.9 V, full drive) | at most 1.8 V | 1.755 V | ff_hot | schematic |
+| function_typical (output power at the spot drive, tt) | at least 7 dBm | 8.11 dBm | tt | extracted |
+| function | at least 7 dBm | 7.40 dBm | ss_hot | extracted |
+| s21 | at least 12 dB | 19.55 dB | ss_hot | extracted |
+| s21_mismatch (30 samples) | at least 12 dB | 23.94 dB | tt sample 19 | extracted |
+| compression | at most 1 dB | 0.60 dB | ss_hot | extracted |
+| pae | at least 12 % | 13.01 % | ss_hot | extracted |
+| stability_k | above 1 | 12.8 | ff_cold | extracted |
+| stability_delta | below 1 | 0.972 | ss_hot_plow | extracted |
+| wakeup_settling | at most 200 ns | 149.9 ns | ss_hot | extracted |
+| wakeup_overshoot | at most 10 % | 0.0010 % | ss_cold_plow | extracted |
+| powerdown_current | at most 10 uA | 0.210 uA | ff_hot | extracted |
+| dc_power (30 samples) | at most 40 mW | 18.71 mW | tt sample 30 | extracted |
+| stress (1.9 V, full drive) | at most 1.8 V | 1.778 V | ss_cold_plow | extracted |
 | model_agreement | at most 0.5 dB | not measured | | model not built |
-| s11 (stretch) | at most -10 dB | -10.8 dB | ff_hot | schematic |
-| h2 (stretch) | at most -30 dBc | -33.4 dBc | ff_cold | schematic |
-| h3 (stretch) | at most -30 dBc | -50.8 dBc | ss_hot | schematic |
-| wakeup_vb2_charge (project row) | at most 120 ns | 101.8 ns | ss_hot | schematic |
+| s11 (stretch) | at most -10 dB | -10.28 dB | ss_hot_plow | extracted |
+| h2 (stretch) | at most -30 dBc | -32.9 dBc | ss_cold_plow | extracted |
+| h3 (stretch) | at most -30 dBc | -50.9 dBc | ss_hot | extracted |
 
-The whole run takes about 8 s of wall time and 45 s of CPU on 8 cores. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
+Project rows of `signoff/fairload.toml`:
+
+| row | limit | worst | corner | from |
+|---|---|---|---|---|
+| wakeup_vb2_charge | at most 120 ns | 46.9 ns | ss_hot | extracted |
+| stability_k_wide (10 to 30 GHz) | above 1 | 6.14e+06 | ss_hot_plow | extracted |
+| idle_spread (30 samples at tt) | at most 4.5 % | 3.59 % | tt | extracted |
+| driver_spread (30 samples at tt) | at most 3 % | 2.67 % | tt | extracted |
+| compression_mismatch (30 samples at ss_hot) | at most 1 dB | 0.78 dB | ss_hot sample 30 | extracted |
+| pae_mismatch (30 samples at ss_hot) | at least 12 % | 12.73 % | ss_hot sample 30 | extracted |
+| function_mismatch (30 samples at ss_hot) | at least 7 dBm | 7.22 dBm | ss_hot sample 30 | extracted |
+| wakeup_mismatch (30 samples at ss_cold) | at most 200 ns | 152.2 ns | ss_cold sample 20 | extracted |
+
+The drawn cells, from the same run:
+
+| cell | area_um2 | wiring_fF | DRC | LVS | verdict |
+|---|---|---|---|---|---|
+| output_stage | 5465 | 731 | 0 errors | match | SIGNOFF PASS |
+| bias_gen | 2760 | 338 | 0 errors | match | SIGNOFF PASS |
+
+A whole `make signoff` takes about 4 minutes of wall time and 28 CPU minutes on 8 cores. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budget and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
 
 ## Set-up
 
-You need ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice 45, Magic and netgen, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3, the `signoff` command, and a Python with the klayout module (`$PYTHON_EXE` where it has one, otherwise `pip install klayout`). `signoff` is the project's sign-off tool. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up:
 
-- `make signoff` runs the main job, `signoff run` on every configuration in `signoff/`.
-- `make test` passes the tests (`pip install -r requirements.txt` first).
+- `make signoff` draws the core (`make layout`) and runs the main job, `signoff run` on every configuration in `signoff/`.
+- `make test` installs `requirements.txt` and passes the tests.
 
-While designing, `make sim BENCH=drive CORNER=ss_hot` runs one bench at one corner. `make sizing` prints the load line and the matching networks, and `make knee` runs the knee simulation that the sizing takes its Vknee from.
+While designing, `make sim BENCH=drive CORNER=ss_hot` runs one bench at one corner. Other targets:
+
+| target | what it does |
+|---|---|
+| `make sizing` | prints the load line and the matching networks |
+| `make knee` | knee of the M2-M3 stack at ss and 1.7 V, alone and with the drawn bus resistances |
+| `make layout` | draws output_stage and bias_gen into `build/gds` |
+| `make layout-plots` | draws `doc/output_stage.png` and `doc/bias_gen.png` from the GDS |
+| `make crossings` | every bench at the 14 crossings of `benches/crossings.toml`, outside CI |
+| `make pdstress` | peak device voltages with PD high and after its release, at 1.9 V, outside CI |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one block a file and the top level `fairload.sp` |
-| `benches/` | the ngspice testbenches and their post scripts |
-| `fairload/` | the sizing script and the measurement code |
+| `benches/` | the ngspice testbenches, their post scripts and the crossing corners |
+| `fairload/` | the sizing script, the measurement code and the netlist flattening |
+| `layout/` | the drawing script of the core and its picture script |
 | `tests/` | unit tests, their inputs in `cases/`, planted faults in `faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | design notes, design review and the pictures of the drawn cells |
