@@ -45,7 +45,7 @@ xmp3 vb1 gmid psrc vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1
 
 * Driver reference
 * Three 2 um fingers of M1's width at L 0.45 um: M1 idles near 3.8 mA at tt,
-* and the larger gate area holds the driver's spread near 2.5 %
+* and the larger gate area holds the driver's spread under 3 %
 xmr1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 l=0.45 w=6 nf=3
 + ad=1.16 as=1.16 pd=9.16 ps=9.16
 

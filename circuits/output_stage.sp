@@ -35,7 +35,7 @@ xcsn nsn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * M2 replica, six fingers of M2's geometry at 56 uA each, diode connected on VB2.
-* Sits at the edge of M2's array. Six fingers hold the idle spread under 3 %.
+* Sits at the edge of M2's array. The count comes from the PAE budget of the design notes.
 xmr2 vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=6
 + ad=3.48 as=4.64 pd=25.74 ps=34.32
 
