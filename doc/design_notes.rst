@@ -756,7 +756,7 @@ Design failures
 
 2. **Scratch runs read 10 to 13 % more bias current than the benches.** Plain ngspice without the bench's ``.spiceinit`` gave 6.9 mA where the signoff run gave 6.1 mA for the same deck. The knee run had the same fault and read 2 % low, so ``make knee`` now writes ``ngbehavior=hsa`` into its own ``.spiceinit``. Every figure in the README and here is from the signoff runs or ``make knee``.
 
-3. **First cut unstable near 4 GHz.** S21 was 30.8 dB and |S11| reached 1.09, with K negative. The driver's inductive drain load turns its gate-drain capacitance into a negative input resistance above f0. Fix: Rg1 raised from 20 to 50 ohm and a 200 ohm damping resistor across the drain inductor. K is now above 14 at every corner.
+3. **First cut unstable near 4 GHz.** S21 was 30.8 dB and the magnitude of S11 reached 1.09, with K negative. The driver's inductive drain load turns its gate-drain capacitance into a negative input resistance above f0. Fix: Rg1 raised from 20 to 50 ohm and a 200 ohm damping resistor across the drain inductor. K is now above 14 at every corner.
 
 4. **Compression of 2.4 to 3.3 dB at 8 dBm.** With M2 idling at 11 mA on 2 um fingers and the driver at 4 mA, the large-signal gm of M2 fell below its small-signal value, and the driver compressed too. A DC sweep of M2 showed a flat large-signal gm near 7 mA for 400 um. A 1.2 pF swamping capacitor at the gate was tried and failed, because the driver then saturated at 1 dBm out. Fix: M2 and M3 as 100 fingers of 4 um with a one-finger replica (idle near 6 mA), the driver raised to about 5 mA at a higher current density, and L2 lengthened to 11 nH. Compression at tt is now 0.02 dB.
 
