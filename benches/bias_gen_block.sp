@@ -32,7 +32,7 @@ xdut iref pd vb1 vb2 vcas vddb 0 bias_gen
 
 .control
 set num_threads=1
-save vbias#branch vb1 vb2 vcas pd
+save vbias#branch vb1 vb2 vcas vddb
 tran 0.5n 700n 0 0.5n
 
 * Clamp levels and bias current with PD high
@@ -44,7 +44,7 @@ let clamp_mv = 1e3*max(max(abs(vb1_pd), abs(vb2_pd)), abs(vcas_pd))
 let bias_pd_ua = -ibias_pd*1e6
 
 * Levels and bias current running
-meas tran vsupply avg v(pd) from=0 to=100n
+meas tran vsupply avg v(vddb) from=650n to=700n
 meas tran vb1_v avg v(vb1) from=650n to=700n
 meas tran vb2_v avg v(vb2) from=650n to=700n
 meas tran vcas_v avg v(vcas) from=650n to=700n
