@@ -1,0 +1,3 @@
+[[corner]]
+name = "ff_hot"
+process = "ff"
