@@ -749,6 +749,76 @@ Power-down device voltages
 
 With PD high the drains of M1 and M3 sit at VDD and their gates at ground, as the power-down requires. M3's source (mid) floats at 0.95 V at ss, -40 C and 0.14 V at ff, 85 C. No bias_gen device exceeds 1.8 V in either state since the nsink capacitor was added (failure 13). This state is outside the full-drive stress row and is to be stated in the datasheet.
 
+Behavioural model
+-----------------
+
+``fairload/model.py`` describes each stage by its small-signal gain, an AM-AM curve that can expand before it compresses, an AM-PM curve and its supply current (the equations are in the datasheet). The ``model`` bench (``benches/model_bench.py``) fits them at each corner from three transients:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - deck
+     - what it runs
+   * - ``model_output.sp``
+     - output stage and match into 50 ohm, fed through the interstage from 50 ohm so that G2 sees about the amplifier's network at the harmonics. Ten G2 levels from 20 dB below to 10 dB above the amplitude that gives 8 dBm at the stage's small-signal gain.
+   * - ``model_driver.sp``
+     - input match, driver and interstage from 50 ohm, loaded by the output stage, its match and 50 ohm. Nine levels from 20 dB below to 8 dB above the EMF that reaches the G2 reference at the small-signal gain.
+   * - ``model_spot.sp``
+     - the whole amplifier through ``circuits/fairload.sp`` at the spot drive, held 60 ns as in the drive bench, and with ``--at points=1`` four more levels for ``make p1db``.
+
+The block decks wire the blocks themselves, with the top level's wire loads, and scale their staircases from their own AC runs. A wiring slip in the top level therefore moves the spot run and not the fit, which is what the planted fault ``output_stage_on_vb1`` relies on. Each level is held 30 ns (the first 40 ns) and fitted over its last ten cycles. After a step the G2 bias recovers with a time constant of about 10 ns, because the gate network rectifies and recharges through Rfeed. At 15 ns the output was still 2 % low, and at 30 ns the error is about 0.02 dB.
+
+Results of ``make p1db`` (the same fit as CI, with the transistor points added):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain error at the spot drive (dB)
+     - worst AM-AM fit (dB)
+     - worst AM-PM fit (degrees)
+     - worst of five transistor points (dB)
+   * - tt
+     - 0.040
+     - 0.107
+     - 0.21
+     - 0.040
+   * - ss_cold
+     - 0.018
+     - 0.082
+     - 0.21
+     - 0.087
+   * - ss_hot
+     - 0.013
+     - 0.058
+     - 0.39
+     - 0.042
+   * - ff_cold
+     - 0.032
+     - 0.101
+     - 0.33
+     - 0.064
+   * - ff_hot
+     - 0.085
+     - 0.087
+     - 0.23
+     - 0.085
+   * - ss_cold_plow
+     - 0.042
+     - 0.089
+     - 0.87
+     - 0.150
+   * - ss_hot_plow
+     - 0.029
+     - 0.076
+     - 0.83
+     - 0.118
+
+The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (19.553 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.09 dB there. The driver stage compresses first at ss_hot (k of 0.86). The bench takes about 5 CPU minutes a corner, within the 8 minutes that the design review budgeted.
+
+With the fault planted, ``signoff sim`` at tt and ss_hot gave a gain error of 0.97 dB and 2.29 dB. The output stage then idles from VB1, whose replica current it shares, so the whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
+
 Design failures
 ---------------
 
@@ -792,10 +862,16 @@ Design failures
 
 18. **S11 of -9.3 dB at the new corners.** Once ss with low passives became a corner, the input match centred for the five locked corners gave -9.3 dB at ss, 85 C with low passives. Fix: the series MIM from 14 to 14.5 um and the shunt inductor from 7.8 to 7.6 nH, chosen from a scan of both at the seven corners on the extracted core.
 
+19. **Model fitted to gain instead of output amplitude.** The first bench divided the G2 phasor by the source phasor before the fit, so the AM-AM fit was handed the stage's gain as its output amplitude and left a 38 dB residual. The residual print showed it. Fix: the output phasor is referred to the source's phase, not divided by its amplitude.
+
+20. **Block runs scaled from the whole amplifier.** The first bench set the block staircases from the spot EMF of the top-level run, so the planted wiring fault also moved the block runs (the driver's AM-PM residual rose to 4.9 degrees) and was caught by only 0.76 dB at tt. Fix: each block deck scales its staircase from its own AC run. The fault's error rose to 0.97 dB at tt and 2.29 dB at ss_hot.
+
+21. **Supply current fitted against the input.** Fitted against the input amplitude, the output stage's current curve put its idle current at 7.0 mA for a 5.8 mA stage, with a worst error of 4.7 mA. The current follows the output swing, which saturates. Fit against the stage's output amplitude, the worst error fell to 0.87 mA.
+
 Margins to watch
 ----------------
 
-On the extracted core the thinnest margins are stress at ss, -40 C with low passives (1.778 V against 1.8 V, on M3), PAE in the worst ss_hot sample (12.73 % against 12 %, 0.07 under the aim), the idle spread (3.6 % against the 4.5 % row) and S11 at ss, 85 C with low passives (-10.28 dB against the stretch row's -10 dB). The model is not built, so none of this has been seen in a burst or a P1dB sweep yet.
+On the extracted core the thinnest margins are stress at ss, -40 C with low passives (1.778 V against 1.8 V, on M3), PAE in the worst ss_hot sample (12.73 % against 12 %, 0.07 under the aim), the idle spread (3.6 % against the 4.5 % row) and S11 at ss, 85 C with low passives (-10.28 dB against the stretch row's -10 dB). The model's P1dB sweep and burst spectrum add no new margin to watch: every transistor point lies within 0.15 dB of the model, and the burst clears the in-band emission limits by 19.6 dB.
 
 The bias generator draws 0.5 to 0.6 mA from VDD (``bias_current`` in ``signoff/bias_gen.toml``), above the 0.25 mA of the plan, because the six-finger replica takes a 337.5 uA copy. DC power stays at most 18.7 mW over the 30 mismatch samples at tt.
 
@@ -823,3 +899,25 @@ Each of these was tried on a copy of ``fairload/`` and ``tests/`` outside the re
      - ``test_ropt_with_choke_drop``, ``test_ropt_without_choke_drop``, ``test_choke_drop_changes_ropt_by_expected_amount``
    * - sign of Rchoke*Idc flipped
      - ``test_ropt_with_choke_drop``, ``test_choke_drop_changes_ropt_by_expected_amount``, ``test_ropt_rejects_headroom_eaten_by_choke``
+
+The same was done for the model, on a copy of ``fairload/model.py``, and ``tests/test_model.py`` with ``tests/test_p1db.py`` failed on every change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change on the copy
+     - tests that failed
+   * - gain doubled in the AM-AM curve
+     - seven tests, among them ``test_rapp_limit_keeps_small_signal_gain`` and ``test_output_power_by_hand``
+   * - small-signal gain without the source's factor of 2
+     - ``test_small_signal_gain_by_hand``
+   * - phase sign swapped in a stage's output
+     - ``test_stage_phases_add``
+   * - AM-PM fit with the measured phase's sign swapped
+     - ``test_phase_fit_keeps_its_sign``, ``test_phase_fit_across_the_wrap``
+   * - expansion term inverted
+     - ``test_expansion_rises_before_compression``
+   * - positivity check of the parameter file dropped
+     - ``test_bad_parameter``
+   * - PAE without the input power
+     - ``test_pae_by_hand``

@@ -1,0 +1,327 @@
+fairload datasheet
+==================
+
+fairload is a 2.44 GHz two-stage class-AB power amplifier driver for SKY130, delivered as a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio. You feed it a constant-envelope carrier of about -16 dBm from 50 ohm, and it delivers about 8 dBm into 50 ohm with under 1 dB of gain compression. It runs from one 1.7 to 1.9 V supply and takes a 50 uA reference current from your bias block. A power-down pin parks it between bursts and it is ready about 150 ns after you release that pin.
+
+The output stage is a cascode whose load line follows Cripps' method as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4). The 22 ohm load takes the output power from current rather than swing, so no device sees more than 1.8 V at 1.9 V and full drive.
+
+Block diagram
+-------------
+
+::
+
+             +-------------+   +----------+   +------------+   +--------------+   +--------------+
+    RFIN --->| input_match |-->|  driver  |-->| interstage |-->| output_stage |-->| output_match |---> RFOUT
+             | series C,   | G1| Rg1, M1, |D1 | 1.5 pF,    | G2| Rg2, M2, M3, |DRN| choke, 2f0   |
+             | shunt L     |   | Ld, Rd   |   | low-pass T |   | replica,     |   | trap, T, DC  |
+             |             |   |          |   |            |   | snubber      |   | block        |
+             +-------------+   +----------+   +------------+   +--------------+   +--------------+
+                    ^ VB1                                          ^ VB2  ^ VCAS
+             +------+----------------------------------------------+------+------+
+    IREF --->|                          bias_gen                                 |
+    PD ----->|   reference pair, PMOS copies, M1 replica, VCAS divider, clamps   |
+             +-------------------------------------------------------------------+
+
+The drawn core is output_stage and bias_gen. The matching networks, the driver and the inductors (lumped models with a Q of 10) are placed outside it, and the figures below assume the inductors and wiring that ``circuits/fairload.sp`` gives.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Function
+   * - RFIN
+     - input
+     - 50 ohm RF input, DC-blocked by a series MIM
+   * - RFOUT
+     - output
+     - 50 ohm RF output, DC-blocked
+   * - VDD
+     - supply
+     - 1.7 to 1.9 V
+   * - VSS
+     - ground
+     - substrate and signal ground
+   * - PD
+     - input
+     - power-down, a CMOS level on VDD. High parks the amplifier, low runs it.
+   * - IREF
+     - input
+     - 50 uA reference current, sourced into the pin by your bias block
+
+The pin currents below come from ``make curves`` (bench ``wakeup_curve``, extracted core, every corner). The PD pin is driven through 200 ohm and IREF from a 50 uA source with 1 Mohm in parallel. Positive currents flow into the pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Pin current
+     - PD high (parked)
+     - PD low (running)
+     - Unit
+   * - PD
+     - 3.4 to 5.1
+     - -10.3 to -7.0
+     - uA
+   * - IREF
+     - 51.7 to 51.9
+     - 50.6 to 50.9
+     - uA
+   * - IREF pin voltage
+     - 0.004 to 0.009
+     - 0.98 to 1.06
+     - V
+   * - VDD
+     - 0.003 to 0.21
+     - 7.8 to 11.8
+     - uA (high), mA (low)
+
+With PD low, current flows out of the PD pin, so your PD driver must sink up to 10.3 uA. With PD high the IREF current is steered to VSS and the pin sits near ground. The reference may keep flowing in power-down, and you can also gate it off, because the amplifier needs it only from PD release onwards. The IREF figures include the 1 Mohm of the test source.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.7
+     - 1.9
+     - V
+   * - Temperature
+     - -40
+     - 85
+     - C
+   * - Carrier frequency
+     - 2.40
+     - 2.48
+     - GHz
+   * - IREF
+     - 50
+     - 50
+     - uA
+   * - Source and load impedance
+     - 50
+     - 50
+     - ohm
+
+The process corners are tt, ss and ff, with the kit's resistor and MIM corners. The figures below hold over the five corners of the specification and two more at ss with low resistors and MIM (-40 C and 85 C, 1.7 V).
+
+Electrical characteristics
+--------------------------
+
+The spot drive is an available input power of 8 dBm less the small-signal S21 of the corner, about -16.4 dBm at tt. Min and max are taken over the seven corners, and typ is the tt corner at 1.8 V and 27 C. The stress row runs at 1.9 V. Every figure marked "extracted core" comes from the last ``make signoff`` (``signoff run signoff/fairload.toml``), which simulates output_stage and bias_gen from their extracted layouts and the other blocks from their schematics. The model row comes from the same run.
+
+.. include:: characteristics.rst
+
+Over 30 fixed-seed mismatch samples, the same run gives S21 of at least 23.94 dB at tt, DC power of at most 18.71 mW at tt, compression of at most 0.78 dB, PAE of at least 12.73 % and output power of at least 7.22 dBm at ss_hot, and a wake-up time of at most 152.2 ns at ss_cold. The output-stage idle current spreads by 3.6 % (sigma over mean) and the driver's by 2.7 % at tt.
+
+Typical curves
+--------------
+
+S-parameters
+^^^^^^^^^^^^
+
+.. figure:: sparams.png
+
+   S11, S21 and S22 from 0.1 to 10 GHz, tt bold and the other six corners thin. Made by ``make curves`` (bench ``sparam_curve``, extracted core).
+
+The amplifier is unconditionally stable from 0.1 to 10 GHz at every corner (K of at least 12.8) and from 10 to 30 GHz (K of at least 6.1e6).
+
+Output power, gain, PAE and AM-PM
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. figure:: p1db.png
+
+   Output power, gain, PAE and AM-PM against available input power, from 25 dB below P1dB to 3 dB past it. The lines are the model and the dots are whole-amplifier transistor runs at five drive levels. Made by ``make p1db``.
+
+``make p1db`` prints P1dB from the model at each corner and compares five whole-amplifier transistor points with it (the spot drive, 10 dB below it, and 2, 4 and 6 dB above it). No point differs from the model by more than 0.5 dB. The worst gain difference is 0.15 dB (10 dB below the spot drive at ss, -40 C with low passives), the worst PAE difference 0.53 points and the worst AM-PM difference 0.95 degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 18 28
+
+   * - Corner
+     - P1dB in (dBm)
+     - P1dB out (dBm)
+     - Small-signal gain (dB)
+     - Worst point, model against transistors (dB)
+   * - tt
+     - -11.90
+     - 11.50
+     - 24.40
+     - 0.040
+   * - ss_cold
+     - -10.34
+     - 10.43
+     - 21.76
+     - 0.087
+   * - ss_hot
+     - -10.50
+     - 8.05
+     - 19.55
+     - 0.042
+   * - ff_cold
+     - -15.47
+     - 13.49
+     - 29.95
+     - 0.064
+   * - ff_hot
+     - -13.31
+     - 11.88
+     - 26.20
+     - 0.085
+   * - ss_cold_plow
+     - -12.44
+     - 11.18
+     - 24.61
+     - 0.150
+   * - ss_hot_plow
+     - -12.23
+     - 9.20
+     - 22.43
+     - 0.118
+
+At the slow corners the gain rises before it compresses (0.24 dB at the spot drive at ss, -40 C, and 0.48 dB with low passives), because the class-AB stages conduct for longer as the drive grows. AM-PM at P1dB is 10.5 to 14.9 degrees. The sweep itself is in ``p1db.csv`` and the points in ``p1db_points.csv``.
+
+Wake-up
+^^^^^^^
+
+.. figure:: wakeup.png
+
+   Output-stage and driver current after PD is released at 300 ns, every corner. Made by ``make curves`` (bench ``wakeup_curve``, extracted core).
+
+The output-stage current settles to within 5 % of its final value 110 to 150 ns after the release, without overshoot. The bias generator first charges VB2 and G2 from ground, which takes at most 47 ns.
+
+Burst spectrum
+^^^^^^^^^^^^^^
+
+.. figure:: burst.png
+
+   Output spectrum of an LE 1 Mb/s burst through the model at the spot drive, at tt and at the worst corner, max hold in 100 kHz bins. The dots are the highest 1 MHz band powers at 2 MHz and at 3 MHz and beyond, to be read against the dashed limits. Made by ``make burst``.
+
+The burst is GFSK with a bandwidth-time product of 0.5 and a modulation index of 0.5: an 8-bit preamble, the advertising access address, and a 37-byte PDU with its 24 CRC bits, all pseudo-random from seed 1. The carrier ramps up over 2 us with a raised-cosine shape before the first bit and down over 2 us after the last, with its phase held. The spectrum is taken at 32 samples per symbol over 100 kHz Hann segments, and each 1 MHz band is the sum of its max-hold bins, as in the test method of the Bluetooth Core Specification (Volume 6, Part A, section 3.2.2, "In-band emission"). Its limits are -20 dBm at 2 MHz and -30 dBm at 3 MHz and beyond.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Carrier, average (dBm)
+     - 2 MHz, max hold (dBm)
+     - 3 MHz and beyond, max hold (dBm)
+   * - tt
+     - 7.93
+     - -41.80
+     - -49.80
+   * - ss_cold_plow (worst)
+     - 8.22
+     - -41.59
+     - -49.56
+
+Both limits hold at every corner, with at least 19.6 dB to spare. The envelope is constant except during the ramps, so the amplifier's AM-AM and AM-PM act only there, and the spectrum is set by the GFSK itself. ``burst.csv`` holds every corner, with the average spectrum's band powers as well.
+
+Drawn core
+^^^^^^^^^^
+
+.. figure:: output_stage.png
+
+   output_stage, 5465 um2. M2 and M3 share one array, with the M2 replica at its edge. Made by ``make layout-plots``.
+
+.. figure:: bias_gen.png
+
+   bias_gen, 2760 um2. Made by ``make layout-plots``.
+
+Both cells have zero DRC errors (Magic full rules and the kit's KLayout deck) and match their schematics in netgen LVS, in the last ``make signoff``.
+
+Power-down
+----------
+
+With PD high the amplifier draws at most 0.21 uA from VDD (ff, 85 C, 1.9 V), against the specification's 10 uA. The gates of M1 and M3 are pulled to ground while their drains stay at VDD, so at 1.9 V these devices hold the whole supply with no current through them. ``make pdstress`` (wake-up deck at 1.9 V, extracted core, every corner) gives these peaks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - State
+     - Peak device voltage
+     - Devices
+   * - PD high
+     - 1.900 V at every corner
+     - M1 from drain to source and from gate to drain, M3 from gate to drain
+   * - At release
+     - 1.907 to 1.910 V
+     - the same devices, while VB1 and VCAS rise and M1's drain rings through its inductor
+
+No bias_gen device exceeds 1.8 V in either state. These voltages are outside the full-drive stress row, which holds 1.8 V at 1.9 V and 3 dB above the spot drive. If your reliability rules hold 1.8 V in power-down too, keep VDD at or below 1.8 V while PD is high.
+
+Using the model
+---------------
+
+``fairload/model.py`` holds a memoryless envelope model of each stage, fitted per corner by the ``model`` bench of ``signoff/fairload.toml``. The driver stage (input match, driver and interstage) maps the source EMF to the G2 voltage, and the output stage (with its match) maps the G2 voltage to RFOUT. For a stage with input amplitude a (peak volts) and output phasor b:
+
+.. code-block:: text
+
+   |b|   = R(g s(a) a)
+   s(a)  = (1 + k u) / (1 + u),              u = (a / a_e)^2
+   R(x)  = x / (1 + (x / b_sat)^(2p))^(1/(2p))
+   arg b = theta + dphi v / (1 + v),         v = (a / a_phi)^q
+   I(a)  = I_idle + I_drive y^2 / sqrt(1 + y^2),   y = |b| / b_i
+
+g and theta are the stage's small-signal gain from its own AC run, so the model holds the small-signal gain at low drive. s(a) lets the gain expand (k above 1) before Rapp's limiter R compresses it, as the class-AB stages do at the slow corners. I(a) is the stage's supply current, which gives the PAE.
+
+Each run of the bench writes ``model_params.json`` in its run folder, and ``make p1db`` collects the runs of every corner under ``build/model/report/spec/model/``. You can use a parameter file as follows:
+
+.. code-block:: python
+
+   from fairload import model
+
+   amplifier = model.load("build/model/report/spec/model/tt_points_1.0/model_params.json")
+   sweep = amplifier.sweep([-30.0, -16.4, -13.0])   # available input power in dBm
+   print(sweep["pout_dbm"], sweep["gain_db"], sweep["pae_pct"], sweep["phase_deg"])
+   pin, pout = amplifier.p1db()
+   out = amplifier(emf)                             # complex envelope, source EMF in peak volts
+
+``model.load`` fails with the file's name and the key at fault if a file is missing, garbled or holds a value that is not a finite number. The model is memoryless, so it holds for envelopes much slower than the bias network (tens of nanoseconds), which a 1 Mb/s burst is. It was fitted from 20 dB below to 8 dB above the spot drive and is not meant for use far outside that range.
+
+On the last ``make signoff``, the model's gain at the spot drive differs from the transistors by at most 0.085 dB (ff_hot). Each fitted curve lies within 0.11 dB (AM-AM) and 0.9 degrees (AM-PM) of its own block run. The bench spends about 5 CPU minutes a corner on its three transients.
+
+What was not simulated
+----------------------
+
+- Noise. ngspice devices are silent in transient, and no noise analysis was run, so the output noise floor and the far-out noise in the receive band are not known.
+- Load mismatch. Every figure is into 50 ohm. Output power, stress and stability into a mismatched antenna (VSWR) were not simulated.
+- ESD. The ports have no ESD protection in the drawn core and none was simulated. Your pad ring must provide it, and its capacitance will detune the input and output matches.
+- The top level and the inductors are not drawn. The inter-block wiring is an estimated capacitance and the inductors are lumped models with a Q of 10. The resistance of the drawn high-current buses is a hand budget of 0.127 ohm from the drawn widths, whose effect on the knee ``make knee`` shows.
+- Thermal effects beyond the ambient temperature of each corner, and ageing.
+
+How the figures were made
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - What it makes
+   * - ``make signoff``
+     - every row of the specification at every corner, and ``build/signoff/fairload`` from which ``make datasheet-tables`` writes ``characteristics.rst``
+   * - ``make curves``
+     - ``sparams.png``, ``wakeup.png`` and the pin currents
+   * - ``make p1db``
+     - the model runs at every corner with transistor points, ``p1db.png``, ``p1db.csv`` and ``p1db_points.csv``
+   * - ``make burst``
+     - ``burst.png`` and ``burst.csv`` from the same model runs
+   * - ``make pdstress``
+     - the power-down device voltages
+   * - ``make layout-plots``
+     - ``output_stage.png`` and ``bias_gen.png``

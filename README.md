@@ -33,7 +33,7 @@ PD ----->|   reference pair, PMOS copies, M1 replica, VCAS divider, clamps   |
 
 ## Results
 
-The tables give the worst value of every row and its corner from the last whole run of `make signoff` (signoff 1.6c, ngspice 45), which ran `signoff run` on `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. The corners are the five locked ones and ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`). fairload ends SIGNOFF OPEN with only model_agreement open, because the model is not built yet, and output_stage and bias_gen end SIGNOFF PASS. Both planted faults are caught: the IREF clamp left out (by powerdown_current) and the VCAS clamp's via left out of the layout (by the LVS of bias_gen).
+The tables give the worst value of every row and its corner from the last whole run of `make signoff` (signoff 1.6c, ngspice 45), which ran `signoff run` on `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. signoff's own table marks these rows "met on the schematic", and its note names the four blocks that stay schematic (input_match, driver, interstage, output_match). The corners are the five locked ones and ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`). All three configurations end SIGNOFF PASS. All three planted faults are caught: the IREF clamp left out (by powerdown_current), the VCAS clamp's via left out of the layout (by the LVS of bias_gen), and the output stage wired to VB1 in the top level (by model_agreement).
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The tables give the worst value of every row and its corner from the last whole 
 | powerdown_current | at most 10 uA | 0.210 uA | ff_hot | extracted |
 | dc_power (30 samples) | at most 40 mW | 18.71 mW | tt sample 30 | extracted |
 | stress (1.9 V, full drive) | at most 1.8 V | 1.778 V | ss_cold_plow | extracted |
-| model_agreement | at most 0.5 dB | not measured | | model not built |
+| model_agreement | at most 0.5 dB | 0.085 dB | ff_hot | model against extracted |
 | s11 (stretch) | at most -10 dB | -10.28 dB | ss_hot_plow | extracted |
 | h2 (stretch) | at most -30 dBc | -32.9 dBc | ss_cold_plow | extracted |
 | h3 (stretch) | at most -30 dBc | -50.9 dBc | ss_hot | extracted |
@@ -75,11 +75,13 @@ The drawn cells, from the same run:
 | output_stage | 5465 | 731 | 0 errors | match | SIGNOFF PASS |
 | bias_gen | 2760 | 338 | 0 errors | match | SIGNOFF PASS |
 
-A whole `make signoff` takes about 4 minutes of wall time and 28 CPU minutes on 8 cores. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budget and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
+The model's sweep and burst run outside CI. `make p1db` gives P1dB of 11.50 dBm out at tt, 8.05 dBm at ss_hot and 13.49 dBm at ff_cold, and every one of its 35 whole-amplifier transistor points lies within 0.15 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.6 dB to spare. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
+
+A whole `make signoff` takes about 19 minutes of wall time and 105 CPU minutes on 8 cores, about three quarters of it in the model bench and its planted fault, which run three transients a corner of about 5 CPU minutes each. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budget and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
 
 ## Set-up
 
-You need ngspice 45, Magic and netgen, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3, the `signoff` command, and a Python with the klayout module (`$PYTHON_EXE` where it has one, otherwise `pip install klayout`). `signoff` is the project's sign-off tool. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice 45, Magic and netgen, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy and matplotlib (`requirements.txt`), the `signoff` command, and a Python with the klayout module (`$PYTHON_EXE` where it has one, otherwise `pip install klayout`). `signoff` is the project's sign-off tool. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up:
 
@@ -96,6 +98,11 @@ While designing, `make sim BENCH=drive CORNER=ss_hot` runs one bench at one corn
 | `make layout-plots` | draws `doc/output_stage.png` and `doc/bias_gen.png` from the GDS |
 | `make crossings` | every bench at the 14 crossings of `benches/crossings.toml`, outside CI |
 | `make pdstress` | peak device voltages with PD high and after its release, at 1.9 V, outside CI |
+| `make p1db` | the model bench at every corner with five transistor points each, then the model's P1dB sweep into `doc/p1db.png`, `doc/p1db.csv` and `doc/p1db_points.csv` |
+| `make burst` | an LE 1 Mb/s burst through the model of every corner, into `doc/burst.png` and `doc/burst.csv` |
+| `make curves` | S-parameters from 0.1 to 10 GHz and the wake-up currents into `doc/sparams.png` and `doc/wakeup.png`, and the pin currents |
+| `make datasheet-tables` | the characteristics table of the datasheet (`doc/characteristics.rst`) from the last `make signoff` |
+| `make datasheet` | every curve and table of the datasheet, after `make signoff` |
 
 ## Layout of the repository
 
@@ -103,8 +110,12 @@ While designing, `make sim BENCH=drive CORNER=ss_hot` runs one bench at one corn
 |---|---|
 | `circuits/` | one block a file and the top level `fairload.sp` |
 | `benches/` | the ngspice testbenches, their post scripts and the crossing corners |
-| `fairload/` | the sizing script, the measurement code and the netlist flattening |
+| `fairload/` | the sizing script, the measurement code, the netlist flattening, the behavioural model, and the P1dB, burst, curve and datasheet scripts |
 | `layout/` | the drawing script of the core and its picture script |
 | `tests/` | unit tests, their inputs in `cases/`, planted faults in `faults/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | design notes, design review and the pictures of the drawn cells |
+| `doc/` | the datasheet, design notes, design review, and the datasheet's plots and tables |
+
+## Logic
+
+The specification asks for no synthesised logic. Power-down is made by the bias generator's transistors (the PD clamps and the IREF sink), which the whole-amplifier benches simulate, so the project has no RTL, no RTL bench or reset test, no flow script and no logic fault.
