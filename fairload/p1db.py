@@ -113,7 +113,7 @@ def draw(results, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(2, 2, figsize=(7.5, 5.2), dpi=100, sharex=True)
+    figure, axes = plt.subplots(2, 2, figsize=(7.5, 5.2), dpi=85, sharex=True)
     panels = (
         ("pout_dbm", "pout_dbm", "Output power (dBm)"),
         ("gain_db", "gain_transistors_db", "Gain (dB)"),
