@@ -1,7 +1,7 @@
 fairload datasheet
 ==================
 
-fairload is a 2.44 GHz two-stage class-AB power amplifier driver for SKY130, delivered as a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio. You feed it a constant-envelope carrier of about -16 dBm from 50 ohm, and it delivers about 8 dBm into 50 ohm with under 1 dB of gain compression. It runs from one 1.7 to 1.9 V supply and takes a 50 uA reference current from your bias block. A power-down pin parks it between bursts and it is ready about 150 ns after you release that pin.
+fairload is a 2.44 GHz two-stage class-AB power amplifier driver for SKY130, delivered as a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio. You feed it a constant-envelope carrier of about -16 dBm from 50 ohm, and it delivers about 8 dBm into 50 ohm with under 1 dB of gain compression. It runs from one 1.7 to 1.9 V supply and takes a 50 uA reference current from your bias block. A power-down pin parks it between bursts and it is ready within 150 ns after you release that pin.
 
 The output stage is a cascode whose load line follows Cripps' method as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4). The 22 ohm load takes the output power from current rather than swing, so no device sees more than 1.8 V at 1.9 V and full drive.
 
@@ -114,7 +114,39 @@ Operating conditions
      - 50
      - ohm
 
-The process corners are tt, ss and ff, with the kit's resistor and MIM corners. The figures below hold over the five corners of the specification and two more at ss with low resistors and MIM (-40 C and 85 C, 1.7 V).
+The figures below hold over seven corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 36
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temp (C)
+     - Resistors and MIM
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold, ss_hot
+     - ss
+     - 1.7
+     - -40, 85
+     - high
+   * - ff_cold, ff_hot
+     - ff
+     - 1.9
+     - -40, 85
+     - low
+   * - ss_cold_plow, ss_hot_plow
+     - ss
+     - 1.7
+     - -40, 85
+     - low
+
+The first five are the specification's. The last two are crossings at which the extracted core first missed the stress aim and the S11 stretch row. Both were mended and kept as corners. ``make crossings`` runs 14 more crossings outside CI. At 1.9 V and 85 C with high resistors and MIM, PAE falls to 11.73 % at ff and 11.99 % at ss, under the specification's 12 %, which is still open.
 
 Electrical characteristics
 --------------------------

@@ -166,14 +166,8 @@ def amplify(amplifier, emf):
 
 # Spectrum
 
-def spectrum_dbm(t, v_out, resolution_hz):
-    """Offset frequencies in Hz and power in dBm per bin of the output phasors.
-
-    The power is the average over the whole record, ramps and guard time
-    included, and the bins sum to exactly that mean power. A longer guard
-    therefore lowers every bin by the same amount. Bins are
-    fs/round(fs/resolution_hz) wide.
-    """
+def _segments(t, v_out, resolution_hz):
+    """Checked output phasors, sample rate and segment length for a resolution."""
     t = np.asarray(t, dtype=float)
     v_out = np.asarray(v_out, dtype=complex)
     if t.ndim != 1 or t.shape != v_out.shape or t.size < 2:
@@ -185,12 +179,23 @@ def spectrum_dbm(t, v_out, resolution_hz):
         raise ValueError("t must be uniformly spaced and increasing")
     if not math.isfinite(resolution_hz) or resolution_hz <= 0:
         raise ValueError(f"resolution_hz must be positive, got {resolution_hz!r}")
-
     fs = 1 / dt.mean()
     segment = round(fs / resolution_hz)
     if segment < 8 or segment > v_out.size:
         raise ValueError(f"resolution_hz {resolution_hz:g} needs {segment} samples per segment, "
                          f"outside 8 to {v_out.size} for this record")
+    return v_out, fs, segment
+
+
+def spectrum_dbm(t, v_out, resolution_hz):
+    """Offset frequencies in Hz and power in dBm per bin of the output phasors.
+
+    The power is the average over the whole record, ramps and guard time
+    included, and the bins sum to exactly that mean power. A longer guard
+    therefore lowers every bin by the same amount. Bins are
+    fs/round(fs/resolution_hz) wide.
+    """
+    v_out, fs, segment = _segments(t, v_out, resolution_hz)
 
     # Hann-windowed Welch estimate, half-overlapped. Detrending must stay off
     # because the carrier sits at DC in baseband and would be removed.
@@ -217,22 +222,7 @@ def peak_hold_dbm(t, v_out, resolution_hz):
     max hold does. Bins are scaled by their noise bandwidth, so that the bins of
     one segment add up to that segment's mean power.
     """
-    t = np.asarray(t, dtype=float)
-    v_out = np.asarray(v_out, dtype=complex)
-    if t.ndim != 1 or t.shape != v_out.shape or t.size < 2:
-        raise ValueError(f"t and v_out must be matching 1-D arrays, got {t.shape} and {v_out.shape}")
-    if not np.all(np.isfinite(v_out)):
-        raise ValueError("v_out contains NaN or inf")
-    dt = np.diff(t)
-    if not np.all(dt > 0) or np.ptp(dt) > 1e-6 * dt.mean():
-        raise ValueError("t must be uniformly spaced and increasing")
-    if not math.isfinite(resolution_hz) or resolution_hz <= 0:
-        raise ValueError(f"resolution_hz must be positive, got {resolution_hz!r}")
-    fs = 1 / dt.mean()
-    segment = round(fs / resolution_hz)
-    if segment < 8 or segment > v_out.size:
-        raise ValueError(f"resolution_hz {resolution_hz:g} needs {segment} samples per segment, "
-                         f"outside 8 to {v_out.size} for this record")
+    v_out, fs, segment = _segments(t, v_out, resolution_hz)
 
     # Density of each segment, in watts per bin
     freqs, _, density = signal.spectrogram(v_out, fs=fs, window="hann", nperseg=segment,
