@@ -817,7 +817,7 @@ Results of ``make p1db`` (the same fit as CI, with the transistor points added):
 
 The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (19.553 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.09 dB there. The driver stage compresses first at ss_hot (k of 0.86). The bench takes about 5 CPU minutes a corner, within the 8 minutes that the design review budgeted.
 
-With the fault planted, ``signoff sim`` at tt and ss_hot gave a gain error of 0.97 dB and 2.29 dB. The output stage then idles from VB1, whose replica current it shares, so the whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
+With the fault planted, ``signoff sim`` at tt and ss_hot gave a gain error of 0.97 dB and 2.29 dB. The output stage then idles from VB1 and its replica shares the driver replica's current, so at tt the output stage idles at 1.27 mA and the driver at 0.58 mA (wakeup bench on the patched copy, against 5.54 mA and 3.78 mA). The whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
 
 Design failures
 ---------------
