@@ -79,6 +79,18 @@ The model's sweep and burst run outside CI. `make p1db` gives P1dB of 11.50 dBm 
 
 A whole `make signoff` takes about 19 minutes of wall time and 105 CPU minutes on 8 cores, about three quarters of it in the model bench and its planted fault, which run three transients a corner of about 5 CPU minutes each. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budget and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
 
+## Release
+
+`signoff run --release` was run on each configuration, on the tree of commit 7f06c6b, whose circuits, benches and configurations are those of this revision:
+
+| configuration | verdict | wall time |
+|---|---|---|
+| `signoff/bias_gen.toml` | SIGNOFF PASS | under 1 minute |
+| `signoff/output_stage.toml` | SIGNOFF PASS | under 1 minute |
+| `signoff/fairload.toml` | SIGNOFF PASS (spec 22 of 22, faults 2 of 2) | 20 minutes |
+
+One row stays in `signoff/pending`, the project's own: PAE at two crossings outside the configurations' corners (1.9 V, 85 C, high resistors and MIM) is 11.73 % at ff and 11.99 % at ss, against 12 %. It is not a row of any configuration, so the release bars do not see it, and it is still open.
+
 ## Set-up
 
 You need ngspice 45, Magic and netgen, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy and matplotlib (`requirements.txt`), the `signoff` command, and a Python with the klayout module (`$PYTHON_EXE` where it has one, otherwise `pip install klayout`). `signoff` is the project's sign-off tool. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
