@@ -111,6 +111,19 @@ def level_fits(vectors, names, ends_ns, currents=()):
     return {k: np.array(v) for k, v in phasors.items()}, {k: np.array(v) for k, v in means.items()}
 
 
+def run_block(folder, root, deck, levels_db, names, currents, **values):
+    """Run a block deck's staircase and read back its AC phasor, reference and levels."""
+    corners, ends = staircase([10 ** (db / 20) for db in levels_db], FIRST_NS, STEP_NS)
+    write_levels(folder, corners, ends[-1], **values)
+    run_deck(folder, root, deck)
+    stem = os.path.join(folder, deck.replace(".sp", ""))
+    small = read_phasor(stem + "_ac.txt")
+    reference = read_number(stem + "_ref.txt")
+    vectors, _ = measure.read_raw(stem + ".raw")
+    phasors, means = level_fits(vectors, names, ends, currents)
+    return small, reference, phasors, means
+
+
 def source_phasor(amplitude):
     """The staircase source is a sine, which is -j times its amplitude as a phasor."""
     return -1j * np.asarray(amplitude, dtype=float)
@@ -156,26 +169,16 @@ def main():
     gain_transistors = transistor_points[0]["gain_db"]
 
     # Output stage, G2 to RFOUT, fed through the interstage
-    corners, ends = staircase([10 ** (db / 20) for db in OUTPUT_LEVELS_DB], FIRST_NS, STEP_NS)
-    write_levels(folder, corners, ends[-1], model_vout_ref=VOUT_REF)
-    run_deck(folder, root, "model_output.sp")
-    small = read_phasor(os.path.join(folder, "model_output_ac.txt"))
-    g2_ref = read_number(os.path.join(folder, "model_output_ref.txt"))
-    vectors, _ = measure.read_raw(os.path.join(folder, "model_output.raw"))
-    phasors, currents = level_fits(vectors, ["v(g2)", "v(rfout)"], ends, ["i(voutput)"])
+    small, g2_ref, phasors, currents = run_block(folder, root, "model_output.sp", OUTPUT_LEVELS_DB,
+                                                 ["v(g2)", "v(rfout)"], ["i(voutput)"], model_vout_ref=VOUT_REF)
     a2 = np.abs(phasors["v(g2)"])
     order = np.argsort(a2)
     b2 = phasors["v(rfout)"] * np.exp(-1j * np.angle(phasors["v(g2)"]))
     output, output_errors = model.fit_stage(a2[order], b2[order], small, currents["i(voutput)"][order])
 
     # Driver stage, source EMF to G2, loaded by the output stage
-    corners, ends = staircase([10 ** (db / 20) for db in DRIVER_LEVELS_DB], FIRST_NS, STEP_NS)
-    write_levels(folder, corners, ends[-1], model_g2_ref=g2_ref)
-    run_deck(folder, root, "model_driver.sp")
-    small = read_phasor(os.path.join(folder, "model_driver_ac.txt"))
-    emf_ref = read_number(os.path.join(folder, "model_driver_ref.txt"))
-    vectors, _ = measure.read_raw(os.path.join(folder, "model_driver.raw"))
-    phasors, currents = level_fits(vectors, ["v(g2)"], ends, ["i(vdriver)", "i(vbias)", "i(virefsup)"])
+    small, emf_ref, phasors, currents = run_block(folder, root, "model_driver.sp", DRIVER_LEVELS_DB, ["v(g2)"],
+                                                  ["i(vdriver)", "i(vbias)", "i(virefsup)"], model_g2_ref=g2_ref)
     a1 = emf_ref * 10 ** (np.array(DRIVER_LEVELS_DB) / 20)
     b1 = a1 * phasors["v(g2)"] / source_phasor(a1)
     driver, driver_errors = model.fit_stage(a1, b1, small, currents["i(vdriver)"])
