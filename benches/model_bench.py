@@ -22,10 +22,10 @@ EDGE_NS = 0.5
 # driver's is the EMF that gives that G2 amplitude, so the block runs need nothing from
 # the top level.
 VOUT_REF = math.sqrt(2 * 50 * 10 ** (8 / 10) * 1e-3)
-DRIVER_LEVELS_DB = (-20.0, -12.0, -6.0, -3.0, 0.0, 2.0, 4.0, 6.0, 8.0)
-OUTPUT_LEVELS_DB = (-20.0, -12.0, -6.0, -3.0, 0.0, 2.0, 4.0, 6.0, 8.0, 10.0)
-FIRST_NS = 40.0
-STEP_NS = 30.0
+DRIVER_LEVELS_DB = (-20.0, -6.0, -3.0, 0.0, 2.0, 4.0, 6.0, 8.0)
+OUTPUT_LEVELS_DB = (-20.0, -6.0, -3.0, 0.0, 2.0, 4.0, 6.0, 8.0, 10.0)
+FIRST_NS = 35.0
+STEP_NS = 25.0
 
 # The spot drive is held as long as in the drive bench. The levels after it are
 # the transistor points of make p1db, run only when the points parameter is set.
