@@ -107,8 +107,8 @@
      - uA
      - extracted core
    * - Model gain error at the spot drive
-     - 0.013
-     - 0.040
+     - 0.003
+     - 0.035
      - 0.085
      - dB
      - model

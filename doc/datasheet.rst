@@ -151,7 +151,7 @@ The first five are the specification's. The last two are crossings at which the 
 Electrical characteristics
 --------------------------
 
-The spot drive is an available input power of 8 dBm less the small-signal S21 of the corner, about -16.4 dBm at tt. Min and max are taken over the seven corners, and typ is the tt corner at 1.8 V and 27 C. The stress row runs at 1.9 V. Every figure marked "extracted core" comes from the last ``make signoff`` (``signoff run signoff/fairload.toml``), which simulates output_stage and bias_gen from their extracted layouts and the other blocks from their schematics. The model row comes from the same run.
+The spot drive is an available input power of 8 dBm less the small-signal S21 of the corner, about -16.4 dBm at tt. Min and max are taken over the seven corners, and typ is the tt corner at 1.8 V and 27 C. The stress row runs at 1.9 V. Every figure marked "extracted core" comes from the last whole sign-off run (``signoff run --release signoff/fairload.toml``, which runs every check of ``make signoff``), which simulates output_stage and bias_gen from their extracted layouts and the other blocks from their schematics. The model row comes from the same run.
 
 .. include:: characteristics.rst
 
@@ -176,7 +176,7 @@ Output power, gain, PAE and AM-PM
 
    Output power, gain, PAE and AM-PM against available input power, from 25 dB below P1dB to 3 dB past it. The lines are the model and the dots are whole-amplifier transistor runs at five drive levels. Made by ``make p1db``.
 
-``make p1db`` prints P1dB from the model at each corner and compares five whole-amplifier transistor points with it (the spot drive, 10 dB below it, and 2, 4 and 6 dB above it). No point differs from the model by more than 0.5 dB. The worst gain difference is 0.15 dB (10 dB below the spot drive at ss, -40 C with low passives), the worst PAE difference 0.53 points and the worst AM-PM difference 0.95 degrees.
+``make p1db`` prints P1dB from the model at each corner and compares five whole-amplifier transistor points with it (the spot drive, 10 dB below it, and 2, 4 and 6 dB above it). No point differs from the model by more than 0.5 dB. The worst gain difference is 0.16 dB (10 dB below the spot drive at ss, -40 C with low passives), the worst PAE difference 0.52 points and the worst AM-PM difference 1.1 degrees.
 
 .. list-table::
    :header-rows: 1
@@ -188,42 +188,42 @@ Output power, gain, PAE and AM-PM
      - Small-signal gain (dB)
      - Worst point, model against transistors (dB)
    * - tt
-     - -11.90
-     - 11.50
+     - -11.89
+     - 11.51
      - 24.40
-     - 0.040
+     - 0.036
    * - ss_cold
-     - -10.34
+     - -10.33
      - 10.43
      - 21.76
-     - 0.087
+     - 0.126
    * - ss_hot
-     - -10.50
-     - 8.05
+     - -10.48
+     - 8.07
      - 19.55
-     - 0.042
+     - 0.041
    * - ff_cold
      - -15.47
      - 13.49
      - 29.95
-     - 0.064
+     - 0.067
    * - ff_hot
-     - -13.31
-     - 11.88
+     - -13.30
+     - 11.89
      - 26.20
      - 0.085
    * - ss_cold_plow
-     - -12.44
+     - -12.43
      - 11.18
      - 24.61
-     - 0.150
+     - 0.160
    * - ss_hot_plow
-     - -12.23
-     - 9.20
+     - -12.24
+     - 9.19
      - 22.43
-     - 0.118
+     - 0.124
 
-At the slow corners the gain rises before it compresses (0.24 dB at the spot drive at ss, -40 C, and 0.48 dB with low passives), because the class-AB stages conduct for longer as the drive grows. AM-PM at P1dB is 10.5 to 14.9 degrees. The sweep itself is in ``p1db.csv`` and the points in ``p1db_points.csv``.
+At the slow corners the gain rises before it compresses (0.24 dB at the spot drive at ss, -40 C, and 0.48 dB with low passives), because the class-AB stages conduct for longer as the drive grows. AM-PM at P1dB is 10.7 to 14.9 degrees. The sweep itself is in ``p1db.csv`` and the points in ``p1db_points.csv``.
 
 Wake-up
 ^^^^^^^
@@ -254,7 +254,7 @@ The burst is GFSK with a bandwidth-time product of 0.5 and a modulation index of
    * - tt
      - 7.93
      - -41.80
-     - -49.80
+     - -49.81
    * - ss_cold_plow (worst)
      - 8.22
      - -41.59
@@ -273,7 +273,7 @@ Drawn core
 
    bias_gen, 2760 um2. Made by ``make layout-plots``.
 
-Both cells have zero DRC errors (Magic full rules and the kit's KLayout deck) and match their schematics in netgen LVS, in the last ``make signoff``.
+Both cells have zero DRC errors (Magic full rules and the kit's KLayout deck) and match their schematics in netgen LVS, in the last sign-off run.
 
 Power-down
 ----------
@@ -325,7 +325,7 @@ Each run of the bench writes ``model_params.json`` in its run folder, and ``make
 
 ``model.load`` fails with the file's name and the key at fault if a file is missing, garbled or holds a value that is not a finite number. The model is memoryless, so it holds for envelopes much slower than the bias network (tens of nanoseconds), which a 1 Mb/s burst is. It was fitted from 20 dB below to 8 dB above the spot drive and is not meant for use far outside that range.
 
-On the last ``make signoff``, the model's gain at the spot drive differs from the transistors by at most 0.085 dB (ff_hot). Each fitted curve lies within 0.11 dB (AM-AM) and 0.9 degrees (AM-PM) of its own block run. The bench spends about 5 CPU minutes a corner on its three transients.
+On the last sign-off run, the model's gain at the spot drive differs from the transistors by at most 0.085 dB (ff_hot). Each fitted curve lies within 0.11 dB (AM-AM) and 0.9 degrees (AM-PM) of its own block run. The bench spends about 4 CPU minutes a corner on its three transients.
 
 What was not simulated
 ----------------------

@@ -761,13 +761,13 @@ Behavioural model
    * - deck
      - what it runs
    * - ``model_output.sp``
-     - output stage and match into 50 ohm, fed through the interstage from 50 ohm so that G2 sees about the amplifier's network at the harmonics. Ten G2 levels from 20 dB below to 10 dB above the amplitude that gives 8 dBm at the stage's small-signal gain.
+     - output stage and match into 50 ohm, fed through the interstage from 50 ohm so that G2 sees about the amplifier's network at the harmonics. Nine G2 levels from 20 dB below to 10 dB above the amplitude that gives 8 dBm at the stage's small-signal gain.
    * - ``model_driver.sp``
-     - input match, driver and interstage from 50 ohm, loaded by the output stage, its match and 50 ohm. Nine levels from 20 dB below to 8 dB above the EMF that reaches the G2 reference at the small-signal gain.
+     - input match, driver and interstage from 50 ohm, loaded by the output stage, its match and 50 ohm. Eight levels from 20 dB below to 8 dB above the EMF that reaches the G2 reference at the small-signal gain.
    * - ``model_spot.sp``
      - the whole amplifier through ``circuits/fairload.sp`` at the spot drive, held 60 ns as in the drive bench, and with ``--at points=1`` four more levels for ``make p1db``.
 
-The block decks wire the blocks themselves, with the top level's wire loads, and scale their staircases from their own AC runs. A wiring slip in the top level therefore moves the spot run and not the fit, which is what the planted fault ``output_stage_on_vb1`` relies on. Each level is held 30 ns (the first 40 ns) and fitted over its last ten cycles. After a step the G2 bias recovers with a time constant of about 10 ns, because the gate network rectifies and recharges through Rfeed. At 15 ns the output was still 2 % low, and at 30 ns the error is about 0.02 dB.
+The block decks wire the blocks themselves, with the top level's wire loads, and scale their staircases from their own AC runs. A wiring slip in the top level therefore moves the spot run and not the fit, which is what the planted fault ``output_stage_on_vb1`` relies on. Each level is held 25 ns (the first 35 ns) and fitted over its last ten cycles. After a step the G2 bias recovers with a time constant of about 10 ns, because the gate network rectifies and recharges through Rfeed, and at 15 ns the output was still 2 % low. The bench first held 30 ns with one more level a stage (-12 dB). Going to 25 ns and dropping that level moved the spot-drive gain error by at most 0.01 dB at any corner and cut the bench by a quarter.
 
 Results of ``make p1db`` (the same fit as CI, with the transistor points added):
 
@@ -780,44 +780,44 @@ Results of ``make p1db`` (the same fit as CI, with the transistor points added):
      - worst AM-PM fit (degrees)
      - worst of five transistor points (dB)
    * - tt
-     - 0.040
-     - 0.107
-     - 0.21
-     - 0.040
+     - 0.035
+     - 0.073
+     - 0.22
+     - 0.036
    * - ss_cold
-     - 0.018
-     - 0.082
+     - 0.009
+     - 0.085
      - 0.21
-     - 0.087
+     - 0.126
    * - ss_hot
-     - 0.013
-     - 0.058
-     - 0.39
-     - 0.042
+     - 0.003
+     - 0.059
+     - 0.38
+     - 0.041
    * - ff_cold
-     - 0.032
-     - 0.101
+     - 0.031
+     - 0.103
      - 0.33
-     - 0.064
+     - 0.067
    * - ff_hot
      - 0.085
-     - 0.087
-     - 0.23
+     - 0.048
+     - 0.22
      - 0.085
    * - ss_cold_plow
-     - 0.042
-     - 0.089
-     - 0.87
-     - 0.150
+     - 0.046
+     - 0.091
+     - 0.86
+     - 0.160
    * - ss_hot_plow
-     - 0.029
-     - 0.076
-     - 0.83
-     - 0.118
+     - 0.035
+     - 0.075
+     - 0.82
+     - 0.124
 
-The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (19.553 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.09 dB there. The driver stage compresses first at ss_hot (k of 0.86). The bench takes about 5 CPU minutes a corner, within the 8 minutes that the design review budgeted.
+The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (19.553 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.1 dB there. The driver stage compresses first at ss_hot (k of 0.90). The bench takes about 4 CPU minutes a corner, within the 8 minutes that the design review budgeted.
 
-With the fault planted, ``signoff sim`` at tt and ss_hot gave a gain error of 0.97 dB and 2.29 dB. The output stage then idles from VB1 and its replica shares the driver replica's current, so at tt the output stage idles at 1.27 mA and the driver at 0.58 mA (wakeup bench on the patched copy, against 5.54 mA and 3.78 mA). The whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
+With the fault planted, the last sign-off run's fault check gave a gain error of 0.31 dB at ff_cold, 0.58 dB at ff_hot and 0.85 to 2.30 dB at the other five corners (0.96 dB at tt), so the row fails. The output stage then idles from VB1 and its replica shares the driver replica's current, so at tt the output stage idles at 1.27 mA and the driver at 0.58 mA (wakeup bench on the patched copy, against 5.54 mA and 3.78 mA). The whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
 
 Design failures
 ---------------

@@ -33,7 +33,7 @@ PD ----->|   reference pair, PMOS copies, M1 replica, VCAS divider, clamps   |
 
 ## Results
 
-The tables give the worst value of every row and its corner from the last whole run of `make signoff` (signoff 1.6c, ngspice 45), which ran `signoff run` on `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. signoff's own table marks these rows "met on the schematic", and its note names the four blocks that stay schematic (input_match, driver, interstage, output_match). The corners are the five locked ones and ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`). All three configurations end SIGNOFF PASS. All three planted faults are caught: the IREF clamp left out (by powerdown_current), the VCAS clamp's via left out of the layout (by the LVS of bias_gen), and the output stage wired to VB1 in the top level (by model_agreement).
+The tables give the worst value of every row and its corner from the last whole run (signoff 1.6c, ngspice 45), `signoff run --release` on `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`, which runs every check of `make signoff` and the release bars. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. signoff's own table marks these rows "met on the schematic", and its note names the four blocks that stay schematic (input_match, driver, interstage, output_match). The corners are the five locked ones and ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`). All three configurations end SIGNOFF PASS. All three planted faults are caught: the IREF clamp left out (by powerdown_current), the VCAS clamp's via left out of the layout (by the LVS of bias_gen), and the output stage wired to VB1 in the top level (by model_agreement).
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
@@ -75,19 +75,19 @@ The drawn cells, from the same run:
 | output_stage | 5465 | 731 | 0 errors | match | SIGNOFF PASS |
 | bias_gen | 2760 | 338 | 0 errors | match | SIGNOFF PASS |
 
-The model's sweep and burst run outside CI. `make p1db` gives P1dB of 11.50 dBm out at tt, 8.05 dBm at ss_hot and 13.49 dBm at ff_cold, and every one of its 35 whole-amplifier transistor points lies within 0.15 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.6 dB to spare. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
+The model's sweep and burst run outside CI. `make p1db` gives P1dB of 11.51 dBm out at tt, 8.07 dBm at ss_hot and 13.49 dBm at ff_cold, and every one of its 35 whole-amplifier transistor points lies within 0.16 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.6 dB to spare. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
 
-A whole `make signoff` takes about 19 minutes of wall time and 105 CPU minutes on 8 cores, about three quarters of it in the model bench and its planted fault, which run three transients a corner of about 5 CPU minutes each. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budget and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
+The release run of the three configurations took 16 minutes of wall time on 8 cores, and clean-clone CI with an empty HOME (`.ci/run`, which also installs the Python packages, runs the tests and draws the core) took @CITIME@. About two thirds of the CPU time goes to the model bench and its planted fault, which run three transients a corner of about 4 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budget and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
 
 ## Release
 
-`signoff run --release` was run on each configuration, on the tree of commit 7f06c6b, whose circuits, benches and configurations are those of this revision:
+`signoff run --release` was run on each configuration on the tree of commit db39f4d, whose circuits, benches and configurations are those of this revision. Its run is the one the results above come from.
 
 | configuration | verdict | wall time |
 |---|---|---|
 | `signoff/bias_gen.toml` | SIGNOFF PASS | under 1 minute |
 | `signoff/output_stage.toml` | SIGNOFF PASS | under 1 minute |
-| `signoff/fairload.toml` | SIGNOFF PASS (spec 22 of 22, faults 2 of 2) | 20 minutes |
+| `signoff/fairload.toml` | SIGNOFF PASS (spec 22 of 22, faults 2 of 2) | 15 minutes |
 
 One row stays in `signoff/pending`, the project's own: PAE at two crossings outside the configurations' corners (1.9 V, 85 C, high resistors and MIM) is 11.73 % at ff and 11.99 % at ss, against 12 %. It is not a row of any configuration, so the release bars do not see it, and it is still open.
 
