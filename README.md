@@ -77,7 +77,7 @@ The drawn cells, from the same run:
 
 The model's sweep and burst run outside CI. `make p1db` gives P1dB of 11.51 dBm out at tt, 8.07 dBm at ss_hot and 13.49 dBm at ff_cold, and every one of its 35 whole-amplifier transistor points lies within 0.16 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.6 dB to spare. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
 
-The release run of the three configurations took 16 minutes of wall time on 8 cores, and clean-clone CI with an empty HOME (`.ci/run`, which also installs the Python packages, runs the tests and draws the core) took @CITIME@. About two thirds of the CPU time goes to the model bench and its planted fault, which run three transients a corner of about 4 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budget and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
+The release run of the three configurations took 16 minutes of wall time on 8 cores, and clean-clone CI with an empty HOME (`.ci/run`, which also installs the Python packages, runs the tests and draws the core) took 14 minutes 41 seconds and 82 CPU minutes. About 70 % of the CPU time goes to the model bench and its planted fault, which run three transients a corner of about 4 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budget and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
 
 ## Release
 
