@@ -73,26 +73,15 @@ def run_deck(folder, root, name):
         raise model.ModelError(f"{name} failed (exit {status.returncode}), log ends:\n{tail}")
 
 
-def read_number(path):
-    fields = measure.read_text(path).split()
-    try:
-        value = float(fields[0]) if len(fields) == 1 else math.nan
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value) or value <= 0:
-        raise model.ModelError(f"{path}: expected one positive number, got {fields!r}")
+def read_reference(path):
+    (value,) = measure.read_numbers(path, ("reference amplitude",))
+    if value <= 0:
+        raise model.ModelError(f"{path}: reference amplitude {value!r} is not positive")
     return value
 
 
 def read_phasor(path):
-    fields = measure.read_text(path).split()
-    try:
-        values = [float(field) for field in fields]
-    except ValueError:
-        raise model.ModelError(f"{path}: unparsed values {fields!r}") from None
-    if len(values) != 2 or not all(math.isfinite(v) for v in values):
-        raise model.ModelError(f"{path}: expected a real and an imaginary part, got {fields!r}")
-    return complex(values[0], values[1])
+    return complex(*measure.read_numbers(path, ("real part", "imaginary part")))
 
 
 def level_fits(vectors, names, ends_ns, currents=()):
@@ -118,7 +107,7 @@ def run_block(folder, root, deck, levels_db, names, currents, **values):
     run_deck(folder, root, deck)
     stem = os.path.join(folder, deck.replace(".sp", ""))
     small = read_phasor(stem + "_ac.txt")
-    reference = read_number(stem + "_ref.txt")
+    reference = read_reference(stem + "_ref.txt")
     vectors, _ = measure.read_raw(stem + ".raw")
     phasors, means = level_fits(vectors, names, ends, currents)
     return small, reference, phasors, means

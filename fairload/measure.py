@@ -24,11 +24,11 @@ def read_text(path):
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
 
 
-def read_drive_record(path):
-    """Read the S21 in dB, Pavs in dBm and source EMF in volts that a drive deck wrote."""
+def read_numbers(path, names):
+    """Read exactly one finite number for each of names from a text file a deck wrote."""
     fields = read_text(path).split()
-    if len(fields) != 3:
-        raise MeasureError(f"{os.fspath(path)}: expected S21, Pavs and EMF, got {fields!r}")
+    if len(fields) != len(names):
+        raise MeasureError(f"{os.fspath(path)}: expected {', '.join(names)}, got {fields!r}")
     try:
         values = tuple(float(field) for field in fields)
     except ValueError:
@@ -36,6 +36,11 @@ def read_drive_record(path):
     if not all(math.isfinite(value) for value in values):
         raise MeasureError(f"{os.fspath(path)}: values are not finite {fields!r}")
     return values
+
+
+def read_drive_record(path):
+    """Read the S21 in dB, Pavs in dBm and source EMF in volts that a drive deck wrote."""
+    return read_numbers(path, ("S21", "Pavs", "EMF"))
 
 
 # Raw files

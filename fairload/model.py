@@ -11,13 +11,13 @@ R_SOURCE = 50.0
 R_LOAD = 50.0
 STAGES = ("driver", "output")
 
-# Stage parameters as written to a parameter file, with their bounds
+# Stage parameters as written to a parameter file
 AMAM_KEYS = ("gain", "expansion", "a_expansion", "b_saturation", "smoothness")
 AMPM_KEYS = ("phase_deg", "pm_deg", "a_pm", "pm_order")
 SUPPLY_KEYS = ("i_idle", "i_drive", "b_current")
 STAGE_KEYS = AMAM_KEYS + AMPM_KEYS + SUPPLY_KEYS
 POSITIVE_KEYS = ("gain", "expansion", "a_expansion", "b_saturation", "smoothness",
-                 "a_pm", "pm_order", "i_idle", "b_current")
+                 "a_pm", "pm_order", "i_idle", "b_current", "vdd")
 
 
 class ModelError(ValueError):
@@ -92,12 +92,15 @@ class Amplifier:
     f0: float = 2.44e9
     notes: dict = field(default_factory=dict)
 
+    def _cascade(self, emf):
+        """G2 and output phasors for complex source EMF phasors."""
+        emf = np.asarray(emf, dtype=complex)
+        g2 = self.driver.output(np.abs(emf)) * np.exp(1j * np.angle(emf))
+        return g2, self.output.output(np.abs(g2)) * np.exp(1j * np.angle(g2))
+
     def output_phasor(self, emf):
         """Output phasors for complex source EMF phasors, as a memoryless envelope model."""
-        emf = np.asarray(emf, dtype=complex)
-        a1 = np.abs(emf)
-        g2 = self.driver.output(a1) * np.exp(1j * np.angle(emf))
-        return self.output.output(np.abs(g2)) * np.exp(1j * np.angle(g2))
+        return self._cascade(emf)[1]
 
     __call__ = output_phasor
 
@@ -110,8 +113,7 @@ class Amplifier:
         pavs_dbm = np.atleast_1d(np.asarray(pavs_dbm, dtype=float))
         pavs_w = 1e-3 * 10 ** (pavs_dbm / 10)
         emf = np.sqrt(8 * R_SOURCE * pavs_w)
-        g2 = self.driver.output(emf)
-        out = self.output.output(np.abs(g2)) * np.exp(1j * np.angle(g2))
+        g2, out = self._cascade(emf)
         pout_w = np.abs(out) ** 2 / (2 * R_LOAD)
         pdc_w = self.vdd * (self.i_bias + self.driver.current(emf) + self.output.current(np.abs(g2)))
         return {
@@ -204,7 +206,7 @@ def fit_ampm(a, phase_deg, theta_deg):
 
     a, phase_deg = _check_curve(a, phase_deg, "AM-PM", positive=False)
     span = (float(a.min()), float(a.max()))
-    shift = _wrap_deg(phase_deg - theta_deg)
+    shift = wrap_deg(phase_deg - theta_deg)
 
     def residual(x):
         v = (a / math.exp(x[1])) ** math.exp(x[2])
@@ -268,7 +270,8 @@ def fit_stage(a, b_phasor, small_signal, current):
     return stage, {"amam_db": amam_error, "ampm_deg": ampm_error, "current_a": current_error}
 
 
-def _wrap_deg(angle):
+def wrap_deg(angle):
+    """Angle in degrees folded into -180 to 180."""
     return (np.asarray(angle, dtype=float) + 180.0) % 360.0 - 180.0
 
 
@@ -329,13 +332,10 @@ def load(path):
         if not isinstance(table, dict):
             raise ModelError(f"{path}: no {name} stage")
         built[name] = Stage(**{key: number(table, key, name) for key in STAGE_KEYS})
-    vdd = number(record, "vdd", "file")
-    if vdd <= 0:
-        raise ModelError(f"{path}: file.vdd must be positive ({vdd!r})")
     return Amplifier(
         driver=built["driver"],
         output=built["output"],
-        vdd=vdd,
+        vdd=number(record, "vdd", "file"),
         i_bias=number(record, "i_bias", "file"),
         corner=str(record.get("corner", "")),
         f0=number(record, "f0_hz", "file"),

@@ -58,7 +58,7 @@ def corner_sweep(amplifier):
     pavs = np.arange(pin1 - BACKOFF_DB, pin1 + PAST_DB + STEP_DB / 2, STEP_DB)
     sweep = amplifier.sweep(pavs)
     small_phase = float(amplifier.sweep([pin1 - 40.0])["phase_deg"][0])
-    sweep["am_pm_deg"] = (sweep["phase_deg"] - small_phase + 180.0) % 360.0 - 180.0
+    sweep["am_pm_deg"] = model.wrap_deg(sweep["phase_deg"] - small_phase)
     return sweep, pin1, pout1, small_phase
 
 
@@ -75,7 +75,7 @@ def compare(amplifier, points, small_phase):
             "error_db": gain - point["gain_db"],
             "pae_transistors_pct": point["pae_pct"],
             "pae_model_pct": float(predicted["pae_pct"][0]),
-            "am_pm_transistors_deg": (point["phase_deg"] - small_phase + 180.0) % 360.0 - 180.0,
+            "am_pm_transistors_deg": float(model.wrap_deg(point["phase_deg"] - small_phase)),
             "miss": abs(gain - point["gain_db"]) > POINT_BOUND_DB,
         })
     return rows

@@ -90,7 +90,7 @@ def test_phase_fit_keeps_its_sign(sign):
 def test_phase_fit_across_the_wrap():
     truth = stage(phase_deg=175.0, pm_deg=10.0)
     a = levels()
-    (dphi, _, _), worst = model.fit_ampm(a, model._wrap_deg(truth.phase_deg_at(a)), truth.phase_deg)
+    (dphi, _, _), worst = model.fit_ampm(a, model.wrap_deg(truth.phase_deg_at(a)), truth.phase_deg)
     assert dphi == pytest.approx(10.0, abs=0.5)
     assert worst < 0.05
 
