@@ -51,11 +51,9 @@ crossings:
 	cat $(CONFIG) benches/crossings.toml > build/crossings/fairload.toml
 	signoff run build/crossings/fairload.toml --only spec --out build/crossings/report
 
-# Device voltages with PD high and at release, at 1.9 V and every corner, outside CI
+# Device voltages with PD high and at release, at 1.9 V and every corner
 pdstress:
-	mkdir -p build/pdstress
-	cat $(CONFIG) benches/pdstress.toml > build/pdstress/fairload.toml
-	signoff sim build/pdstress/fairload.toml pdstress --out build/pdstress/report $(SIM_FLAGS)
+	signoff sim $(CONFIG) pdstress --out build/pdstress/report $(SIM_FLAGS)
 
 # Model runs at every corner, with the transistor points of the P1dB sweep
 MODEL_RUNS := build/model/report

@@ -27,8 +27,12 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     mos = devices(folder)
     vectors, _ = measure.read_raw(os.path.join(folder, "pdstress.raw"))
+    peaks = []
     for figure, (start, stop) in WINDOWS.items():
-        report(figure.removesuffix("_peak_v"), window(vectors, start, stop), mos, figure)
+        peaks.append(report(figure.removesuffix("_peak_v"), window(vectors, start, stop), mos, figure))
+
+    # Judge both states together
+    print(f"peak_v = {max(peaks):.4f}")
 
 
 if __name__ == "__main__":

@@ -24,6 +24,7 @@ def report(tag, vectors, mos, figure):
         print(f"{tag}: {name} vds {peaks['vds']:.3f} vgd {peaks['vgd']:.3f} vgs {peaks['vgs']:.3f}")
     print(f"{tag}: worst device {stress.device} ({stress.kind})")
     print(f"{figure} = {stress.value:.4f}")
+    return stress.value
 
 
 def main():

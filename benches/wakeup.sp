@@ -22,7 +22,7 @@ xdut rfin rfout vdd 0 pd iref fairload
 
 .control
 set num_threads=1
-save vdd virefsup#branch vdd#branch xdut.drn xdut.xmatch.xlch.mid xdut.vb2 xdut.g2 pd
+save vdd virefsup#branch vdd#branch vpd#branch xdut.drn xdut.xmatch.xlch.mid xdut.vb2 xdut.g2 pd
 save @m.xdut.xdriver.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 0.2n 800n 0 0.5n
 
@@ -31,6 +31,11 @@ meas tran ivdd_pd avg i(vdd) from=200n to=290n
 meas tran iiref_pd avg i(virefsup) from=200n to=290n
 let ipd_ua = -ivdd_pd*1e6
 let iref_pd_ua = -iiref_pd*1e6
+
+* PD pin current from the host's PD driver, and the pins that the host supplies
+meas tran ipdpin_pd avg i(vpd) from=200n to=290n
+let pdpin_pd_ua = -ipdpin_pd*1e6
+let ipins_ua = ipd_ua + pdpin_pd_ua
 
 * Output-stage current across the choke's series resistance
 let rchoke = @r.xdut.xmatch.xlch.r1[resistance]
@@ -70,6 +75,8 @@ meas tran g2_peak_v max v(xdut.g2) from=300n to=800n
 
 echo "ipd_ua = $&ipd_ua"
 echo "iref_pd_ua = $&iref_pd_ua"
+echo "pdpin_pd_ua = $&pdpin_pd_ua"
+echo "ipins_ua = $&ipins_ua"
 echo "settle_ns = $&settle_ns"
 echo "overshoot_pct = $&overshoot_pct"
 echo "pdc_mw = $&pdc_mw"
