@@ -1,6 +1,9 @@
 * Cascoded output stage
 
-.subckt output_stage g2 drn vb2 vcas vss
+.subckt output_stage g2 drn vb2 vcas vdd vss
+
+* vdd only biases M3's deep n-well. With PD high VCAS falls to 0 V while mid floats
+* up to 0.95 V, so a well on VCAS would forward-bias the isolated p-well junction.
 
 * Gate resistor Rg2, six 101 ohm strips in parallel (about 17 ohm).
 * Each strip is 0.51 um long because Magic trims 0.08 um from both ends of a drawn body.
@@ -35,7 +38,8 @@ xcsn nsn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * M2 replica, six fingers of M2's geometry at 56 uA each, diode connected on VB2.
-* Sits at the edge of M2's array. The count comes from the PAE budget of the design notes.
+* Drawn inside M2's array as three groups of two, one at its centre, each sharing
+* its sources with M2. The count comes from the PAE budget of the design notes.
 xmr2 vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=6
 + ad=3.48 as=4.64 pd=25.74 ps=34.32
 

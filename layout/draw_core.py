@@ -29,7 +29,7 @@ CUTS = [
 
 # Take sheet (ohm/sq) and cut (ohm) resistances from the kit's Magic tech file
 SHEET = {"li": 12.8, "m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.029}
-CUT_OHMS = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+CUT_OHMS = {"licon": 185.0, "mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 
 # Set MOS array rules
 SD = 0.29                   # diffusion between gates and past the end gates
@@ -63,6 +63,11 @@ M3_FINGERS = 100
 FINGER_W = 4.0
 FINGER_L = 0.15
 REPLICA_FINGERS = 6
+# Split M2 round three replica groups of two, one at its centre
+M2_SEGMENTS = (24, 26, 26, 24)
+REPLICA_GROUP = 2
+# Widen the 4 um strips' li and metal1 and run them to 0.14 um of the gate bars (width, bottom, top)
+STRIP_METAL = (0.30, -0.02, 4.02)
 DUMMIES = 2
 RG2_STRIPS = 6
 RG2_W = 5.73
@@ -130,10 +135,8 @@ RC_STRIP = 10.0
 MIRROR_PAIRS = "CCBCCACCBCCCACCBCC"
 
 # Lay out the output stage's buses
-BAND_GAP = 0.4              # between S/D bands, for wide metal3 and metal4
-# Space M3's bands wider than M2's to cut the drn to mid coupling. 1.0 um is the
-# widest gap that still leaves four via1 rows in each band.
-M3_BAND_GAP = 1.0
+BAND_GAP = 0.4              # between S/D planes, for wide metal3 and metal4
+M2_GAP = 0.14               # between the metal2 bands below them
 BAR_METAL = 0.3             # extra gate bar metal1 for via1 landings
 JUMPER = 0.53               # gate jumper height
 
@@ -194,8 +197,9 @@ def stack(cell, x0, y0, x1, y1, bottom, top):
 class Row:
     """Finger positions of one MOS array: gate k spans gate(k), S/D strip i is centred on sd(i)."""
 
-    def __init__(self, kind, x, y, fingers, width, length):
+    def __init__(self, kind, x, y, fingers, width, length, metal=None):
         self.kind, self.x, self.y, self.fingers, self.width, self.length = kind, x, y, fingers, width, length
+        self.metal = metal
         self.pitch = snap(length + SD)
         self.right = snap(x + fingers * self.pitch + SD)
         self.top = snap(y + width)
@@ -214,11 +218,16 @@ class Row:
         count = int((self.width - 0.12 - LICON) / LICON_PITCH + 1e-6) + 1
         span = (count - 1) * LICON_PITCH + LICON
         first = snap(self.y + (self.width - span) / 2)
+        if self.metal:
+            return count, first, snap(self.y + self.metal[1]), snap(self.y + self.metal[2])
         return count, first, snap(first - 0.08), snap(first + span + 0.08)
 
 
-def mos_array(cell, kind, x, y, fingers, width, length):
-    row = Row(kind, x, y, fingers, width, length)
+def mos_array(cell, kind, x, y, fingers, width, length, metal=None):
+    """MOS fingers on one shared diffusion. metal is (width, bottom, top) of the strips'
+    li and metal1 for a wider pick-up than the default 0.17/0.26 um over the licons."""
+    row = Row(kind, x, y, fingers, width, length, metal)
+    li_half, m1_half = (0.085, 0.13) if metal is None else (snap(metal[0] / 2 - 0.015), snap(metal[0] / 2))
     box(cell, "diff", row.x, row.y, row.right, row.top)
     box(cell, "nsdm" if kind == "n" else "psdm", row.x - IMPLANT, row.y - IMPLANT, row.right + IMPLANT, row.top + IMPLANT)
     if kind == "p":
@@ -232,10 +241,10 @@ def mos_array(cell, kind, x, y, fingers, width, length):
         centre = row.sd(i)
         for j in range(count):
             box(cell, "licon", centre - 0.085, first + j * LICON_PITCH, centre + 0.085, first + j * LICON_PITCH + LICON)
-        box(cell, "li", centre - 0.085, low, centre + 0.085, high)
+        box(cell, "li", centre - li_half, low, centre + li_half, high)
         for y0 in cut_line(low + 0.06, high - 0.06, 0.17, MCON_PITCH):
             box(cell, "mcon", centre - 0.085, y0, centre + 0.085, y0 + 0.17)
-        box(cell, "m1", centre - 0.13, low, centre + 0.13, high)
+        box(cell, "m1", centre - m1_half, low, centre + m1_half, high)
     return row
 
 
@@ -300,14 +309,18 @@ def tie_strip(cell, row, index, target):
     return box(cell, "m1", centre - 0.13, target[1], centre + 0.13, low + 0.1)
 
 
-def sd_band(cell, row, strips, y0, y1, x0=None, x1=None):
-    """A metal2 band across the row with via1 on the listed S/D strips. Returns (box, via1 count)."""
+def sd_band(cell, row, strips, y0, y1, x0=None, x1=None, ends=(0.085, 0.085)):
+    """A metal2 band across the row with via1 on the listed S/D strips. Returns (box, via1 count).
+
+    ends is the via1 enclosure at the band's bottom and top. 0.055 will do on a side
+    where the strip's metal1 runs on, because the other side then holds 0.085.
+    """
     x0 = row.sd(min(strips)) - 0.2 if x0 is None else x0
     x1 = row.sd(max(strips)) + 0.2 if x1 is None else x1
     count = 0
     for i in strips:
         centre = row.sd(i)
-        for y in cut_line(y0 + 0.085, y1 - 0.085, 0.15, VIA1_PITCH):
+        for y in cut_line(y0 + ends[0], y1 - ends[1], 0.15, VIA1_PITCH):
             box(cell, "via1", centre - 0.075, y, centre + 0.075, y + 0.15)
             count += 1
     return box(cell, "m2", x0, y0, x1, y1), count
@@ -381,45 +394,88 @@ def mim_m3(cell, x, y, width, length):
     return top, bottom
 
 
-def deep_nwell(cell, x0, y0, x1, y1, metal="e"):
-    """Deep n-well with its n-well ring and n+ tap ring (metal1 on the listed sides). Returns the isolated p-well box."""
+def deep_nwell(cell, x0, y0, x1, y1, metal="nsew"):
+    """Deep n-well with its n-well ring and n+ tap ring (metal1 on the listed sides).
+
+    Returns the isolated p-well box and the tap ring's outer box.
+    """
     box(cell, "dnwell", x0, y0, x1, y1)
     outer = (x0 - NWELL_OUT, y0 - NWELL_OUT, x1 + NWELL_OUT, y1 + NWELL_OUT)
     ring(cell, "nwell", *outer, NWELL_OUT + NWELL_IN)
     inset = snap((NWELL_OUT + NWELL_IN - TAP_W) / 2)
-    tap_ring(cell, outer[0] + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset, "n", TAP_W, metal)
-    return x0 + NWELL_IN, y0 + NWELL_IN, x1 - NWELL_IN, y1 - NWELL_IN
+    taps = tap_ring(cell, outer[0] + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset, "n", TAP_W, metal)
+    return (x0 + NWELL_IN, y0 + NWELL_IN, x1 - NWELL_IN, y1 - NWELL_IN), taps
 
 
-def gate_jumper(cell, bottom_bar, top_bar, x0, x1):
-    """Join a row's bottom and top gate bars in metal2, around the row's right end."""
+def gate_jumper(cell, bottom_bar, top_bar, x0, x1, strapped=()):
+    """Join a row's bottom and top gate bars in metal2 around the row's end on the side of x0..x1.
+
+    Bars listed in strapped carry their own via1 row and get none at the landing.
+    """
+    right = x0 > bottom_bar[2]
     for bar, y0 in ((bottom_bar, bottom_bar[1]), (top_bar, top_bar[3] - JUMPER)):
-        cuts(cell, "via1", bar[2] - 0.6, y0, bar[2], y0 + JUMPER)
-        box(cell, "m2", bar[2] - 0.6, y0, x1, y0 + JUMPER)
+        landing = (bar[2] - 0.6, bar[2]) if right else (bar[0], bar[0] + 0.6)
+        if bar not in strapped:
+            cuts(cell, "via1", landing[0], y0, landing[1], y0 + JUMPER)
+        box(cell, "m2", min(x0, landing[0]), y0, max(x1, landing[1]), y0 + JUMPER)
     return box(cell, "m2", x0, bottom_bar[1], x1, top_bar[3])
 
 
+def strap(cell, bar):
+    """Cover a gate bar's metal1 with metal2 and a via1 row along its whole length."""
+    cuts(cell, "via1", *bar)
+    return box(cell, "m2", *bar)
+
+
+def strip_cuts(row, bands):
+    """Centres along one S/D strip of its licon, mcon and via1 (via1 in the listed bands), and its widths."""
+    count, first, low, high = row.strip()
+    via1 = [y + 0.075 for y0, y1, ends in bands for y in cut_line(y0 + ends[0], y1 - ends[1], 0.15, VIA1_PITCH)]
+    width = row.metal[0] if row.metal else 0.26
+    return {
+        "li_width": snap(width - 0.03) if row.metal else 0.17,
+        "m1_width": width,
+        "licon": [first + j * LICON_PITCH + LICON / 2 for j in range(count)],
+        "mcon": [y + 0.085 for y in cut_line(low + 0.06, high - 0.06, 0.17, MCON_PITCH)],
+        "via1": via1,
+    }
+
+
 def draw_output_stage(layout):
-    assert M2_FINGERS % 2 == 0 and M3_FINGERS % 2 == 0, "M2 and M3 must end on sources to share their dummies"
+    assert sum(M2_SEGMENTS) == M2_FINGERS and M3_FINGERS % 2 == 0, "M2's segments must add up to M2"
+    assert all(count % 2 == 0 for count in M2_SEGMENTS), "every M2 segment must end on sources"
+    assert (len(M2_SEGMENTS) - 1) * REPLICA_GROUP == REPLICA_FINGERS
+    assert M2_SEGMENTS == M2_SEGMENTS[::-1], "the replica groups must sit symmetric about M2's centre"
     cell = layout.create_cell("output_stage")
     pitch = snap(FINGER_L + SD)
     half = snap(FINGER_W / 2)
-    odd = REPLICA_FINGERS % 2 == 1
     rg2_l = max(RG2_L, RES_MIN_L)
     if rg2_l != RG2_L:
         print(f"output_stage: Rg2 drawn with l = {rg2_l} um, the shortest body that Magic accepts")
 
-    # Plan M2's row: dummies, replica, dummies, M2, dummies. An odd replica ends on its
-    # drain, so two empty poly slots break the diffusion before the outer dummies.
-    break_slots = 2 if odd else 0
-    replica_slot = DUMMIES + break_slots
-    m2_slot = replica_slot + REPLICA_FINGERS + DUMMIES
-    slots = m2_slot + M2_FINGERS + DUMMIES
+    # Plan M2's row: dummies, then M2 segments with a replica group between each pair
+    owners = ["dummy"] * DUMMIES
+    for index, count in enumerate(M2_SEGMENTS):
+        if index:
+            owners += ["replica"] * REPLICA_GROUP
+        owners += ["m2"] * count
+    owners += ["dummy"] * DUMMIES
+    slots = len(owners)
     m3_slots = M3_FINGERS + 2 * DUMMIES
+    segments, groups = [], []
+    for k, owner in enumerate(owners):
+        if k == 0 or owners[k - 1] != owner:
+            (segments if owner == "m2" else groups if owner == "replica" else []).append([k, 0])
+        if owner == "m2":
+            segments[-1][1] += 1
+        elif owner == "replica":
+            groups[-1][1] += 1
 
     # Plan the rows bottom up from M2's diffusion
     m2_y = 0.0
-    res_top = m2_y - 1.0
+    bar_depth = snap(BAR_GAP["n"] + LICON + 0.03 + BAR_METAL)
+    channel = (snap(m2_y - bar_depth - 0.96), snap(m2_y - bar_depth - 0.16))
+    res_top = snap(channel[0] - 0.3)
     res_bottom = snap(res_top - 2 * RES_HEAD - rg2_l)
     guard_bottom = snap(res_bottom - 1.0)
     guard_top = m2_y + FINGER_W + 0.85
@@ -429,13 +485,13 @@ def draw_output_stage(layout):
     mid_tap_top = m3_y + FINGER_W + 1.2
     deep_top = mid_tap_top + 0.25 + NWELL_IN
 
-    # Plan the columns
+    # Plan the columns, M3 centred over M2
     feed_x = 1.6
     m2_x = snap(feed_x + RFEED_W + 1.2)
     guard_left = feed_x - 1.0
     m2_end = snap(m2_x + slots * pitch + SD)
     guard_right = m2_end + 1.25
-    m3_x = snap(m2_x + (m2_slot - DUMMIES) * pitch)
+    m3_x = snap(m2_x + (slots - m3_slots) // 2 * pitch)
     m3_end = snap(m3_x + m3_slots * pitch + SD)
     deep_left = m3_x - 0.76 - NWELL_IN
     deep_right = m3_end + 0.76 + NWELL_IN
@@ -445,88 +501,105 @@ def draw_output_stage(layout):
         for i in range(first + 1, first + DUMMIES) if DUMMIES > 1 else (first, first + 1):
             tie_strip(cell, row, i, bar)
 
-    print("output_stage: drawing M2, its replica and dummies")
-    if odd:
-        outer = nfet_array(cell, m2_x, m2_y, DUMMIES, FINGER_W, FINGER_L)
-        tie_dummies(outer, 0)
-        main = nfet_array(cell, snap(m2_x + replica_slot * pitch), m2_y, slots - replica_slot, FINGER_W, FINGER_L)
-        box(cell, "nsdm", outer.right, m2_y - IMPLANT, main.x, m2_y + FINGER_W + IMPLANT)
-        base = replica_slot
-    else:
-        outer = None
-        main = nfet_array(cell, m2_x, m2_y, slots, FINGER_W, FINGER_L)
-        base = 0
+    print("output_stage: drawing M2 with its replica groups inside")
+    main = mos_array(cell, "n", m2_x, m2_y, slots, FINGER_W, FINGER_L, STRIP_METAL)
 
-    # Name the S/D strips of the main diffusion
-    replica = replica_slot - base
-    m2_first = m2_slot - base
-    nets = ["vss"] * (main.fingers + 1)
-    nets[replica] = "vb2" if odd else "vss"
-    for k in range(REPLICA_FINGERS):
-        nets[replica + k + 1] = "vb2" if (k % 2 == 0) != odd else "vss"
-    for k in range(M2_FINGERS):
-        nets[m2_first + k + 1] = "mid" if k % 2 == 0 else "vss"
+    # Name the S/D strips: each M2 segment runs source to source, each group S, vb2, S
+    nets = ["vss"] * (slots + 1)
+    for first, count in segments:
+        for k in range(count):
+            nets[first + k + 1] = "mid" if k % 2 == 0 else "vss"
+    for first, count in groups:
+        nets[first + 1] = "vb2"
 
-    # Tie every dummy to its own strips on top
-    dummy_groups = [m2_first - DUMMIES, m2_first + M2_FINGERS] + ([] if odd else [0])
-    for first in dummy_groups:
+    for first in (0, slots - DUMMIES):
         tie_dummies(main, first)
 
-    # Tie the replica's drains to its gate below the row
-    replica_bar = gate_contact(cell, main, replica, REPLICA_FINGERS, "bottom")
-    for i in range(replica, replica + REPLICA_FINGERS + 1):
-        if nets[i] == "vb2":
-            tie_strip(cell, main, i, replica_bar)
+    # Contact every M2 segment on both sides
+    m2_bottoms = [gate_contact(cell, main, first, count, "bottom", BAR_METAL) for first, count in segments]
+    m2_tops = [gate_contact(cell, main, first, count, "top", BAR_METAL) for first, count in segments]
 
-    # Contact M2's gates on both sides and join the bars around the right end
-    m2_bottom = gate_contact(cell, main, m2_first, M2_FINGERS, "bottom", BAR_METAL)
-    m2_top = gate_contact(cell, main, m2_first, M2_FINGERS, "top", BAR_METAL)
-    gate_jumper(cell, m2_bottom, m2_top, snap(m2_end + 0.3), snap(m2_end + 0.9))
+    # Join the top bars in metal2 over the groups and around the right end to the bottom
+    for bar in m2_tops:
+        cuts(cell, "via1", *bar)
+    box(cell, "m2", m2_tops[0][0], m2_tops[0][1], m2_tops[-1][2], m2_tops[-1][3])
+    gate_jumper(cell, m2_bottoms[-1], m2_tops[-1], snap(m2_end + 0.3), snap(m2_end + 0.9), strapped=(m2_tops[-1],))
+
+    # Contact each replica group below, and drop its drain onto the vb2 channel
+    _, _, strip_low, strip_high = main.strip()
+    replica_columns = []
+    for first, count in groups:
+        gate_contact(cell, main, first, count, "bottom")
+        centre = main.sd(first + 1)
+        box(cell, "m1", centre - 0.13, channel[1], centre + 0.13, strip_low + 0.1)
+        replica_columns.append(box(cell, "m1", centre - 0.16, channel[0], centre + 0.16, channel[1]))
+        cuts(cell, "via1", *replica_columns[-1])
 
     # Pick up M2's sources in the low band and its drains in the high band
-    _, _, strip_low, strip_high = main.strip()
-    low_band = (strip_low, snap(m2_y + half - BAND_GAP / 2))
-    high_band = (snap(m2_y + half + BAND_GAP / 2), strip_high)
-    vss_band, vss_via1 = sd_band(cell, main, [i for i, net in enumerate(nets) if net == "vss"], *low_band,
-                                 x0=m2_x - 0.2, x1=main.sd(main.fingers) + 0.2)
-    if outer:
-        vss_via1 += sd_band(cell, outer, range(DUMMIES + 1), *low_band, x0=m2_x - 0.2, x1=main.sd(0))[1]
-    mid_band, mid_via1 = sd_band(cell, main, [i for i, net in enumerate(nets) if net == "mid"], *high_band)
+    low_band = (strip_low, snap(m2_y + half - M2_GAP / 2), (0.085, 0.055))
+    high_band = (snap(m2_y + half + M2_GAP / 2), strip_high, (0.055, 0.085))
+    vss_strips = [i for i, net in enumerate(nets) if net == "vss"]
+    vss_band, _ = sd_band(cell, main, vss_strips, *low_band[:2], m2_x - 0.2, main.sd(main.fingers) + 0.2, low_band[2])
+    mid_strips = [i for i, net in enumerate(nets) if net == "mid"]
+    mid_band, _ = sd_band(cell, main, mid_strips, *high_band[:2], ends=high_band[2])
+    m2_vss_strips = [i for i in vss_strips if owners[max(i - 1, 0)] == "m2" or owners[min(i, slots - 1)] == "m2"]
 
     print("output_stage: drawing M3 in its deep n-well")
-    m3_row = nfet_array(cell, m3_x, m3_y, m3_slots, FINGER_W, FINGER_L)
+    m3_row = mos_array(cell, "n", m3_x, m3_y, m3_slots, FINGER_W, FINGER_L, STRIP_METAL)
     for first in (0, DUMMIES + M3_FINGERS):
         tie_dummies(m3_row, first)
     m3_bottom = gate_contact(cell, m3_row, DUMMIES, M3_FINGERS, "bottom", BAR_METAL)
     m3_top = gate_contact(cell, m3_row, DUMMIES, M3_FINGERS, "top", BAR_METAL)
-    m3_jumper = gate_jumper(cell, m3_bottom, m3_top, snap(m3_end + 0.3), snap(m3_end + 0.9))
+
+    # Strap both gate bars in metal2 and jump them at both ends
+    for bar in (m3_bottom, m3_top):
+        strap(cell, bar)
+    left_feed = (snap(m3_x - 1.85), snap(m3_y + 1.2), snap(m3_x - 0.65), snap(m3_y + 2.8))
+    straps = (m3_bottom, m3_top)
+    gate_jumper(cell, m3_bottom, m3_top, left_feed[0], left_feed[2], straps)
+    right_jumper = gate_jumper(cell, m3_bottom, m3_top, snap(m3_end + 0.3), snap(m3_end + 0.9), straps)
 
     # Pick up M3's sources low and its drains high
     m3_nets = ["mid"] * (m3_slots + 1)
     for k in range(M3_FINGERS):
         m3_nets[DUMMIES + k + 1] = "drn" if k % 2 == 0 else "mid"
     _, _, m3_strip_low, m3_strip_high = m3_row.strip()
-    m3_low = (m3_strip_low, snap(m3_y + half - M3_BAND_GAP / 2))
-    m3_high = (snap(m3_y + half + M3_BAND_GAP / 2), m3_strip_high)
-    m3_source_band, m3_source_via1 = sd_band(cell, m3_row, [i for i, net in enumerate(m3_nets) if net == "mid"], *m3_low)
-    drn_band, drn_via1 = sd_band(cell, m3_row, [i for i, net in enumerate(m3_nets) if net == "drn"], *m3_high)
+    m3_low = (m3_strip_low, snap(m3_y + half - M2_GAP / 2), (0.085, 0.055))
+    m3_high = (snap(m3_y + half + M2_GAP / 2), m3_strip_high, (0.055, 0.085))
+    m3_source_strips = [i for i, net in enumerate(m3_nets) if net == "mid" and DUMMIES <= i <= DUMMIES + M3_FINGERS]
+    m3_source_band, _ = sd_band(cell, m3_row, [i for i, net in enumerate(m3_nets) if net == "mid"], *m3_low[:2], ends=m3_low[2])
+    drn_strips = [i for i, net in enumerate(m3_nets) if net == "drn"]
+    drn_band, _ = sd_band(cell, m3_row, drn_strips, *m3_high[:2], ends=m3_high[2])
 
-    # Ring the isolated p-well: n-well ring on vcas, p+ tap on mid
-    pwell = deep_nwell(cell, deep_left, deep_bottom, deep_right, deep_top, metal="e")
+    # Ring the isolated p-well: n-well ring on vdd, p+ tap on mid
+    pwell, vdd_ring = deep_nwell(cell, deep_left, deep_bottom, deep_right, deep_top)
     tap_ring(cell, pwell[0] + 0.2, mid_tap_bottom, pwell[2] - 0.2, mid_tap_top, "p", TAP_W, "nsew")
     stack(cell, pwell[0] + 0.7, snap(mid_tap_bottom - 0.55), pwell[2] - 0.7, mid_tap_bottom + TAP_W, "m1", "m3")
 
     print("output_stage: drawing Rg2, Rfeed and the guard ring")
-    m2_gates = (main.gate(m2_first)[0], main.gate(m2_first + M2_FINGERS - 1)[1])
+    centre = snap((main.gate(0)[0] + main.gate(slots - 1)[1]) / 2)
     rg2_span = RG2_STRIPS * RG2_W + (RG2_STRIPS - 1) * 0.5
-    rg2 = res_high_po(cell, snap((sum(m2_gates) - rg2_span) / 2), res_bottom, RG2_W, RG2_L, RG2_STRIPS)
+    rg2 = res_high_po(cell, snap(centre - rg2_span / 2), res_bottom, RG2_W, RG2_L, RG2_STRIPS)
     feed = res_high_po(cell, feed_x, res_bottom, RFEED_W, RFEED_L)[0]
     tap_ring(cell, guard_left, guard_bottom, guard_right, guard_top + TAP_W, "p", TAP_W, "nsew")
     vss_tap = (guard_left + 0.5, snap(guard_bottom - 0.6), guard_right - 0.5, guard_bottom + TAP_W)
     stack(cell, *vss_tap, "m1", "m3")
 
-    # Run g2i from Rg2's top heads straight into M2's bottom bar
-    box(cell, "m1", rg2[0][1][0], rg2[0][1][1], rg2[-1][1][2], m2_bottom[3])
+    # Run g2i from Rg2's top heads into M2's bottom bars, clear of the replica columns.
+    # Comb the metal1 into fingers under 3 um wide, so the bars and the S/D strips above
+    # them keep the plain 0.14 um spacing instead of the wide-metal 0.28 um.
+    heads = (rg2[0][1][0], rg2[0][1][1], rg2[-1][1][2])
+    box(cell, "m1", heads[0], heads[1], heads[2], snap(channel[0] - 0.3))
+    edges = [heads[0]]
+    for column in replica_columns:
+        edges += [snap(column[0] - 0.3), snap(column[2] + 0.3)]
+    edges.append(heads[2])
+    for x0, x1 in zip(edges[::2], edges[1::2]):
+        count = int((x1 - x0 + 0.3) / 3.1) + 1
+        width = snap((x1 - x0 - (count - 1) * 0.3) / count - 0.0025)
+        for k in range(count):
+            left = snap(x0 + k * (width + 0.3))
+            box(cell, "m1", left, channel[0] - 0.35, left + width, snap(m2_bottoms[0][1] + 0.05))
 
     # Gather g2 from the bottom heads on one metal2 bus out to the left edge
     g2_bus = (0.0, snap(res_bottom + 0.3), rg2[-1][0][2], snap(res_bottom + 1.8))
@@ -536,37 +609,49 @@ def draw_output_stage(layout):
     box(cell, "m2", *g2_bus)
     label(cell, "m2", 0.3, (g2_bus[1] + g2_bus[3]) / 2, "g2")
 
-    # Join Rfeed's top head to the replica's gate and drains
+    # Run vb2 from the replica columns along the channel to Rfeed's top head
     feed_top = feed[1]
-    box(cell, "m1", feed_top[0], replica_bar[1], replica_bar[2], replica_bar[3])
-    box(cell, "m1", feed_top[0], feed_top[1], feed_top[2], replica_bar[3])
+    feed_centre = snap((feed_top[0] + feed_top[2]) / 2)
+    vb2_stack = (feed_centre - 0.4, snap(feed_top[3] - 0.8), feed_centre + 0.4, feed_top[3])
+    stack(cell, *vb2_stack, "m1", "m4")
+    box(cell, "m2", vb2_stack[0], channel[0], replica_columns[-1][2], channel[1])
 
-    # Join M3's gates and the n-well ring to vcas on the right
-    ntap_x = snap(deep_right + NWELL_OUT - (NWELL_OUT + NWELL_IN) / 2)
-    vcas_y0, vcas_y1 = snap(m3_y + 1.0), snap(m3_y + 3.0)
-    cuts(cell, "via1", *box(cell, "m1", ntap_x - 0.3, vcas_y0, ntap_x + 0.3, vcas_y1))
-    vcas_stack = (snap(deep_right + NWELL_OUT + 0.6), vcas_y0, snap(deep_right + NWELL_OUT + 1.6), vcas_y1)
-    box(cell, "m2", m3_jumper[0], vcas_y0, vcas_stack[2], vcas_y1)
-    stack(cell, *vcas_stack, "m2", "m4")
+    # Feed VCAS to both ends of M3's gate straps, the left end over metal5
+    vcas_stack = (snap(deep_right + NWELL_OUT + 0.6), left_feed[1], snap(deep_right + NWELL_OUT + 2.2), left_feed[3])
+    box(cell, "m2", right_jumper[0], vcas_stack[1], vcas_stack[2], vcas_stack[3])
+    stack(cell, *vcas_stack, "m2", "m5")
+
+    # Keep the left stack's metal4 narrow, clear of the vb2 riser, and land via4 by hand
+    stack(cell, *left_feed, "m2", "m4")
+    middle = snap((left_feed[0] + left_feed[2]) / 2)
+    box(cell, "via4", middle - 0.4, left_feed[1] + 0.4, middle + 0.4, left_feed[1] + 1.2)
+    box(cell, "m5", middle - 0.8, left_feed[1], vcas_stack[2], left_feed[3])
 
     print("output_stage: drawing the VSS, mid and DRN planes")
     plane_x1 = snap(max(main.sd(main.fingers), m3_row.sd(m3_row.fingers)) + 0.2)
     planes = {
-        "vss": (m2_x - 0.2, vss_tap[1], plane_x1, low_band[1]),
-        "mid": (snap(m3_x - 0.2), high_band[0], snap(m3_end - 0.1), m3_low[1]),
-        "drn": (snap(m3_x - 0.2), m3_high[0], snap(m3_end - 0.1), snap(m3_y + FINGER_W + 1.0)),
+        "vss": (m2_x - 0.2, vss_tap[1], plane_x1, snap(m2_y + half - BAND_GAP / 2)),
+        "mid": (snap(m3_x - 0.2), snap(m2_y + half + BAND_GAP / 2), snap(m3_end - 0.1), snap(m3_y + half - BAND_GAP / 2)),
+        "drn": (snap(m3_x - 0.2), snap(m3_y + half + BAND_GAP / 2), snap(m3_end - 0.1), snap(m3_y + FINGER_W + 1.0)),
     }
-    bands = {"vss": [vss_band], "mid": [mid_band, m3_source_band], "drn": [drn_band]}
+    # Extend the VSS band down over M2's gate bars, short of the jumper, for more via2
+    vss_apron = box(cell, "m2", vss_band[0], snap(channel[1] + 0.15), snap(m2_bottoms[-1][2] - 0.75), vss_band[3])
+    bands = {"vss": [vss_apron], "mid": [mid_band, m3_source_band], "drn": [drn_band]}
+    strips = {
+        "vss": [(len(m2_vss_strips), strip_cuts(main, [low_band]))],
+        "mid": [(len(mid_strips), strip_cuts(main, [high_band])),
+                (len(m3_source_strips), strip_cuts(m3_row, [m3_low]))],
+        "drn": [(len(drn_strips), strip_cuts(m3_row, [m3_high]))],
+    }
     buses = {}
     for name, plane in planes.items():
         counts = stack(cell, *plane, "m3", "m4")
-        counts["via2"] = sum(cuts(cell, "via2", *band) for band in bands[name])
+        counts["via2"] = 0
         for band in bands[name]:
-            box(cell, "m3", *band)
-        buses[name] = {"plane": plane, "bands": bands[name], "cuts": counts}
-    buses["vss"]["cuts"]["via1"] = vss_via1
-    buses["mid"]["cuts"]["via1"] = mid_via1 + m3_source_via1
-    buses["drn"]["cuts"]["via1"] = drn_via1
+            landing = (band[0], max(band[1], plane[1]), band[2], min(band[3], plane[3]))
+            counts["via2"] += cuts(cell, "via2", *landing)
+            box(cell, "m3", *landing)
+        buses[name] = {"plane": plane, "bands": bands[name], "cuts": counts, "strips": strips[name]}
 
     print("output_stage: drawing Ccas and Cvb2")
     # Place Cvb2 above M3 beside the snubber, so the cell stays as tall as Ccas
@@ -583,10 +668,7 @@ def draw_output_stage(layout):
     box(cell, "m3", plane_x1 - 1.0, ccas_bottom[1], ccas_bottom[0] + 0.5, vss_plane[3])
     box(cell, "m3", cvb2_bottom[2] - 0.5, cvb2_bottom[3] - 3.0, ccas_bottom[0] + 0.5, cvb2_bottom[3])
 
-    # Take vb2 up to metal4 over Rfeed's top head and on to Cvb2's top plate
-    centre = snap((feed_top[0] + feed_top[2]) / 2)
-    vb2_stack = (centre - 0.4, snap(feed_top[3] - 0.8), centre + 0.4, feed_top[3])
-    stack(cell, *vb2_stack, "m1", "m4")
+    # Take vb2 up in metal4 from Rfeed's top head to Cvb2's top plate
     box(cell, "m4", vb2_stack[0], vb2_stack[1], vb2_stack[2], cvb2_top[1] + 1.0)
 
     print("output_stage: drawing the drain snubber")
@@ -616,6 +698,7 @@ def draw_output_stage(layout):
     label(cell, "m4", (planes["drn"][0] + planes["drn"][2]) / 2, planes["drn"][3] - 0.5, "drn")
     label(cell, "m4", (ccas_top[0] + ccas_top[2]) / 2, (ccas_top[1] + ccas_top[3]) / 2, "vcas")
     label(cell, "m4", (cvb2_top[0] + cvb2_top[2]) / 2, (cvb2_top[1] + cvb2_top[3]) / 2, "vb2")
+    label(cell, "m1", (vdd_ring[0] + vdd_ring[2]) / 2, vdd_ring[3] - TAP_W / 2, "vdd")
 
     outline = cell.dbbox()
     box(cell, "boundary", outline.left, outline.bottom, outline.right, outline.top)
@@ -625,6 +708,10 @@ def draw_output_stage(layout):
             "deep n-well": (deep_left, deep_bottom, deep_right, deep_top),
             "n-well ring, outer edge": (deep_left - NWELL_OUT, deep_bottom - NWELL_OUT, deep_right + NWELL_OUT, deep_top + NWELL_OUT),
             "isolated p-well": pwell,
+        },
+        "gates": {
+            "M2": [sum(main.gate(k)) / 2 for k, owner in enumerate(owners) if owner == "m2"],
+            "replica": [sum(main.gate(k)) / 2 for k, owner in enumerate(owners) if owner == "replica"],
         },
     }
 
@@ -893,9 +980,71 @@ def draw_bias_gen(layout):
                             for name, (x0, y0, x1, y1) in wells.items()}}
 
 
+def solve(matrix, vector):
+    """Solve a small dense linear system by Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda r: abs(rows[r][col]))
+        rows[col], rows[pivot] = rows[pivot], rows[col]
+        for r in range(col + 1, size):
+            factor = rows[r][col] / rows[col][col]
+            if factor:
+                for c in range(col, size + 1):
+                    rows[r][c] -= factor * rows[col][c]
+    values = [0.0] * size
+    for r in reversed(range(size)):
+        values[r] = (rows[r][size] - sum(rows[r][c] * values[c] for c in range(r + 1, size))) / rows[r][r]
+    return values
+
+
+def strip_resistance(positions, li_width=0.17, m1_width=0.26):
+    """One S/D strip from its licons to the metal2 band, solved as a resistor network.
+
+    Each licon feeds an equal share of 1 A into the li line, mcon joins li to the metal1
+    line, and via1 drops the metal1 line onto the band. Returns the power in each part,
+    which is that part's share of the strip's resistance.
+    """
+    li_nodes = sorted(set(positions["licon"]) | set(positions["mcon"]))
+    m1_nodes = sorted(set(positions["mcon"]) | set(positions["via1"]))
+    index = {("li", y): k for k, y in enumerate(li_nodes)}
+    index.update({("m1", y): len(li_nodes) + k for k, y in enumerate(m1_nodes)})
+    size = len(index)
+    matrix = [[0.0] * size for _ in range(size)]
+    elements = []
+
+    def join(a, b, ohms, part):
+        g = 1 / ohms
+        for i, j in ((a, b), (b, a)):
+            if i is not None:
+                matrix[i][i] += g
+                if j is not None:
+                    matrix[i][j] -= g
+        elements.append((a, b, ohms, part))
+
+    for layer, nodes, width in (("li", li_nodes, li_width), ("m1", m1_nodes, m1_width)):
+        for y0, y1 in zip(nodes, nodes[1:]):
+            join(index[(layer, y0)], index[(layer, y1)], SHEET[layer] * (y1 - y0) / width, layer)
+    for y in positions["mcon"]:
+        join(index[("li", y)], index[("m1", y)], CUT_OHMS["mcon"], "mcon")
+    for y in positions["via1"]:
+        join(index[("m1", y)], None, CUT_OHMS["via1"], "via1")
+    vector = [0.0] * size
+    for y in positions["licon"]:
+        vector[index[("li", y)]] += 1 / len(positions["licon"])
+
+    volts = solve(matrix, vector)
+    parts = {"mcon": 0.0, "li": 0.0, "m1": 0.0, "via1": 0.0}
+    for a, b, ohms, part in elements:
+        drop = volts[a] - (volts[b] if b is not None else 0.0)
+        parts[part] += drop ** 2 / ohms
+    return parts
+
+
 def bus_resistance(bus):
     """Hand estimate of one bus: the metal3 and metal4 planes in parallel from band to band or band
-    to the plane's far edge, plus the via1, via2 and via3 arrays that it passes."""
+    to the plane's far edge, the via2 and via3 arrays that it passes, and the S/D strips' contacts
+    from mcon to via1, each set of strips in parallel. Returns the parts in ohms."""
     plane, bands, counts = bus["plane"], bus["bands"], bus["cuts"]
     centres = [(band[1] + band[3]) / 2 for band in bands]
     if len(centres) == 2:
@@ -905,9 +1054,18 @@ def bus_resistance(bus):
     width = plane[2] - plane[0]
     sheet = 1 / (1 / SHEET["m3"] + 1 / SHEET["m4"])
     ends = len(bands)
-    cut = sum(ends * CUT_OHMS[name] / (counts[name] / ends) for name in ("via1", "via2"))
-    cut += CUT_OHMS["via3"] / counts["via3"]
-    return width, length, sheet * length / width, cut
+    parts = {"width": width, "length": length, "planes": sheet * length / width,
+             "via2": ends * CUT_OHMS["via2"] / (counts["via2"] / ends),
+             "via3": CUT_OHMS["via3"] / counts["via3"]}
+    for name in ("mcon", "li", "m1", "via1"):
+        parts[name] = 0.0
+    parts["licon"] = 0.0
+    for count, positions in bus["strips"]:
+        for name, ohms in strip_resistance(positions, positions["li_width"], positions["m1_width"]).items():
+            parts[name] += ohms / count
+        parts["licon"] += CUT_OHMS["licon"] / len(positions["licon"]) / count
+    parts["total"] = sum(parts[name] for name in ("planes", "via2", "via3", "mcon", "li", "m1", "via1"))
+    return parts
 
 
 def write(cell):
@@ -927,13 +1085,22 @@ def report(name, cell, facts):
         width, height = x1 - x0, y1 - y0
         print(f"{name}: {well} {width:.2f} x {height:.2f} um, area {width * height:.1f} um2, "
               f"perimeter {2 * (width + height):.2f} um")
+    gates = facts.get("gates", {})
+    if gates:
+        centroids = {device: sum(xs) / len(xs) for device, xs in gates.items()}
+        print(f"{name}: replica gates at x = " + ", ".join(f"{x:.3f}" for x in gates["replica"]) + " um")
+        print(f"{name}: gate centroids M2 {centroids['M2']:.3f} um, replica {centroids['replica']:.3f} um")
     total = 0.0
     for bus, values in facts.get("buses", {}).items():
-        width, length, plane, cut = bus_resistance(values)
-        total += plane + cut
-        counts = ", ".join(f"{count} {cut_name}" for cut_name, count in values["cuts"].items())
-        print(f"{name}: bus {bus}: met3+met4 {width:.2f} um wide, {length:.2f} um long, {plane * 1e3:.1f} mohm; "
-              f"cuts {cut * 1e3:.1f} mohm ({counts})")
+        parts = bus_resistance(values)
+        total += parts["total"]
+        cuts = ", ".join(f"{count} {cut_name}" for cut_name, count in values["cuts"].items())
+        strips = " + ".join(str(count) for count, _ in values["strips"])
+        print(f"{name}: bus {bus}: met3+met4 {parts['width']:.2f} um wide, {parts['length']:.2f} um long, "
+              f"{parts['planes'] * 1e3:.1f} mohm; via2 {parts['via2'] * 1e3:.1f}, via3 {parts['via3'] * 1e3:.1f} mohm "
+              f"({cuts}); {strips} strips: mcon {parts['mcon'] * 1e3:.1f}, li {parts['li'] * 1e3:.1f}, "
+              f"met1 {parts['m1'] * 1e3:.1f}, via1 {parts['via1'] * 1e3:.1f} mohm; total {parts['total'] * 1e3:.1f} mohm "
+              f"(licon {parts['licon'] * 1e3:.0f} mohm more, held by the device model)")
     if facts.get("buses"):
         print(f"{name}: buses {total * 1e3:.1f} mohm in all")
 
