@@ -7,8 +7,8 @@ Output stack knee at ss, VDD 1.7 V
 .param vdd=1.7
 
 * Bus resistances of the drawn output stage, from layout/draw_core.py's printed
-* budget (metal3 and metal4 planes with their via arrays). The first pass runs
-* without them.
+* budget (metal3 and metal4 planes, via2 and via3 arrays, and each S/D strip's mcon,
+* li, metal1 and via1). The first pass runs without them.
 .param rvss=1u rmid=1u rdrn=1u
 
 * Supplies
@@ -32,9 +32,9 @@ set numdgt=6
 * Run the stack alone (pass 0), then with the drawn buses (pass 1)
 foreach pass 0 1
   if $pass = 1
-    alterparam rvss = 0.027
-    alterparam rmid = 0.061
-    alterparam rdrn = 0.039
+    alterparam rvss = 0.049
+    alterparam rmid = 0.096
+    alterparam rdrn = 0.052
     reset
   end
 

@@ -67,7 +67,7 @@ REPLICA_FINGERS = 6
 M2_SEGMENTS = (24, 26, 26, 24)
 REPLICA_GROUP = 2
 # Widen the 4 um strips' li and metal1 and run them to 0.14 um of the gate bars (width, bottom, top)
-STRIP_METAL = (0.30, -0.02, 4.02)
+STRIP_METAL = (0.30, 0.27, -0.02, 4.02)
 DUMMIES = 2
 RG2_STRIPS = 6
 RG2_W = 5.73
@@ -137,6 +137,7 @@ MIRROR_PAIRS = "CCBCCACCBCCCACCBCC"
 # Lay out the output stage's buses
 BAND_GAP = 0.4              # between S/D planes, for wide metal3 and metal4
 M2_GAP = 0.14               # between the metal2 bands below them
+STRAP = 0.33                # gate bar strap in metal2, one via1 row
 BAR_METAL = 0.3             # extra gate bar metal1 for via1 landings
 JUMPER = 0.53               # gate jumper height
 
@@ -219,15 +220,15 @@ class Row:
         span = (count - 1) * LICON_PITCH + LICON
         first = snap(self.y + (self.width - span) / 2)
         if self.metal:
-            return count, first, snap(self.y + self.metal[1]), snap(self.y + self.metal[2])
+            return count, first, snap(self.y + self.metal[2]), snap(self.y + self.metal[3])
         return count, first, snap(first - 0.08), snap(first + span + 0.08)
 
 
 def mos_array(cell, kind, x, y, fingers, width, length, metal=None):
-    """MOS fingers on one shared diffusion. metal is (width, bottom, top) of the strips'
-    li and metal1 for a wider pick-up than the default 0.17/0.26 um over the licons."""
+    """MOS fingers on one shared diffusion. metal is (metal1 width, li width, bottom, top) of
+    the S/D strips, for a pick-up other than the default 0.26/0.17 um over the licons."""
     row = Row(kind, x, y, fingers, width, length, metal)
-    li_half, m1_half = (0.085, 0.13) if metal is None else (snap(metal[0] / 2 - 0.015), snap(metal[0] / 2))
+    m1_half, li_half = (0.13, 0.085) if metal is None else (metal[0] / 2, metal[1] / 2)
     box(cell, "diff", row.x, row.y, row.right, row.top)
     box(cell, "nsdm" if kind == "n" else "psdm", row.x - IMPLANT, row.y - IMPLANT, row.right + IMPLANT, row.top + IMPLANT)
     if kind == "p":
@@ -312,8 +313,8 @@ def tie_strip(cell, row, index, target):
 def sd_band(cell, row, strips, y0, y1, x0=None, x1=None, ends=(0.085, 0.085)):
     """A metal2 band across the row with via1 on the listed S/D strips. Returns (box, via1 count).
 
-    ends is the via1 enclosure at the band's bottom and top. 0.055 will do on a side
-    where the strip's metal1 runs on, because the other side then holds 0.085.
+    ends is the via1 enclosure at the band's bottom and top. 0.055 is enough on a side where
+    the strip's metal1 runs on past the band, because the band's own sides then hold 0.085.
     """
     x0 = row.sd(min(strips)) - 0.2 if x0 is None else x0
     x1 = row.sd(max(strips)) + 0.2 if x1 is None else x1
@@ -421,20 +422,21 @@ def gate_jumper(cell, bottom_bar, top_bar, x0, x1, strapped=()):
     return box(cell, "m2", x0, bottom_bar[1], x1, top_bar[3])
 
 
-def strap(cell, bar):
-    """Cover a gate bar's metal1 with metal2 and a via1 row along its whole length."""
-    cuts(cell, "via1", *bar)
-    return box(cell, "m2", *bar)
+def strap(cell, bar, side):
+    """Strap a gate bar in metal2 along its whole length with one via1 row, on the bar's outer
+    edge (side "top" or "bottom" of the row), away from the S/D bands."""
+    y0, y1 = (bar[3] - STRAP, bar[3]) if side == "top" else (bar[1], bar[1] + STRAP)
+    count = cuts(cell, "via1", bar[0], y0, bar[2], y1)
+    return box(cell, "m2", bar[0], y0, bar[2], y1), count
 
 
 def strip_cuts(row, bands):
     """Centres along one S/D strip of its licon, mcon and via1 (via1 in the listed bands), and its widths."""
     count, first, low, high = row.strip()
     via1 = [y + 0.075 for y0, y1, ends in bands for y in cut_line(y0 + ends[0], y1 - ends[1], 0.15, VIA1_PITCH)]
-    width = row.metal[0] if row.metal else 0.26
     return {
-        "li_width": snap(width - 0.03) if row.metal else 0.17,
-        "m1_width": width,
+        "li_width": row.metal[1] if row.metal else 0.17,
+        "m1_width": row.metal[0] if row.metal else 0.26,
         "licon": [first + j * LICON_PITCH + LICON / 2 for j in range(count)],
         "mcon": [y + 0.085 for y in cut_line(low + 0.06, high - 0.06, 0.17, MCON_PITCH)],
         "via1": via1,
@@ -454,27 +456,21 @@ def draw_output_stage(layout):
         print(f"output_stage: Rg2 drawn with l = {rg2_l} um, the shortest body that Magic accepts")
 
     # Plan M2's row: dummies, then M2 segments with a replica group between each pair
-    owners = ["dummy"] * DUMMIES
+    segments, groups = [], []
+    slot = DUMMIES
     for index, count in enumerate(M2_SEGMENTS):
         if index:
-            owners += ["replica"] * REPLICA_GROUP
-        owners += ["m2"] * count
-    owners += ["dummy"] * DUMMIES
-    slots = len(owners)
+            groups.append((slot, REPLICA_GROUP))
+            slot += REPLICA_GROUP
+        segments.append((slot, count))
+        slot += count
+    slots = slot + DUMMIES
     m3_slots = M3_FINGERS + 2 * DUMMIES
-    segments, groups = [], []
-    for k, owner in enumerate(owners):
-        if k == 0 or owners[k - 1] != owner:
-            (segments if owner == "m2" else groups if owner == "replica" else []).append([k, 0])
-        if owner == "m2":
-            segments[-1][1] += 1
-        elif owner == "replica":
-            groups[-1][1] += 1
 
     # Plan the rows bottom up from M2's diffusion
     m2_y = 0.0
     bar_depth = snap(BAR_GAP["n"] + LICON + 0.03 + BAR_METAL)
-    channel = (snap(m2_y - bar_depth - 0.96), snap(m2_y - bar_depth - 0.16))
+    channel = (snap(m2_y - bar_depth - 0.9), snap(m2_y - bar_depth - 0.5))
     res_top = snap(channel[0] - 0.3)
     res_bottom = snap(res_top - 2 * RES_HEAD - rg2_l)
     guard_bottom = snap(res_bottom - 1.0)
@@ -512,6 +508,7 @@ def draw_output_stage(layout):
     for first, count in groups:
         nets[first + 1] = "vb2"
 
+    # Tie the end dummies to their own strips on top
     for first in (0, slots - DUMMIES):
         tie_dummies(main, first)
 
@@ -519,11 +516,9 @@ def draw_output_stage(layout):
     m2_bottoms = [gate_contact(cell, main, first, count, "bottom", BAR_METAL) for first, count in segments]
     m2_tops = [gate_contact(cell, main, first, count, "top", BAR_METAL) for first, count in segments]
 
-    # Join the top bars in metal2 over the groups and around the right end to the bottom
-    for bar in m2_tops:
-        cuts(cell, "via1", *bar)
-    box(cell, "m2", m2_tops[0][0], m2_tops[0][1], m2_tops[-1][2], m2_tops[-1][3])
-    gate_jumper(cell, m2_bottoms[-1], m2_tops[-1], snap(m2_end + 0.3), snap(m2_end + 0.9), strapped=(m2_tops[-1],))
+    # Join the top bars in metal1 over the groups' bare poly, and around the right end to the bottom
+    m2_top = box(cell, "m1", m2_tops[0][0], m2_tops[0][1], m2_tops[-1][2], m2_tops[-1][3])
+    gate_jumper(cell, m2_bottoms[-1], m2_top, snap(m2_end + 0.3), snap(m2_end + 0.9))
 
     # Contact each replica group below, and drop its drain onto the vb2 channel
     _, _, strip_low, strip_high = main.strip()
@@ -542,7 +537,7 @@ def draw_output_stage(layout):
     vss_band, _ = sd_band(cell, main, vss_strips, *low_band[:2], m2_x - 0.2, main.sd(main.fingers) + 0.2, low_band[2])
     mid_strips = [i for i, net in enumerate(nets) if net == "mid"]
     mid_band, _ = sd_band(cell, main, mid_strips, *high_band[:2], ends=high_band[2])
-    m2_vss_strips = [i for i in vss_strips if owners[max(i - 1, 0)] == "m2" or owners[min(i, slots - 1)] == "m2"]
+    m2_vss_strips = sorted({i for first, count in segments for i in range(first, first + count + 1) if nets[i] == "vss"})
 
     print("output_stage: drawing M3 in its deep n-well")
     m3_row = mos_array(cell, "n", m3_x, m3_y, m3_slots, FINGER_W, FINGER_L, STRIP_METAL)
@@ -552,12 +547,10 @@ def draw_output_stage(layout):
     m3_top = gate_contact(cell, m3_row, DUMMIES, M3_FINGERS, "top", BAR_METAL)
 
     # Strap both gate bars in metal2 and jump them at both ends
-    for bar in (m3_bottom, m3_top):
-        strap(cell, bar)
-    left_feed = (snap(m3_x - 1.85), snap(m3_y + 1.2), snap(m3_x - 0.65), snap(m3_y + 2.8))
-    straps = (m3_bottom, m3_top)
-    gate_jumper(cell, m3_bottom, m3_top, left_feed[0], left_feed[2], straps)
-    right_jumper = gate_jumper(cell, m3_bottom, m3_top, snap(m3_end + 0.3), snap(m3_end + 0.9), straps)
+    straps = {"bottom": strap(cell, m3_bottom, "bottom"), "top": strap(cell, m3_top, "top")}
+    left_feed = (snap(m3_x - 1.85), snap(m3_y - 0.69), snap(m3_x - 0.65), snap(m3_y + 0.91))
+    gate_jumper(cell, m3_bottom, m3_top, left_feed[0], left_feed[2], (m3_bottom, m3_top))
+    right_jumper = gate_jumper(cell, m3_bottom, m3_top, snap(m3_end + 0.3), snap(m3_end + 0.9), (m3_bottom, m3_top))
 
     # Pick up M3's sources low and its drains high
     m3_nets = ["mid"] * (m3_slots + 1)
@@ -587,7 +580,8 @@ def draw_output_stage(layout):
 
     # Run g2i from Rg2's top heads into M2's bottom bars, clear of the replica columns.
     # Comb the metal1 into fingers under 3 um wide, so the bars and the S/D strips above
-    # them keep the plain 0.14 um spacing instead of the wide-metal 0.28 um.
+    # them keep the plain 0.14 um spacing instead of the wide-metal 0.28 um. Neck each
+    # finger where it crosses the vb2 channel, to keep g2i's load small.
     heads = (rg2[0][1][0], rg2[0][1][1], rg2[-1][1][2])
     box(cell, "m1", heads[0], heads[1], heads[2], snap(channel[0] - 0.3))
     edges = [heads[0]]
@@ -599,7 +593,9 @@ def draw_output_stage(layout):
         width = snap((x1 - x0 - (count - 1) * 0.3) / count - 0.0025)
         for k in range(count):
             left = snap(x0 + k * (width + 0.3))
-            box(cell, "m1", left, channel[0] - 0.35, left + width, snap(m2_bottoms[0][1] + 0.05))
+            box(cell, "m1", left, channel[0] - 0.35, left + width, channel[0] - 0.3)
+            middle = snap(left + width / 2)
+            box(cell, "m1", middle - 0.2, channel[0] - 0.35, middle + 0.2, snap(m2_bottoms[0][1] + 0.05))
 
     # Gather g2 from the bottom heads on one metal2 bus out to the left edge
     g2_bus = (0.0, snap(res_bottom + 0.3), rg2[-1][0][2], snap(res_bottom + 1.8))
@@ -621,7 +617,7 @@ def draw_output_stage(layout):
     box(cell, "m2", right_jumper[0], vcas_stack[1], vcas_stack[2], vcas_stack[3])
     stack(cell, *vcas_stack, "m2", "m5")
 
-    # Keep the left stack's metal4 narrow, clear of the vb2 riser, and land via4 by hand
+    # Land via4 by hand on the left stack, whose metal4 stays 1.2 um wide to clear the vb2 riser
     stack(cell, *left_feed, "m2", "m4")
     middle = snap((left_feed[0] + left_feed[2]) / 2)
     box(cell, "via4", middle - 0.4, left_feed[1] + 0.4, middle + 0.4, left_feed[1] + 1.2)
@@ -634,9 +630,7 @@ def draw_output_stage(layout):
         "mid": (snap(m3_x - 0.2), snap(m2_y + half + BAND_GAP / 2), snap(m3_end - 0.1), snap(m3_y + half - BAND_GAP / 2)),
         "drn": (snap(m3_x - 0.2), snap(m3_y + half + BAND_GAP / 2), snap(m3_end - 0.1), snap(m3_y + FINGER_W + 1.0)),
     }
-    # Extend the VSS band down over M2's gate bars, short of the jumper, for more via2
-    vss_apron = box(cell, "m2", vss_band[0], snap(channel[1] + 0.15), snap(m2_bottoms[-1][2] - 0.75), vss_band[3])
-    bands = {"vss": [vss_apron], "mid": [mid_band, m3_source_band], "drn": [drn_band]}
+    bands = {"vss": [vss_band], "mid": [mid_band, m3_source_band], "drn": [drn_band]}
     strips = {
         "vss": [(len(m2_vss_strips), strip_cuts(main, [low_band]))],
         "mid": [(len(mid_strips), strip_cuts(main, [high_band])),
@@ -709,9 +703,11 @@ def draw_output_stage(layout):
             "n-well ring, outer edge": (deep_left - NWELL_OUT, deep_bottom - NWELL_OUT, deep_right + NWELL_OUT, deep_top + NWELL_OUT),
             "isolated p-well": pwell,
         },
+        "straps": {side: (bar, strap_box, count) for side, bar, (strap_box, count)
+                   in (("bottom", m3_bottom, straps["bottom"]), ("top", m3_top, straps["top"]))},
         "gates": {
-            "M2": [sum(main.gate(k)) / 2 for k, owner in enumerate(owners) if owner == "m2"],
-            "replica": [sum(main.gate(k)) / 2 for k, owner in enumerate(owners) if owner == "replica"],
+            "M2": [sum(main.gate(k)) / 2 for first, count in segments for k in range(first, first + count)],
+            "replica": [sum(main.gate(k)) / 2 for first, count in groups for k in range(first, first + count)],
         },
     }
 
@@ -1090,6 +1086,12 @@ def report(name, cell, facts):
         centroids = {device: sum(xs) / len(xs) for device, xs in gates.items()}
         print(f"{name}: replica gates at x = " + ", ".join(f"{x:.3f}" for x in gates["replica"]) + " um")
         print(f"{name}: gate centroids M2 {centroids['M2']:.3f} um, replica {centroids['replica']:.3f} um")
+    for side, (bar, strap_box, count) in facts.get("straps", {}).items():
+        length = bar[2] - bar[0]
+        bar_ohms = SHEET["m1"] * length / (bar[3] - bar[1])
+        strap_ohms = SHEET["m2"] * length / (strap_box[3] - strap_box[1])
+        print(f"{name}: M3 {side} gate bar {length:.2f} um, metal1 with a metal2 strap on {count} via1, "
+              f"{bar_ohms * strap_ohms / (bar_ohms + strap_ohms):.1f} ohm end to end, fed from vcas at both ends")
     total = 0.0
     for bus, values in facts.get("buses", {}).items():
         parts = bus_resistance(values)
