@@ -2,8 +2,9 @@
 
 .subckt bias_gen iref pd vb1 vb2 vcas vdd vss
 
-* Every path from VDD to a clamped node holds two devices that are off in
-* power-down, so no single device sees the full 1.9 V supply.
+* The clamps and the copy switches take their gates straight from PD, so the PD
+* pin draws no current while it is held high. In power-down they then have the
+* full supply across their gate oxide (1.9 V at 1.9 V), as M1 and M3 do.
 
 * Reference diode
 * 4 um by 2 um: a long, strongly inverted pair keeps the 1:1 copy within
@@ -30,17 +31,15 @@ xmp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=12 nf=4
 * 27 fingers, 337.5 uA, 56 uA for each of the six M2 replica fingers
 xmp4 psrc2 pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=81 nf=27
 + ad=12.18 as=12.18 pd=92.12 ps=92.12
-* Gate on GMID, takes half the supply from XMP4 in power-down.
-* Wide enough that XMP4 stays saturated at 1.7 V.
-xmp5 vb2 gmid psrc2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=4
+* Wide enough that XMP4 stays saturated at 1.7 V
+xmp5 vb2 pd psrc2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=4
 + ad=2.61 as=3.915 pd=19.16 ps=28.74
 
 * Driver copy
 * Six fingers, 75 uA
 xmp2 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=18 nf=6
 + ad=2.61 as=3.48 pd=19.74 ps=26.32
-* Gate on GMID, takes half the supply from XMP2 in power-down
-xmp3 vb1 gmid psrc vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1
+xmp3 vb1 pd psrc vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Driver reference
@@ -50,14 +49,15 @@ xmr1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 l=0.45 w=6 nf=3
 + ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Cascode gate divider
-* Header, about 130 ohm on with its gate at 0.25 VDD
+* Header, about 100 ohm on with its gate at 0.125 VDD
 xmh1 top hgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8
 + ad=5.8 as=7.25 pd=42.32 ps=52.9
 * 1.49 kohm, sets 0.90 VDD together with both switches
 xrtop top hsrc vss sky130_fd_pr__res_high_po w=1.41 l=5.35
-* Second switch, gate on GMID, takes half the supply from XMH1 in power-down.
-* Wide, with bulk on source, so it never limits the charge of the 5 pF bypass.
-xmh2 vcas gmid hsrc hsrc sky130_fd_pr__pfet_01v8 l=0.15 w=80 nf=16
+* Second switch, wide, with bulk on source, so it never limits the charge of the
+* 5 pF bypass. Its gate follows the header's. On PD, its fast fall coupled HSRC and
+* TOP below ground at release while the header was still off (2.2 V on XMH1).
+xmh2 vcas hgate hsrc hsrc sky130_fd_pr__pfet_01v8 l=0.15 w=80 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
 * Eight 1.88 kohm strips, 1.4 kohm Thevenin (7 ns with 5 pF)
 xrb1 vcas rb1 vss sky130_fd_pr__res_high_po w=1.41 l=7
@@ -70,33 +70,23 @@ xrb7 rb6 rb7 vss sky130_fd_pr__res_high_po w=1.41 l=7
 xrb8 rb7 vss vss sky130_fd_pr__res_high_po w=1.41 l=7
 
 * Header gate level
-* 150 k over 50 k to PD: 0.25 VDD when running, VDD with no current in power-down
-xrh1 vdd hgate vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrh2 hgate pd vss sky130_fd_pr__res_high_po w=0.35 l=50
-
-* Clamp and switch gate levels
-* 400 k from PD: GC at 0.7 PD for the clamps, GMID at 0.45 PD for the switches
-xrc1 pd gc vss sky130_fd_pr__res_high_po w=0.35 l=120
-xrc2 gc gmid vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrc3 gmid vss vss sky130_fd_pr__res_high_po w=0.35 l=180
-* Speed-up capacitors, about 100 fF and 35 fF.
-* Keep them under-compensated: full compensation drives GMID below ground on
-* release and couples the floating switch nodes down, over 1.8 V on XMH1.
-xcs1 pd gc sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcs2 pd gmid sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* 175 k over 25 k to PD: 0.125 VDD when running, VDD with no current in power-down.
+* Drives both switches of the divider, and keeps 1.66 V on the header at 1.9 V.
+xrh1 vdd hgate vss sky130_fd_pr__res_high_po w=0.35 l=175
+xrh2 hgate pd vss sky130_fd_pr__res_high_po w=0.35 l=25
 
 * Clamps
 * Holds VB1 to ground against the 4 pF bypass
-xmc1 vb1 gc vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
+xmc1 vb1 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
-* Sinks IREF at under 20 mV with its gate at 1.2 V (ss, -40 C)
-xmc2 iref gc vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2
+* Sinks the host's reference, so the mirror carries no current
+xmc2 iref pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
 * Holds VB2 and G2 to ground
-xmc4 vb2 gc vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
+xmc4 vb2 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 * Discharges the 5 pF cascode bypass
-xmc3 vcas gc vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2
+xmc3 vcas pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 .ends bias_gen

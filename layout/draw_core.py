@@ -91,14 +91,15 @@ P2_FINGERS = 6
 P4_FINGERS = 27
 SWITCH_L = 0.15             # xmp3, xmp5, xmh1 and xmh2
 P3_W = 4.0
+P3_FINGERS = 1
 P5_W = 18.0
 P5_FINGERS = 4
 H1_W = 40.0
 H1_FINGERS = 8
 H2_W = 80.0
 H2_FINGERS = 16
-R1_W = 6.0
 R1_FINGERS = 3
+R1_FINGER_W = 2.0
 R1_L = 0.45
 CLAMP_L = 0.15
 CLAMP_FINGERS = 2
@@ -111,19 +112,13 @@ RTOP_L = 5.35
 RB_W = 1.41
 RB_L = 7.0
 RB_COUNT = 8
-RHI_W = 0.35                # xrh1, xrh2, xrc1, xrc2 and xrc3
-RH1_L = 150.0
-RH2_L = 50.0
-RC1_L = 120.0
-RC2_L = 100.0
-RC3_L = 180.0
-CS1_W = 7.0
-CS2_W = 4.0
+RHI_W = 0.35                # xrh1 and xrh2
+RH1_L = 175.0
+RH2_L = 25.0
 CNSINK_W = 10.0
 
-# Cut the long resistors into equal strips, one length for each divider
+# Cut the header divider into equal strips
 RH_STRIP = 12.5
-RC_STRIP = 10.0
 
 # Interleave the mirror in drain-sharing pairs: A is xmp1, B xmp2, C xmp4.
 # xmp4's odd finger closes the row on its drain, next to a dummy on psrc2.
@@ -657,15 +652,16 @@ def via_on_bar(cell, bar, y0, y1):
 
 def draw_bias_gen(layout):
     rh1, rh2 = round(RH1_L / RH_STRIP), round(RH2_L / RH_STRIP)
-    rc1, rc2, rc3 = round(RC1_L / RC_STRIP), round(RC2_L / RC_STRIP), round(RC3_L / RC_STRIP)
     assert (rh1 * RH_STRIP, rh2 * RH_STRIP) == (RH1_L, RH2_L), "the strips must add up to xrh1 and xrh2"
-    assert (rc1 * RC_STRIP, rc2 * RC_STRIP, rc3 * RC_STRIP) == (RC1_L, RC2_L, RC3_L), "the strips must add up to xrc*"
     pairs = {name: MIRROR_PAIRS.count(name) for name in "ABC"}
     assert (2 * pairs["A"], 2 * pairs["B"], 2 * pairs["C"] + 1) == (P1_FINGERS, P2_FINGERS, P4_FINGERS)
     cell = layout.create_cell("bias_gen")
 
-    # Plan the bands: resistors, NMOS row, then the PMOS wells
-    left, right = 0.2, 65.71
+    # Plan the bands: resistors, NMOS row, then the PMOS wells.
+    # The mirror row sets the width.
+    mirror_x = 13.92
+    mirror_end = snap(mirror_x + (2 * len(MIRROR_PAIRS) + 3) * (MIRROR_L + SD) + SD)
+    left, right = 0.2, snap(mirror_end + 1.19)
     res_y = 1.2
     yn = 19.4
     vss_top = snap(yn + 7.49)
@@ -676,28 +672,22 @@ def draw_bias_gen(layout):
     gmid_track = (snap(y2 - 1.5), snap(y2 - 1.1))
 
     # Place the metal3 columns
-    vcas_x, vdd_res_x, pgate_x, hgate_x = 2.0, 17.25, 23.2, 27.25
-    gc_x, vb1_x, gmid_x, vb2_x = 40.85, 46.7, 49.35, 57.6
+    vcas_x, vdd_res_x, pgate_x, hgate_x = 2.0, 17.25, 23.2, 28.95
+    # Move the VB2 clamp and switch with the right edge, so that psrc's band ends
+    # short of the switch's source drop
+    shift = snap(right - 65.71)
+    gc_x, vb1_x, gmid_x, vb2_x = 40.85, 46.7, 49.35, snap(57.6 + shift)
 
     print("bias_gen: drawing the resistor strings")
     rb = res_chain(cell, 1.2, res_y, RB_W, RB_L, RB_COUNT)
     rh_x = 17.3
     rh = res_chain(cell, rh_x, res_y, RHI_W, RH_STRIP, rh1 + rh2)
-    rc_x = snap(rh_x + (rh1 + rh2) * (RHI_W + 0.5))
-    rc = res_chain(cell, rc_x, res_y, RHI_W, RC_STRIP, rc1 + rc2 + rc3)
-
-    # Merge the markers of both dividers across the strip gap between them
-    rc_top = res_y + 2 * RES_HEAD + RC_STRIP
-    for layer, grow in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
-        box(cell, layer, rc_x - 0.5, res_y - grow, rc_x, rc_top + grow)
-    pd_joint = box(cell, "m1", rh[-1][0], rh[-1][1], rc[0][2], rc[0][3])
+    pd_joint = box(cell, "m1", rh[-1][0], rh[-1][1], rh[-1][0] + 1.2, rh[-1][3])
     box(cell, "m1", rb[-1][0], TAP_W / 2, rb[-1][2], rb[-1][3])
-    box(cell, "m1", rc[-1][0], rc[-1][1], right, rc[-1][3])
     vdd_pad = box(cell, "m1", rh[0][0] - 0.45, rh[0][1], rh[0][2], rh[0][3])
 
     # Land the columns on the string taps
-    for x, node in ((vcas_x, rb[0]), (vdd_res_x, vdd_pad), (hgate_x, rh[rh1]), (gc_x, rc[rc1]),
-                    (gmid_x, rc[rc1 + rc2])):
+    for x, node in ((vcas_x, rb[0]), (vdd_res_x, vdd_pad), (hgate_x, rh[rh1])):
         assert node[0] <= x - 0.2 and x + 0.2 <= node[2], f"column at {x} misses its tap"
         stack(cell, x - 0.2, node[1], x + 0.2, node[3], "m1", "m3")
     stack(cell, pd_joint[0], pd_joint[1], pd_joint[2], pd_joint[3], "m1", "m4")
@@ -709,19 +699,29 @@ def draw_bias_gen(layout):
     sink = nfet_array(cell, 12.57, yn, 2, REF_W, REF_L)
     spare = nfet_array(cell, 18.14, yn, 1, REF_W, REF_L)
     n4 = nfet_array(cell, 21.7, yn, 1, N4_W, N4_L)
-    r1 = nfet_array(cell, 42.2, yn, R1_FINGERS + 2, R1_W / R1_FINGERS, R1_L)
+    r1_x = snap(vb1_x - 0.75 - (R1_FINGERS + 2) * (R1_L + SD) - SD)
+    r1 = nfet_array(cell, r1_x, yn, R1_FINGERS + 2, R1_FINGER_W, R1_L)
     c1 = nfet_array(cell, 47.2, yn, CLAMP_FINGERS, C1_W / CLAMP_FINGERS, CLAMP_L)
-    c4 = nfet_array(cell, 57.0, yn, CLAMP_FINGERS, C4_W / CLAMP_FINGERS, CLAMP_L)
+    c4 = nfet_array(cell, snap(57.0 + shift), yn, CLAMP_FINGERS, C4_W / CLAMP_FINGERS, CLAMP_L)
 
     # Tie sources and dummies down to the VSS rails, which stop short of the MIM
-    rails = [box(cell, "m1", left, yn - 1.05, 24.0, yn - 0.6), box(cell, "m1", 41.6, yn - 1.05, right, yn - 0.6)]
+    rails = [box(cell, "m1", left, yn - 1.05, 24.0, yn - 0.6),
+             box(cell, "m1", min(41.6, r1_x - 0.5), yn - 1.05, right, yn - 0.6)]
+
+    # Put the replica's sources on odd strips, so that its end dummies share
+    # the net of the strip beside them
+    r1_last = R1_FINGERS + 2
+    r1_vss = [0] + list(range(1, r1_last, 2)) + ([r1_last] if R1_FINGERS % 2 == 0 else [])
+    r1_vb1 = [i for i in range(2, r1_last + 1) if i not in r1_vss]
     for row, strips in ((c3, [0, 2]), (c2, [0, 2]), (ref, [0, 1]), (sink, [0, 1]), (spare, [0, 1]),
-                        (r1, [0, 1, 3]), (c1, [0, 2]), (c4, [0, 2])):
+                        (r1, r1_vss), (c1, [0, 2]), (c4, [0, 2])):
         rail = rails[row.x > 30]
         for i in strips:
             tie_strip(cell, row, i, rail)
     for row in (ref, sink, spare, r1):
         gate_contact(cell, row, 0, 1, "bottom")
+    if R1_FINGERS % 2 == 0:
+        gate_contact(cell, r1, r1_last - 1, 1, "bottom")
 
     # Join the reference pair's gates and the diode's drain
     ref_head = gate_contact(cell, ref, 1, 1, "top")
@@ -741,8 +741,8 @@ def draw_bias_gen(layout):
     vdd_gate_x = snap((n4_head[0] + n4_head[2]) / 2)
 
     # Tie the replica's drains to its gate bar and land vb1
-    r1_bar = gate_contact(cell, r1, 1, R1_FINGERS + 1, "top", 0.3)
-    for i in (2, 4, 5):
+    r1_bar = gate_contact(cell, r1, 1, R1_FINGERS + R1_FINGERS % 2, "top", 0.3)
+    for i in r1_vb1:
         tie_strip(cell, r1, i, r1_bar)
     box(cell, "m1", r1_bar[0], r1_bar[1], vb1_x + 0.25, r1_bar[3])
     stack(cell, vb1_x - 0.2, r1_bar[1], vb1_x + 0.2, r1_bar[3], "m1", "m3")
@@ -763,16 +763,13 @@ def draw_bias_gen(layout):
         via_on_bar(cell, bar, *gc_track)
     cuts(cell, "via2", gc_x - 0.2, gc_track[0], gc_x + 0.2, gc_track[1])
 
-    print("bias_gen: drawing the MIMs")
-    _, cs1_bottom = mim_m3(cell, 32.0, 18.0, CS1_W, CS1_W)
-    cs2_top, cs2_bottom = mim_m3(cell, 51.0, 19.9, CS2_W, CS2_W)
-
-    # Widen each bottom plate over its column. Magic wants 1.34 um between capm and
-    # any metal3 edge other than the plate's outline, even on the same net.
-    box(cell, "m3", cs1_bottom[0], cs1_bottom[1], gc_x + 0.2, cs1_bottom[3])
-    box(cell, "m3", gmid_x - 0.2, cs2_bottom[1], cs2_bottom[2], cs2_bottom[3])
+    # Bring pd up from the header divider in metal4 and drop it onto the gate columns
     box(cell, "m4", pd_joint[0], pd_joint[1], pd_joint[2], 21.0)
-    pd_strap = box(cell, "m4", pd_joint[0], 20.0, cs2_top[2], 21.0)
+    pd_strap = box(cell, "m4", pd_joint[0], 20.0, gmid_x + 0.3, 21.0)
+    for x in (gc_x, gmid_x):
+        cuts(cell, "via3", x - 0.2, 20.0, x + 0.2, 21.0)
+
+    print("bias_gen: drawing xcnsink")
 
     # Place xcnsink below xmn3, clear of the vdd column and the vss rail
     cn_x = snap(vdd_res_x - 0.2 - MIM_CLEAR - CNSINK_W)
@@ -822,18 +819,22 @@ def draw_bias_gen(layout):
     cuts(cell, "via1", vdd_ring[0], y2 + 2.65, vdd_ring[0] + 0.45, high)
     stack(cell, hgate_x - 0.2, h1_bar[1], hgate_x + 0.2, h1_bar[3], "m1", "m3")
 
-    # Join the switch gates and run gmid over to xmh2
-    p3 = pfet_array(cell, 46.0, y2, 1, P3_W, SWITCH_L)
-    p5 = pfet_array(cell, 56.5, y2, P5_FINGERS, P5_W / P5_FINGERS, SWITCH_L)
-    p3_head = gate_contact(cell, p3, 0, 1, "bottom")
+    # Join the copy switches' gates and drop them onto the pd column
+    p3 = pfet_array(cell, 46.0, y2, P3_FINGERS, P3_W / P3_FINGERS, SWITCH_L)
+    p5 = pfet_array(cell, snap(56.5 + shift), y2, P5_FINGERS, P5_W / P5_FINGERS, SWITCH_L)
+    p3_head = gate_contact(cell, p3, 0, P3_FINGERS, "bottom", 0.48)
     p5_bar = gate_contact(cell, p5, 0, P5_FINGERS, "bottom", 0.48)
     box(cell, "m1", p3_head[0], p3_head[1], p5_bar[2], p3_head[3])
     box(cell, "m1", gmid_x - 0.95, gmid_track[0], gmid_x - 0.35, p3_head[3])
     cuts(cell, "via1", gmid_x - 0.95, gmid_track[0], gmid_x - 0.35, gmid_track[1])
-    box(cell, "m2", h2_bar[2] - 1.0, gmid_track[0], gmid_x + 0.2, gmid_track[1])
-    cuts(cell, "via1", h2_bar[2] - 0.9, gmid_track[0], h2_bar[2], gmid_track[1])
+    box(cell, "m2", gmid_x - 0.95, gmid_track[0], gmid_x + 0.2, gmid_track[1])
     cuts(cell, "via2", gmid_x - 0.2, gmid_track[0], gmid_x + 0.2, gmid_track[1])
-    sd_band(cell, p3, [1], y2 + 0.2, y2 + 0.9, x1=vb1_x + 0.2)
+
+    # Run xmh2's gate over to the hgate column
+    box(cell, "m2", h2_bar[2] - 1.0, gmid_track[0], hgate_x + 0.2, gmid_track[1])
+    cuts(cell, "via1", h2_bar[2] - 0.9, gmid_track[0], h2_bar[2], gmid_track[1])
+    cuts(cell, "via2", hgate_x - 0.2, gmid_track[0], hgate_x + 0.2, gmid_track[1])
+    sd_band(cell, p3, list(range(1, P3_FINGERS + 1, 2)), y2 + 0.2, y2 + 0.9, x1=vb1_x + 0.2)
     cuts(cell, "via2", vb1_x - 0.2, y2 + 0.2, vb1_x + 0.2, y2 + 0.9)
     _, _, low, high = p5.strip()
     sd_band(cell, p5, [1, 3], low, y2 + 2.1)
@@ -841,7 +842,7 @@ def draw_bias_gen(layout):
     cuts(cell, "via2", vb2_x - 0.2, y2 + 0.4, vb2_x + 0.2, y2 + 1.6)
 
     # Draw the mirror row with its gate bar below and its sources up to the ring
-    mirror = pfet_array(cell, 13.92, ym, 2 * len(MIRROR_PAIRS) + 3, MIRROR_W, MIRROR_L)
+    mirror = pfet_array(cell, mirror_x, ym, 2 * len(MIRROR_PAIRS) + 3, MIRROR_W, MIRROR_L)
     m_bar = gate_contact(cell, mirror, 1, 2 * len(MIRROR_PAIRS) + 1, "bottom", 0.3)
     last = mirror.fingers
     first_dummy = gate_contact(cell, mirror, 0, 1, "top")
@@ -863,7 +864,8 @@ def draw_bias_gen(layout):
 
     # Drop psrc and psrc2 to their switches
     psrc_x = p3.sd(0)
-    sd_band(cell, p3, [0], y2 + 2.0, y2 + 3.7, x0=psrc_x - 0.15, x1=psrc_x + 0.15)
+    p3_sources = list(range(0, P3_FINGERS + 1, 2))
+    sd_band(cell, p3, p3_sources, y2 + 2.0, y2 + 3.7, x0=psrc_x - 0.15, x1=p3.sd(p3_sources[-1]) + 0.15)
     box(cell, "m2", psrc_x - 0.15, y2 + 1.9, psrc_x + 0.15, psrc_band[3])
     box(cell, "m2", p5_source[2] - 0.4, p5_source[1], p5_source[2], psrc2_band[3])
 
@@ -873,9 +875,9 @@ def draw_bias_gen(layout):
     column(cell, vdd_gate_x, n4_head[1], well_bottom + 0.6)
     column(cell, pgate_x, yn + 1.2, m_bar[3])
     column(cell, hgate_x, rh[rh1][1], h1_bar[3])
-    column(cell, gc_x, rc[rc1][1], gc_track[1])
+    column(cell, gc_x, 20.0, gc_track[1])
     column(cell, vb1_x, yn + 0.3, y2 + 0.9)
-    column(cell, gmid_x, rc[rc1 + rc2][1], gmid_track[1])
+    column(cell, gmid_x, 20.0, gmid_track[1])
     column(cell, vb2_x, yn + 0.2, y2 + 1.6)
 
     label(cell, "m3", vcas_x, yn + 8.0, "vcas")
