@@ -36,16 +36,17 @@ xmp5 vb2 pd psrc2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=4
 + ad=2.61 as=3.915 pd=19.16 ps=28.74
 
 * Driver copy
-* Six fingers, 75 uA
-xmp2 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=18 nf=6
-+ ad=2.61 as=3.48 pd=19.74 ps=26.32
-xmp3 vb1 pd psrc vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Twelve fingers, 150 uA, 50 uA for each of the three M1 replica fingers
+xmp2 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=36 nf=12
++ ad=5.22 as=6.09 pd=39.48 ps=46.06
+xmp3 vb1 pd psrc vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Driver reference
-* Three 2 um fingers of M1's width at L 0.45 um: M1 idles near 3.8 mA at tt,
-* and the larger gate area holds the driver's spread under 3 %
-xmr1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 l=0.45 w=6 nf=3
+* Three fingers of M1's geometry at M1's density, so that M1 tracks it in length,
+* DIBL and temperature. The bias current row allows no more copy current, and
+* the driver's spread that results is in the design notes.
+xmr1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=3
 + ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Cascode gate divider

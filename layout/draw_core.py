@@ -87,11 +87,11 @@ N4_L = 0.15
 MIRROR_W = 3.0              # one finger of xmp1, xmp2 and xmp4
 MIRROR_L = 1.0
 P1_FINGERS = 4
-P2_FINGERS = 6
+P2_FINGERS = 12
 P4_FINGERS = 27
 SWITCH_L = 0.15             # xmp3, xmp5, xmh1 and xmh2
-P3_W = 4.0
-P3_FINGERS = 1
+P3_W = 8.0
+P3_FINGERS = 2
 P5_W = 18.0
 P5_FINGERS = 4
 H1_W = 40.0
@@ -100,7 +100,7 @@ H2_W = 80.0
 H2_FINGERS = 16
 R1_FINGERS = 3
 R1_FINGER_W = 2.0
-R1_L = 0.45
+R1_L = 0.15
 CLAMP_L = 0.15
 CLAMP_FINGERS = 2
 C1_W = 4.0
@@ -122,7 +122,9 @@ RH_STRIP = 12.5
 
 # Interleave the mirror in drain-sharing pairs: A is xmp1, B xmp2, C xmp4.
 # xmp4's odd finger closes the row on its drain, next to a dummy on psrc2.
-MIRROR_PAIRS = "CCBCCACCBCCCACCBCC"
+# xmp2's pairs stay clear of the last two, where psrc's band would cross xmp5's
+# source drop.
+MIRROR_PAIRS = "CCBCCBACBCCCBCABCCBCC"
 
 # Lay out the output stage's buses
 BAND_GAP = 0.4              # between S/D bands, for wide metal3 and metal4
