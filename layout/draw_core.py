@@ -117,8 +117,8 @@ RH1_L = 175.0
 RH2_L = 25.0
 CNSINK_W = 10.0
 
-# Cut the header divider into equal strips
-RH_STRIP = 12.5
+# Cut the header divider into equal strips, short enough to sit no taller than xrb*
+RH_STRIP = 6.25
 
 # Interleave the mirror in drain-sharing pairs: A is xmp1, B xmp2, C xmp4.
 # xmp4's odd finger closes the row on its drain, next to a dummy on psrc2.
@@ -665,20 +665,21 @@ def draw_bias_gen(layout):
     mirror_end = snap(mirror_x + (2 * len(MIRROR_PAIRS) + 3) * (MIRROR_L + SD) + SD)
     left, right = 0.2, snap(mirror_end + 1.19)
     res_y = 1.2
-    yn = 19.4
+    yn = 14.0
     vss_top = snap(yn + 7.49)
-    well_bottom = 27.51
-    y2 = 30.0
-    ym = 37.0
+    well_bottom = snap(yn + 8.11)
+    y2 = snap(yn + 10.6)
+    ym = snap(yn + 17.6)
     gc_track = (snap(yn + 6.2), snap(yn + 6.6))
     gmid_track = (snap(y2 - 1.5), snap(y2 - 1.1))
 
     # Place the metal3 columns
     vcas_x, vdd_res_x, pgate_x, hgate_x = 2.0, 17.25, 23.2, 28.95
+    hgate_tap_x = 40.85
     # Move the VB2 clamp and switch with the right edge, so that psrc's band ends
     # short of the switch's source drop
     shift = snap(right - 65.71)
-    gc_x, vb1_x, gmid_x, vb2_x = 40.85, 46.7, 49.35, snap(57.6 + shift)
+    vb1_x, gmid_x, vb2_x = 46.7, 49.35, snap(57.6 + shift)
 
     print("bias_gen: drawing the resistor strings")
     rb = res_chain(cell, 1.2, res_y, RB_W, RB_L, RB_COUNT)
@@ -689,7 +690,7 @@ def draw_bias_gen(layout):
     vdd_pad = box(cell, "m1", rh[0][0] - 0.45, rh[0][1], rh[0][2], rh[0][3])
 
     # Land the columns on the string taps
-    for x, node in ((vcas_x, rb[0]), (vdd_res_x, vdd_pad), (hgate_x, rh[rh1])):
+    for x, node in ((vcas_x, rb[0]), (vdd_res_x, vdd_pad), (hgate_tap_x, rh[rh1])):
         assert node[0] <= x - 0.2 and x + 0.2 <= node[2], f"column at {x} misses its tap"
         stack(cell, x - 0.2, node[1], x + 0.2, node[3], "m1", "m3")
     stack(cell, pd_joint[0], pd_joint[1], pd_joint[2], pd_joint[3], "m1", "m4")
@@ -763,13 +764,13 @@ def draw_bias_gen(layout):
         bar = gate_contact(cell, row, 0, CLAMP_FINGERS, "top")
         box(cell, "m1", bar[0], bar[1], bar[2], gc_track[1])
         via_on_bar(cell, bar, *gc_track)
-    cuts(cell, "via2", gc_x - 0.2, gc_track[0], gc_x + 0.2, gc_track[1])
+    cuts(cell, "via2", gmid_x - 0.2, gc_track[0], gmid_x + 0.2, gc_track[1])
 
     # Bring pd up from the header divider in metal4 and drop it onto the gate columns
-    box(cell, "m4", pd_joint[0], pd_joint[1], pd_joint[2], 21.0)
-    pd_strap = box(cell, "m4", pd_joint[0], 20.0, gmid_x + 0.3, 21.0)
-    for x in (gc_x, gmid_x):
-        cuts(cell, "via3", x - 0.2, 20.0, x + 0.2, 21.0)
+    strap = (snap(yn + 0.6), snap(yn + 1.6))
+    box(cell, "m4", pd_joint[0], pd_joint[1], pd_joint[2], strap[1])
+    pd_strap = box(cell, "m4", pd_joint[0], strap[0], gmid_x + 0.3, strap[1])
+    cuts(cell, "via3", gmid_x - 0.2, strap[0], gmid_x + 0.2, strap[1])
 
     print("bias_gen: drawing xcnsink")
 
@@ -791,7 +792,7 @@ def draw_bias_gen(layout):
     tap_ring(cell, left, 0.0, right, vss_top, "p")
 
     print("bias_gen: drawing xmh2 in its own well, and xrtop")
-    h2_ring = tap_ring(cell, left, well_bottom, 9.92, 40.2, "n")
+    h2_ring = tap_ring(cell, left, well_bottom, 9.92, snap(yn + 20.8), "n")
     box(cell, "nwell", h2_ring[0] - 0.18, h2_ring[1] - 0.18, h2_ring[2] + 0.18, h2_ring[3] + 0.18)
     h2 = pfet_array(cell, 1.4, y2, H2_FINGERS, H2_W / H2_FINGERS, SWITCH_L)
     h2_bar = gate_contact(cell, h2, 0, H2_FINGERS, "bottom", 1.1)
@@ -805,7 +806,7 @@ def draw_bias_gen(layout):
     box(cell, "m1", h2_ring[2] - 0.23, rtop[1][1], rtop[1][2], rtop[1][3])
 
     print("bias_gen: drawing the PMOS well")
-    vdd_ring = tap_ring(cell, 12.73, well_bottom, right, 41.6, "n")
+    vdd_ring = tap_ring(cell, 12.73, well_bottom, right, snap(yn + 22.2), "n")
     box(cell, "nwell", vdd_ring[0] - 0.18, vdd_ring[1] - 0.18, vdd_ring[2] + 0.18, vdd_ring[3] + 0.18)
     for x in (vdd_res_x, vdd_gate_x):
         stack(cell, x - 0.2, well_bottom + 0.03, x + 0.2, well_bottom + 0.6, "m1", "m3")
@@ -876,10 +877,12 @@ def draw_bias_gen(layout):
     column(cell, vdd_res_x, vdd_pad[1], well_bottom + 0.6)
     column(cell, vdd_gate_x, n4_head[1], well_bottom + 0.6)
     column(cell, pgate_x, yn + 1.2, m_bar[3])
-    column(cell, hgate_x, rh[rh1][1], h1_bar[3])
-    column(cell, gc_x, 20.0, gc_track[1])
+    jog = (snap(yn + 7.0), snap(yn + 7.4))
+    column(cell, hgate_tap_x, rh[rh1][1], jog[1])
+    box(cell, "m3", hgate_x - 0.2, jog[0], hgate_tap_x + 0.2, jog[1])
+    column(cell, hgate_x, jog[0], h1_bar[3])
     column(cell, vb1_x, yn + 0.3, y2 + 0.9)
-    column(cell, gmid_x, 20.0, gmid_track[1])
+    column(cell, gmid_x, strap[0], gmid_track[1])
     column(cell, vb2_x, yn + 0.2, y2 + 1.6)
 
     label(cell, "m3", vcas_x, yn + 8.0, "vcas")
