@@ -823,7 +823,8 @@ def draw_bias_gen(layout):
     stack(cell, hgate_x - 0.2, h1_bar[1], hgate_x + 0.2, h1_bar[3], "m1", "m3")
 
     # Join the copy switches' gates and drop them onto the pd column
-    p3 = pfet_array(cell, 46.0, y2, P3_FINGERS, P3_W / P3_FINGERS, SWITCH_L)
+    p3_x = snap(47.17 - P3_FINGERS * (SWITCH_L + SD) - SD)
+    p3 = pfet_array(cell, p3_x, y2, P3_FINGERS, P3_W / P3_FINGERS, SWITCH_L)
     p5 = pfet_array(cell, snap(56.5 + shift), y2, P5_FINGERS, P5_W / P5_FINGERS, SWITCH_L)
     p3_head = gate_contact(cell, p3, 0, P3_FINGERS, "bottom", 0.48)
     p5_bar = gate_contact(cell, p5, 0, P5_FINGERS, "bottom", 0.48)
