@@ -50,7 +50,7 @@ xmr1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=3
 + ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Cascode gate divider
-* Header, about 100 ohm on with its gate at 0.125 VDD
+* Header, fully on with its gate at 0.125 VDD
 xmh1 top hgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8
 + ad=5.8 as=7.25 pd=42.32 ps=52.9
 * 1.49 kohm, sets 0.90 VDD together with both switches
