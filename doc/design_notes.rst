@@ -245,12 +245,66 @@ Drawn core
      - 2760 um2
      - 338 fF
 
-M2 is one row of shared diffusion at 0.44 um finger pitch: two dummies, the six replica fingers, two dummies, the 100 M2 fingers and two dummies, all 4 um by 0.15 um in one orientation. Every dummy has gate, drain and source on VSS. M3 is a second row of 100 fingers with two dummies on mid at each end. Rg2 and Rfeed sit under M2's gate contacts, Ccas beside M3's gates, the snubber on M3's drain band and Cvb2 at the replica end. In bias_gen the PMOS mirror is one interdigitated row of 3 um by 1 um fingers with dummies at both ends, the reference pair and the M1 replica have a dummy on each side, and every NMOS is inside one p+ ring on VSS.
+M2 is one row of shared diffusion at 0.44 um finger pitch, every finger 4 um by 0.15 um in one orientation: two dummies, then 24, 26, 26 and 24 M2 fingers with a two-finger replica group between each pair, then two dummies. Each group runs source, vb2 drain, source and shares its outer sources with M2, so every group sits between M2 drains and no group ends a diffusion. Every dummy has gate, drain and source on VSS. M3 is a second row of 100 fingers with two dummies on mid at each end. Rg2 and Rfeed sit under M2's gate contacts, Ccas beside M3's gates, the snubber on M3's drain band and Cvb2 above the array. M3's two gate bars are strapped in metal2 along their whole length (135 via1 each, 6.3 ohm end to end for metal1 and metal2 together) and fed from VCAS at both ends. In bias_gen the PMOS mirror is one interdigitated row of 3 um by 1 um fingers with dummies at both ends, the reference pair and the M1 replica have a dummy on each side, and every NMOS is inside one p+ ring on VSS.
+
+The gate positions below are read back from the GDS that ``make layout`` writes. The replica's centroid and M2's coincide, and both outer groups are 11.7 um from the diffusion ends, against the kit's 1.04 um stress distance (saref):
+
+.. list-table::
+   :header-rows: 1
+
+   * - gates
+     - x (um)
+   * - replica group west
+     - 14.955, 15.395
+   * - replica group centre
+     - 27.275, 27.715
+   * - replica group east
+     - 39.595, 40.035
+   * - replica centroid
+     - 27.495
+   * - M2 centroid (100 fingers)
+     - 27.495
 
 Deep n-well of M3
 ^^^^^^^^^^^^^^^^^
 
-M3 sits in an isolated p-well, which is its body and source net mid. The deep n-well and its n-well ring are tied to VCAS. VCAS is a bypassed node that always sits above mid and VSS, so both junctions stay reverse-biased, and the cell needs no VDD port. The junctions count as follows, from the drawn areas and the kit's diode models (ps2dn and pw2dn):
+M3 sits in an isolated p-well, which is its body and source net mid. The deep n-well and its n-well ring are tied to VDD through the output stage's ``vdd`` port, and the ring is contacted in metal1 on all four sides. VDD always sits above mid and VSS, so both junctions stay reverse-biased in both states. The well was first tied to VCAS, which the clamp pulls to 0 V in power-down while mid floats, and that forward-biased the p-well junction by up to 0.85 V. Holding mid at VSS in power-down would have needed a clamp driven from PD inside output_stage and a PD port, so the well was moved to VDD instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - state
+     - mid
+     - VCAS
+     - well (VDD)
+     - reverse bias of the p-well junction
+   * - ss_cold, 1.7 V
+     - PD high
+     - 0.849 V
+     - 0.000 V
+     - 1.700 V
+     - 0.851 V
+   * - ss_cold, 1.7 V
+     - PD low
+     - 0.693 V
+     - 1.523 V
+     - 1.700 V
+     - 1.007 V
+   * - ff_hot, 1.9 V
+     - PD high
+     - 0.136 V
+     - 0.000 V
+     - 1.900 V
+     - 1.764 V
+   * - ff_hot, 1.9 V
+     - PD low
+     - 0.984 V
+     - 1.711 V
+     - 1.900 V
+     - 0.916 V
+
+These come from a scratch copy of the wakeup deck with mid and VCAS saved, on the extracted core. The junctions count as follows, the kit columns from a plain ngspice AC run of the kit's diode models (pw2dn and ps2dn) at tt, the Magic column from its tech file's area term of 0.12 fF/um2:
 
 .. list-table::
    :header-rows: 1
@@ -261,59 +315,53 @@ M3 sits in an isolated p-well, which is its body and source net mid. The deep n-
      - kit model, zero bias
      - kit model, in use
      - Magic's extraction
-   * - deep n-well to substrate
-     - VCAS to VSS
-     - 474 um2, 119 um
-     - 37 fF
-     - 19 fF at 1.5 V
-     - 57 fF
    * - isolated p-well to deep n-well
-     - mid to VCAS
+     - mid to VDD
      - 330 um2, 109 um
-     - 95 fF
-     - 61 fF at 0.8 V
+     - 166 fF
+     - 121 fF at 1.0 V
      - 40 fF
+   * - deep n-well to substrate
+     - VDD to VSS
+     - 474 um2, 119 um
+     - 135 fF
+     - 91 fF at 1.8 V
+     - 57 fF
 
-Magic's tech file gives both junctions 0.12 fF/um2. The extraction's mid-to-VCAS and VCAS-to-VSS capacitances (90 fF and 288 fF) have room for them, but they were not separated from the wiring there. Against the kit's diode models the Magic figure is about 20 fF short on mid, beside the 290 fF that mid carries in the extraction, and high on VCAS, which the 5 pF bypass swamps, so nothing is added by hand.
+The zero-bias kit figures are 126 fF of area and 39 fF of sidewall for the p-well junction, and 37 fF of area and 98 fF of sidewall for the deep n-well, whose sidewall the earlier table of these notes left out. Magic's extraction therefore holds about 80 fF less than the kit's model on mid, and nothing is added by hand, because a hand-added capacitor would fail LVS. Mid carries about 300 fF in the extraction and its other end is VDD, an AC ground as VCAS was, so the missing share moves the stage's gain by little. This is a known gap of the extracted netlist, not a figure that a bench checks.
 
 Bus resistance
 ^^^^^^^^^^^^^^
 
-The extraction is capacitance only. The VSS, mid and DRN buses of output_stage carry a 50 mA peak, so their resistance is budgeted by hand from the drawn widths, the kit's sheet resistances (0.047 ohm/sq for metal3 and metal4) and its cut resistances. ``layout/draw_core.py`` prints the budget each time it runs:
+The extraction is capacitance only. The VSS, mid and DRN buses of output_stage carry a 50 mA peak, so ``layout/draw_core.py`` budgets their resistance by hand each time it runs, from the drawn widths, the kit's sheet resistances and its cut resistances. The budget counts the metal3 and metal4 planes, the via2 and via3 arrays, and each S/D strip from its mcon to its via1 (mcon, li, local metal1 and via1), solved as a resistor network along the strip with the strips of a bus in parallel.
+
+The diffusion contacts (licon) are left out, because the kit's nfet_01v8 model holds them. Its source and drain resistance is ``rdsw`` (66 ohm um, inside the I-V equations with ``rdsmod`` 0), fitted on contacted devices drawn as these are, and it has no contact term of its own. Its ``rsh`` acts only through ``nrd`` and ``nrs``, which Magic leaves at 0. Magic's 185 ohm for each licon would be 63 ohm um on each side by itself, against the model's 66 ohm um for both sides, so counting the licons again would count them twice. The script prints what they would add beside each bus (1.31 ohm for the three).
 
 .. list-table::
    :header-rows: 1
 
    * - bus
      - planes
-     - width
-     - length
-     - planes
-     - via arrays
+     - via2 and via3
+     - strips
      - total
    * - VSS
-     - metal3 and metal4
-     - 49.8 um
-     - 8.2 um
-     - 3.9 mohm
-     - 23.1 mohm
-     - 27.0 mohm
+     - 4.4 mohm
+     - 8.2 mohm
+     - 35.9 mohm
+     - 48.5 mohm
    * - mid
-     - metal3 and metal4
-     - 46.2 um
-     - 6.6 um
-     - 3.3 mohm
-     - 57.3 mohm
-     - 60.6 mohm
+     - 3.4 mohm
+     - 16.2 mohm
+     - 76.8 mohm
+     - 96.4 mohm
    * - DRN
-     - metal3 and metal4
-     - 46.2 um
-     - 1.8 um
-     - 0.9 mohm
-     - 38.0 mohm
-     - 38.9 mohm
+     - 1.0 mohm
+     - 12.1 mohm
+     - 38.6 mohm
+     - 51.8 mohm
 
-The three buses come to 0.127 ohm against the 0.2 ohm budget. The contacts of each finger are left out, because the device model carries them. ``make knee`` runs the stack once alone and once with these three resistances in place:
+The three buses come to 0.197 ohm against the 0.2 ohm budget. The first count with the strips (0.266 ohm) was brought down by running li and metal1 along each strip to within 0.14 um of the gate bars, which gives 11 mcon and 6 via1 rows a strip, and by moving M3's metal3 and metal4 planes from 1.0 to 0.4 um apart. ``make knee`` runs the stack once alone and once with these three resistances in place:
 
 .. list-table::
    :header-rows: 1
@@ -327,11 +375,11 @@ The three buses come to 0.127 ohm against the 0.2 ohm budget. The contacts of ea
      - 0.837 V
      - 0.929 V
    * - Vknee, with the buses
-     - 0.741 V
-     - 0.846 V
-     - 0.940 V
+     - 0.744 V
+     - 0.851 V
+     - 0.946 V
 
-The buses cost 7 to 10 mV of knee, a sixth of the headroom at ss_hot.
+The buses cost 10 to 17 mV of knee, about a quarter of the headroom at ss_hot.
 
 Crossings
 ---------
@@ -848,7 +896,7 @@ Design failures
 
 11. **Rg2 could not be extracted.** Magic trims 0.08 um from each end of a res_high_po body read from GDS and wants 0.35 um left, so no 0.5 um strip passes both DRC and LVS. Fix: Rg2's strips are 0.51 um long in the schematic and the layout.
 
-12. **Extracted output stage oscillated near 12 GHz.** The first whole run on the drawn output_stage gave wake-up settling of 499 ns, 165 % overshoot and 1.96 V of stress, with DRN swinging from 0.22 to 3.48 V and no RF applied. The drawn cascode has about 90 fF from drain to source (its interleaved drain and source strips and the metal bands over them), and a common-gate stage with drain-to-source capacitance has positive feedback. Above its 4.88 GHz resonance the 2f0 trap is inductive, and with the drain capacitance it made a tank near 12 GHz. On the schematic, 93 fF from DRN to mid alone reproduced it at ss_cold, and 40 fF did not. The locked stability row stops at 10 GHz, and a two-port K sweep above it turned negative only at ff_cold, so it cannot be trusted to see this mode. Fix: a snubber of 34 ohm (three 0.51 um strips) in series with a 0.2 pF MIM on DRN, drawn beside M3's drain. It is 175 ohm at 12 GHz and 3.6 kohm at f0. The drn and mid bands were also moved from 0.4 to 1.0 um apart (87 fF). The project row ``stability_k_wide`` holds K above 1 from 10 to 30 GHz, and the wakeup bench's settling and overshoot rows are what caught the mode.
+12. **Extracted output stage oscillated near 12 GHz.** The first whole run on the drawn output_stage gave wake-up settling of 499 ns, 165 % overshoot and 1.96 V of stress, with DRN swinging from 0.22 to 3.48 V and no RF applied. The drawn cascode has about 90 fF from drain to source (its interleaved drain and source strips and the metal bands over them), and a common-gate stage with drain-to-source capacitance has positive feedback. Above its 4.88 GHz resonance the 2f0 trap is inductive, and with the drain capacitance it made a tank near 12 GHz. On the schematic, 93 fF from DRN to mid alone reproduced it at ss_cold, and 40 fF did not. The locked stability row stops at 10 GHz, and a two-port K sweep above it turned negative only at ff_cold, so it cannot be trusted to see this mode. Fix: a snubber of 34 ohm (three 0.51 um strips) in series with a 0.2 pF MIM on DRN, drawn beside M3's drain. It is 175 ohm at 12 GHz and 3.6 kohm at f0. The drn and mid bands were also moved from 0.4 to 1.0 um apart (87 fF). They went back to 0.4 um when the bus budget took in the strip contacts (see Bus resistance), which puts 109 fF from DRN to mid, and the snubber still holds the mode: ``stability_k_wide`` stays above 3.6e6 at every corner run and the overshoot is 0 at ss_cold. The project row ``stability_k_wide`` holds K above 1 from 10 to 30 GHz, and the wakeup bench's settling and overshoot rows are what caught the mode.
 
 13. **Sink's drain at 2.38 V when PD is released.** With PD high, xmn4 is off and nsink floats near VDD less a threshold. As IREF rises, the gate charge of the new 4 um by 2 um xmn3 lifted nsink to 2.38 V at ff_hot and 1.9 V (``make pdstress``, schematic). Fix: a 0.2 pF MIM from nsink to VSS. The release peak is now the 1.9 V of the power-down state.
 
@@ -867,6 +915,12 @@ Design failures
 20. **Block runs scaled from the whole amplifier.** The first bench set the block staircases from the spot EMF of the top-level run, so the planted wiring fault also moved the block runs (the driver's AM-PM residual rose to 4.9 degrees) and was caught by only 0.76 dB at tt. Fix: each block deck scales its staircase from its own AC run. The fault's error rose to 0.97 dB at tt and 2.29 dB at ss_hot.
 
 21. **Supply current fitted against the input.** Fitted against the input amplitude, the output stage's current curve put its idle current at 7.0 mA for a 5.8 mA stage, with a worst error of 4.7 mA. The current follows the output swing, which saturates. Fit against the stage's output amplitude, the worst error fell to 0.87 mA.
+
+22. **Stress of 1.803 V at ss, -40 C with low passives after the replica moved.** The first drawing with the replica inside M2's array put about 24 fF more on g2i: a metal2 strap joining M2's top bars under the mid plane, a VSS metal2 extension over the bottom bars, and the vb2 channel under the g2i metal1. S21 fell by 0.68 dB at that corner, the full drive rose with it, and M1 reached 1.803 V and M3 1.794 V. Fix: M2's top bars are joined in metal1 over the replica's bare poly, the extension is gone, the vb2 channel sits lower with the g2i metal necked over it, M3's straps sit on the outer edges of its bars, and the VCAS run over mid is in metal5. S21 came back within 0.3 dB and the stress to 1.787 V.
+
+23. **Idle spread of 4.78 % on an intermediate drawing.** A drawing with the same replica placement gave 4.78 % over the 30 fixed-seed samples, over the 4.5 % row. The extracted netlist's device order had changed, and with it which draw lands on which finger. 100-sample runs gave 3.43 % for the drawing before this revision, 4.02 % for the intermediate one and 3.60 % for the final one, whose 30 samples give 3.20 %. Nothing in the design was changed for it. The 30-sample figure can move by about 0.8 points with the netlist order alone, which leaves the row less margin than its value suggests.
+
+24. **Wide-metal and via DRC errors in the new drawing.** The solid g2i metal1 over the vb2 channel counted as wide metal (m1.3ab), via1 arrays overlapped where the jumpers land on the strapped M3 bars (via.1a_b, via.2), and the left VCAS stack sat 0.3 um from the mid plane (m3.3cd, m4.5ab). Fix: the g2i metal is combed into fingers under 3 um wide, the jumpers place no via1 on strapped bars, and the stack moved to 0.45 um from the plane.
 
 Margins to watch
 ----------------

@@ -26,6 +26,9 @@ ROWS = (
     ("Driver idle current", "wakeup", "", "run.log", "idrv_ma", "mA", 2),
     ("Wake-up time to 5 % of the final output-stage current", "wakeup", "", "run.log", "settle_ns", "ns", 1),
     ("Supply current, PD high", "wakeup", "", "run.log", "ipd_ua", "uA", 3),
+    ("PD pin current, PD high", "wakeup", "", "run.log", "pdpin_pd_ua", "uA", 3),
+    ("Supply and PD pin currents together, PD high", "wakeup", "", "run.log", "ipins_ua", "uA", 3),
+    ("Peak device voltage at 1.9 V, PD high and through its release", "pdstress", "_vdd_1.9", "post.log", "peak_v", "V", 3),
     ("Model gain error at the spot drive", "model", "", "command.log", "gain_error_db", "dB", 3),
 )
 
