@@ -107,7 +107,7 @@ The first cut set M2's idle current from one 4 um finger and M1's from one 2 um 
      - strongly inverted long pair, about 1 % of copy error. W/L of 0.5 put the diode at 1.63 V.
    * - xmp1, xmp2, xmp4
      - 3/0.5 um fingers
-     - 3/1 um fingers, 4, 6 and 27 of them
+     - 3/1 um fingers, 4, 12 and 27 of them
      - halves the copies' spread and keeps PGATE near 0.4 pF for the wake-up
    * - xmp5
      - 4/0.15 um
@@ -115,8 +115,8 @@ The first cut set M2's idle current from one 4 um finger and M1's from one 2 um 
      - keeps the 337.5 uA copy saturated at 1.7 V
    * - xmr1 (M1 replica)
      - one 2/0.15 um finger
-     - three 2 um fingers, L 0.45 um
-     - four times the gate area at 75 uA, M1 near 3.8 mA. L of 0.5 um falls in the next model bin and raised M1's current.
+     - three 2/0.15 um fingers
+     - M1's own geometry at M1's density, 50 uA a finger (see Driver replica budget). Three 2 um fingers at L 0.45 um were used first and held the driver's spread at 2.7 %, but sat in another model bin from M1.
    * - xmr2 (M2 replica)
      - one 4/0.15 um finger in bias_gen
      - six 4/0.15 um fingers in output_stage
@@ -194,6 +194,102 @@ Each replica finger at M2's density needs its own 56 uA of copy current, and a w
 The tail uses the PAE sensitivity to idle current from the same runs with the six-finger copy at 24, 27 and 30 fingers: 4.7 PAE points per 100 % of idle current at ss_hot and 6.1 at ff_hot, less PAE for more current. The tail and the copy cost trade almost evenly, so from four fingers on the budget is flat. Six fingers were taken because they hold the schematic's spread under the 3 % aim. On the extracted core the same six fingers give 3.6 %, which would need ten to twelve fingers to reach 3 %, at about 0.13 PAE points more copy cost. The ``idle_spread`` row is therefore set at 4.5 %: the extracted 3.6 % with the 26 % two-sigma uncertainty of a 30-sample estimate, while a replica cut to three fingers (5.3 % on the extracted core) still fails it. ``idle_spread`` was first written at 3 % on the schematic figure, before the extracted core showed the narrow fingers' spread, and was set to 4.5 % before the rows landed. ``driver_spread`` keeps 3 %.
 
 On the extracted core the budget reads 13.01 % less 0.34 points of tail, 12.67 % at ss_hot, and the worst of the 30 samples gave 12.73 %. Both are under the 12.8 % aim (see Design aims).
+
+Driver replica budget
+^^^^^^^^^^^^^^^^^^^^^
+
+The M1 replica was first three 2 um fingers at L 0.45 um fed with 75 uA. That replica sat in another model bin from M1 and could not follow M1's length, DIBL or temperature, and M1's idle current ran from 3.21 mA at ss_hot to 4.34 mA at ff_hot. xmr1 is now made of fingers of M1's own geometry (2 um by 0.15 um), each at M1's density, which costs 50 uA of copy a finger. The finger count was scanned in scratch signoff runs on the extracted core, with xmp2 at 12.5 uA a finger. The spread is ``driver_spread`` (30 samples at tt), the bias current the worst corner of the ``bias_current`` row of ``signoff/bias_gen.toml``, and the PAE columns the drive bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - replica
+     - copy
+     - bias current
+     - driver spread
+     - M1 idle, tt / ss_hot / ff_hot
+     - PAE ss_hot
+     - PAE ff_hot
+   * - three 2/0.45 um (before)
+     - 75 uA
+     - 594 uA
+     - 2.7 %
+     - 3.78 / 3.21 / 4.34 mA
+     - 13.01 %
+     - 13.99 %
+   * - two 2/0.15 um
+     - 100 uA
+     - 618 uA
+     - 6.4 %
+     - 3.97 / 3.61 / 4.20 mA
+     - 12.97 %
+     - 13.99 %
+   * - three 2/0.15 um (taken)
+     - 150 uA
+     - 667 uA
+     - 7.1 %
+     - 3.96 / 3.60 / 4.19 mA
+     - 12.94 %
+     - 13.96 %
+   * - six 2/0.15 um
+     - 300 uA
+     - 813 uA
+     - 3.4 %
+     - 3.96 / 3.60 / 4.19 mA
+     - 12.87 %
+     - 13.86 %
+   * - twelve 2/0.15 um
+     - 600 uA
+     - 1107 uA
+     - 2.2 %
+     - 3.96 / 3.60 / 4.19 mA
+     - 12.74 %
+     - 13.68 %
+
+The spread falls as about 10 % over the square root of the finger count, so the 3 % row needs about eleven fingers and 550 uA of copy. The copy cannot be bought more cheaply at another density. The replica's gate is M1's gate through the input match, so its density is M1's. At a given copy current, a lower density gives more gate area but a larger gm/I, and in strong inversion the two cancel, so the spread follows the copy current alone. Eleven fingers break the 700 uA ``bias_current`` row of bias_gen. Three fingers are the most that row allows, and the 150 uA copy also speeds the VB1 charge. The driver's spread is therefore 7.1 % against the 3 % row, which stands in ``signoff/pending``. Over 30 samples at ss_hot the larger spread left compression, PAE and output power where the L 0.45 um replica had them (0.77 dB, 12.68 % and 7.23 dBm), and S21 over 30 samples at tt keeps more than 10 dB to its 12 dB limit. The 30-sample figure itself moved between 5.6 % and 7.1 % on two drawings of the same circuit, with the extracted device order.
+
+Power-down input
+^^^^^^^^^^^^^^^^
+
+The clamps (xmc1 to xmc4) and the copy switches (xmp3 and xmp5) take their gates straight from PD, as the plan first had them, so with PD held high the PD pin carries only gate capacitance. The 400 kohm divider (xrc1 to xrc3) and its two speed-up capacitors are gone. It took 4.8 uA from the PD pin at ff, 1.9 V, 85 C, and a divider of the same kind under 1 uA would have needed about 2000 um of 0.35 um res_high_po strip. The price is the gate oxide: in power-down the clamps and the switches hold the whole supply from gate to source or from gate to drain, 1.9 V at 1.9 V, as M1 and M3 already do. That is inside the 1.93 V of the ``powerdown_voltage`` row, and with PD low every one of them has its gate at ground or at its source. xmh2 shares the header's gate (hgate, 175 kohm over 25 kohm from VDD to PD), so both switches of the cascode divider turn on together at release (failure 25). With PD low the header divider draws VDD over 200 kohm out of the PD pin, 6.5 to 10.2 uA.
+
+PD pin current from the wakeup bench (PD high) and the bias_gen block bench (PD low), extracted core, positive into the pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - PD high
+     - PD low
+   * - tt
+     - under 1 pA
+     - -7.83 uA
+   * - ss_cold
+     - under 1 pA
+     - -6.89 uA
+   * - ss_hot
+     - under 1 pA
+     - -6.52 uA
+   * - ff_cold
+     - under 1 pA
+     - -9.60 uA
+   * - ff_hot
+     - under 1 pA
+     - -9.08 uA
+   * - ss_cold_plow
+     - under 1 pA
+     - -9.16 uA
+   * - ss_hot_plow
+     - under 1 pA
+     - -8.67 uA
+   * - ff_hot_phigh
+     - under 1 pA
+     - -6.82 uA
+   * - ss_hot_19
+     - under 1 pA
+     - -7.28 uA
+
+The clamps then release as fast as PD falls, and the wake-up settles in 83 to 113 ns where it took up to 150 ns. The 150 uA driver copy charges VB1's 4 pF twice as fast too, and which of the two gives most of the gain was not separated.
 
 Design aims
 -----------
@@ -922,12 +1018,20 @@ Design failures
 
 24. **Wide-metal and via DRC errors in the new drawing.** The solid g2i metal1 over the vb2 channel counted as wide metal (m1.3ab), via1 arrays overlapped where the jumpers land on the strapped M3 bars (via.1a_b, via.2), and the left VCAS stack sat 0.3 um from the mid plane (m3.3cd, m4.5ab). Fix: the g2i metal is combed into fingers under 3 um wide, the jumpers place no via1 on strapped bars, and the stack moved to 0.45 um from the plane.
 
+25. **Header at 2.22 V after PD release.** With the switches on PD directly, xmh2's 80 um gate fell with PD while the header's gate, behind its divider, was still high. The fall coupled the floating HSRC and TOP nodes below ground, and the header saw 2.22 V at ss_cold and 1.9 V (pdstress bench). Fix: xmh2's gate moved to hgate, so both switches of the divider turn on together. The release peak is now 1.9095 V.
+
+26. **VCAS at 0.877 VDD at ss, -40 C with low passives.** Once xmh2 shared the header's gate at 0.25 VDD, its on-resistance at the low corner took VCAS under the 0.88 limit of ``vcas_level``. Fix: the header divider went from 150 over 50 kohm to 175 over 25 kohm, so hgate sits at 0.125 VDD. VCAS is now 0.895 to 0.903 VDD, and the header holds 1.66 V at 1.9 V with PD low.
+
+27. **LVS mismatch on the first drawing of the three-finger M1 replica.** The wider psrc band of the twelve-finger driver copy crossed xmp5's source drop. Fix: xmp2's finger pairs keep clear of the row's last two fingers, and the VB2 clamp and switch are placed from the cell's right edge.
+
+28. **Driver spread of 7.1 % with the replica at M1's length.** See Driver replica budget. Not fixed: the 3 % row stands in ``signoff/pending``.
+
 Margins to watch
 ----------------
 
 On the extracted core the thinnest margins are stress at ss, -40 C with low passives (1.778 V against 1.8 V, on M3), PAE in the worst ss_hot sample (12.73 % against 12 %, 0.07 under the aim), the idle spread (3.6 % against the 4.5 % row) and S11 at ss, 85 C with low passives (-10.28 dB against the stretch row's -10 dB). The model's P1dB sweep and burst spectrum add no new margin to watch: every transistor point lies within 0.15 dB of the model, and the burst clears the in-band emission limits by 19.6 dB.
 
-The bias generator draws 0.5 to 0.6 mA from VDD (``bias_current`` in ``signoff/bias_gen.toml``), above the 0.25 mA of the plan, because the six-finger replica takes a 337.5 uA copy. DC power stays at most 18.7 mW over the 30 mismatch samples at tt.
+The bias generator draws up to 0.67 mA from VDD (``bias_current`` in ``signoff/bias_gen.toml``, worst at ff_cold), above the 0.25 mA of the plan, because the six-finger M2 replica takes a 337.5 uA copy and the three-finger M1 replica 150 uA. DC power stays at most 18.7 mW over the 30 mismatch samples at tt.
 
 Tests of the measurement and sizing code
 ----------------------------------------
