@@ -11,104 +11,122 @@
      - Unit
      - From
    * - Small-signal gain S21 at 2.44 GHz
-     - 19.55
-     - 24.40
-     - 29.95
+     - 20.87
+     - 24.69
+     - 29.30
      - dB
      - extracted core
    * - Highest S11, 2.40 to 2.48 GHz
-     - -18.96
-     - -18.96
-     - -10.28
+     - -19.13
+     - -19.13
+     - -10.58
      - dB
      - extracted core
    * - Output power at the spot drive
-     - 7.40
-     - 8.11
-     - 8.48
+     - 7.50
+     - 8.14
+     - 8.60
      - dBm
      - extracted core
    * - Gain at the spot drive
-     - 18.95
-     - 24.51
-     - 29.68
+     - 20.55
+     - 24.83
+     - 28.94
      - dB
      - extracted core
    * - Gain compression at the spot drive
-     - -0.48
-     - -0.11
-     - 0.60
+     - -0.60
+     - -0.14
+     - 0.50
      - dB
      - extracted core
    * - PAE at the spot drive
-     - 13.01
-     - 15.05
-     - 18.74
+     - 13.06
+     - 15.65
+     - 18.22
      - %
      - extracted core
    * - Second harmonic at the spot drive
-     - -43.9
-     - -43.9
-     - -32.9
+     - -40.1
+     - -40.1
+     - -30.3
      - dBc
      - extracted core
    * - Third harmonic at the spot drive
-     - -56.9
-     - -56.9
-     - -50.9
+     - -50.0
+     - -47.8
+     - -42.0
      - dBc
      - extracted core
    * - Lowest Rollett K, 0.1 to 10 GHz
-     - 12.8
-     - 25.4
-     - 47.3
+     - 13.5
+     - 22.9
+     - 36.3
      - 
      - extracted core
    * - Highest abs(delta), 0.1 to 10 GHz
-     - 0.957
-     - 0.965
-     - 0.972
+     - 0.818
+     - 0.830
+     - 0.844
      - 
      - extracted core
    * - Peak device voltage at 1.9 V, 3 dB above the spot drive
-     - 1.751
-     - 1.758
-     - 1.778
+     - 1.757
+     - 1.763
+     - 1.790
      - V
      - extracted core
    * - DC power, no drive, IREF included
-     - 13.39
-     - 17.87
-     - 22.45
+     - 14.86
+     - 18.34
+     - 22.32
      - mW
      - extracted core
    * - Output-stage idle current
-     - 4.45
-     - 5.54
-     - 6.84
+     - 4.46
+     - 5.55
+     - 6.86
      - mA
      - extracted core
    * - Driver idle current
-     - 2.86
-     - 3.78
-     - 4.59
+     - 3.60
+     - 3.96
+     - 4.30
      - mA
      - extracted core
    * - Wake-up time to 5 % of the final output-stage current
-     - 110.7
-     - 128.2
-     - 149.9
+     - 83.5
+     - 97.4
+     - 113.3
      - ns
      - extracted core
    * - Supply current, PD high
-     - 0.003
-     - 0.005
-     - 0.210
+     - 0.000
+     - 0.000
+     - 0.036
      - uA
      - extracted core
+   * - PD pin current, PD high
+     - -0.000
+     - 0.000
+     - 0.000
+     - uA
+     - extracted core
+   * - Supply and PD pin currents together, PD high
+     - 0.000
+     - 0.000
+     - 0.036
+     - uA
+     - extracted core
+   * - Peak device voltage at 1.9 V, PD high and through its release
+     - 1.906
+     - 1.908
+     - 1.909
+     - V
+     - extracted core
    * - Model gain error at the spot drive
-     - 0.003
-     - 0.035
-     - 0.085
+     - 0.002
+     - 0.048
+     - 0.106
      - dB
      - model

@@ -1,7 +1,7 @@
 fairload datasheet
 ==================
 
-fairload is a 2.44 GHz two-stage class-AB power amplifier driver for SKY130, delivered as a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio. You feed it a constant-envelope carrier of about -16 dBm from 50 ohm, and it delivers about 8 dBm into 50 ohm with under 1 dB of gain compression. It runs from one 1.7 to 1.9 V supply and takes a 50 uA reference current from your bias block. A power-down pin parks it between bursts and it is ready within 150 ns after you release that pin.
+fairload is a 2.44 GHz two-stage class-AB power amplifier driver for SKY130, delivered as a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio. You feed it a constant-envelope carrier of about -16 dBm from 50 ohm, and it delivers about 8 dBm into 50 ohm with under 1 dB of gain compression. It runs from one 1.7 to 1.9 V supply and takes a 50 uA reference current from your bias block. A power-down pin parks it between bursts and it is ready within 115 ns after you release that pin.
 
 The output stage is a cascode whose load line follows Cripps' method as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4). The 22 ohm load takes the output power from current rather than swing, so no device sees more than 1.8 V at 1.9 V and full drive.
 
@@ -13,7 +13,7 @@ Block diagram
              +-------------+   +----------+   +------------+   +--------------+   +--------------+
     RFIN --->| input_match |-->|  driver  |-->| interstage |-->| output_stage |-->| output_match |---> RFOUT
              | series C,   | G1| Rg1, M1, |D1 | 1.5 pF,    | G2| Rg2, M2, M3, |DRN| choke, 2f0   |
-             | shunt L     |   | Ld, Rd   |   | low-pass T |   | replica,     |   | trap, T, DC  |
+             | shunt L     |   | Ld, Rd   |   | low-pass T |   | replica,     |   | trap, L-C-C, |
              |             |   |          |   |            |   | snubber      |   | block        |
              +-------------+   +----------+   +------------+   +--------------+   +--------------+
                     ^ VB1                                          ^ VB2  ^ VCAS
@@ -39,7 +39,7 @@ Ports
      - 50 ohm RF input, DC-blocked by a series MIM
    * - RFOUT
      - output
-     - 50 ohm RF output, DC-blocked
+     - 50 ohm RF output, DC-blocked from the drain by a series MIM and held at VSS through a 15 nH inductor, so never apply a DC voltage to it
    * - VDD
      - supply
      - 1.7 to 1.9 V
@@ -64,23 +64,27 @@ The pin currents below come from ``make curves`` (bench ``wakeup_curve``, extrac
      - PD low (running)
      - Unit
    * - PD
-     - 3.4 to 5.1
-     - -10.3 to -7.0
+     - under 0.001
+     - -9.6 to -6.5
      - uA
    * - IREF
      - 51.7 to 51.9
      - 50.6 to 50.9
      - uA
    * - IREF pin voltage
-     - 0.004 to 0.009
+     - 0.003 to 0.005
      - 0.98 to 1.06
      - V
    * - VDD
-     - 0.003 to 0.21
-     - 7.8 to 11.8
+     - 0.0001 to 0.036
+     - 8.7 to 11.7
      - uA (high), mA (low)
+   * - VDD and PD together
+     - 0.0001 to 0.036
+     - 
+     - uA
 
-With PD low, current flows out of the PD pin, so your PD driver must sink up to 10.3 uA. With PD high the IREF current is steered to VSS and the pin sits near ground. The reference may keep flowing in power-down, and you can also gate it off, because the amplifier needs it only from PD release onwards. The IREF figures include the 1 Mohm of the test source.
+With PD low, current flows out of the PD pin through the header's 200 kohm divider, so your PD driver must sink up to 9.6 uA. With PD high the PD pin is a gate load only. If you drive PD high to less than VDD, the divider draws the difference over 200 kohm (0.5 uA for each 0.1 V). With PD high the IREF current is steered to VSS and the pin sits near ground. The amplifier needs the reference only from PD release onwards, so you must gate IREF off in power-down to keep the total under the specification's 10 uA. If you leave it flowing, your bias block supplies another 52 uA. The IREF figures include the 1 Mohm of the test source.
 
 Operating conditions
 --------------------
@@ -114,7 +118,7 @@ Operating conditions
      - 50
      - ohm
 
-The figures below hold over seven corners:
+The figures below hold over nine corners:
 
 .. list-table::
    :header-rows: 1
@@ -145,17 +149,27 @@ The figures below hold over seven corners:
      - 1.7
      - -40, 85
      - low
+   * - ff_hot_phigh
+     - ff
+     - 1.9
+     - 85
+     - high
+   * - ss_hot_19
+     - ss
+     - 1.9
+     - 85
+     - high
 
-The first five are the specification's. The last two are crossings at which the extracted core first missed the stress aim and the S11 stretch row. Both were mended and kept as corners. ``make crossings`` runs 14 more crossings outside CI. At 1.9 V and 85 C with high resistors and MIM, PAE falls to 11.73 % at ff and 11.99 % at ss, under the specification's 12 %, which is still open.
+The first five are the specification's. The other four are crossings of its ranges. At the two with low passives the extracted core first missed the stress aim and the S11 stretch row, and at the two at 1.9 V and 85 C with high passives it first missed the specification's 12 % PAE. Each was mended and kept as a corner. ``make crossings`` runs 12 more crossings outside CI.
 
 Electrical characteristics
 --------------------------
 
-The spot drive is an available input power of 8 dBm less the small-signal S21 of the corner, about -16.4 dBm at tt. Min and max are taken over the seven corners, and typ is the tt corner at 1.8 V and 27 C. The stress row runs at 1.9 V. Every figure marked "extracted core" comes from the last whole sign-off run (``signoff run --release signoff/fairload.toml``, which runs every check of ``make signoff``), which simulates output_stage and bias_gen from their extracted layouts and the other blocks from their schematics. The model row comes from the same run.
+The spot drive is an available input power of 8 dBm less the small-signal S21 of the corner, about -16.4 dBm at tt. Min and max are taken over the nine corners, and typ is the tt corner at 1.8 V and 27 C. The stress row runs at 1.9 V. Every figure marked "extracted core" comes from the last whole sign-off run (``make signoff`` on commit 0712458), which simulates output_stage and bias_gen from their extracted layouts and the other blocks from their schematics. The model row comes from the same run.
 
 .. include:: characteristics.rst
 
-Over 30 fixed-seed mismatch samples, the same run gives S21 of at least 23.94 dB at tt, DC power of at most 18.71 mW at tt, compression of at most 0.78 dB, PAE of at least 12.73 % and output power of at least 7.22 dBm at ss_hot, and a wake-up time of at most 152.2 ns at ss_cold. The output-stage idle current spreads by 3.6 % (sigma over mean) and the driver's by 2.7 % at tt.
+Over 30 fixed-seed mismatch samples, the same run gives S21 of at least 24.07 dB at tt, DC power of at most 19.18 mW at tt, compression of at most 0.46 dB, PAE of at least 14.90 % and output power of at least 7.54 dBm at ss_hot, and a wake-up time of at most 115.3 ns at ss_cold. The output-stage idle current spreads by 3.2 % (sigma over mean) and the driver's by 4.3 % at tt, above the project's 3 % aim for the driver.
 
 Typical curves
 --------------
@@ -165,9 +179,9 @@ S-parameters
 
 .. figure:: sparams.png
 
-   S11, S21 and S22 from 0.1 to 10 GHz, tt bold and the other six corners thin. Made by ``make curves`` (bench ``sparam_curve``, extracted core).
+   S11, S21 and S22 from 0.1 to 10 GHz, tt bold and the other eight corners thin. Made by ``make curves`` (bench ``sparam_curve``, extracted core).
 
-The amplifier is unconditionally stable from 0.1 to 10 GHz at every corner (K of at least 12.8) and from 10 to 30 GHz (K of at least 6.1e6).
+The amplifier is unconditionally stable from 0.1 to 10 GHz at every corner (K of at least 13.5) and from 10 to 30 GHz (K of at least 5.8e5).
 
 Output power, gain, PAE and AM-PM
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -176,7 +190,7 @@ Output power, gain, PAE and AM-PM
 
    Output power, gain, PAE and AM-PM against available input power, from 25 dB below P1dB to 3 dB past it. The lines are the model and the dots are whole-amplifier transistor runs at five drive levels. Made by ``make p1db``.
 
-``make p1db`` prints P1dB from the model at each corner and compares five whole-amplifier transistor points with it (the spot drive, 10 dB below it, and 2, 4 and 6 dB above it). No point differs from the model by more than 0.5 dB. The worst gain difference is 0.16 dB (10 dB below the spot drive at ss, -40 C with low passives), the worst PAE difference 0.52 points and the worst AM-PM difference 1.1 degrees.
+``make p1db`` prints P1dB from the model at each corner and compares five whole-amplifier transistor points with it (the spot drive, 10 dB below it, and 2, 4 and 6 dB above it). No point differs from the model by more than 0.5 dB. The worst gain difference is 0.149 dB (10 dB below the spot drive at ss, -40 C with low passives) and the worst PAE difference 0.59 points.
 
 .. list-table::
    :header-rows: 1
@@ -189,41 +203,51 @@ Output power, gain, PAE and AM-PM
      - Worst point, model against transistors (dB)
    * - tt
      - -11.89
-     - 11.51
-     - 24.40
-     - 0.036
+     - 11.79
+     - 24.69
+     - 0.048
    * - ss_cold
-     - -10.33
-     - 10.43
-     - 21.76
-     - 0.126
+     - -11.37
+     - 11.17
+     - 23.54
+     - 0.059
    * - ss_hot
-     - -10.48
-     - 8.07
-     - 19.55
-     - 0.041
+     - -10.87
+     - 9.00
+     - 20.87
+     - 0.028
    * - ff_cold
-     - -15.47
-     - 13.49
-     - 29.95
-     - 0.067
+     - -15.26
+     - 13.04
+     - 29.30
+     - 0.065
    * - ff_hot
-     - -13.30
-     - 11.89
-     - 26.20
-     - 0.085
+     - -12.95
+     - 11.62
+     - 25.57
+     - 0.095
    * - ss_cold_plow
-     - -12.43
-     - 11.18
-     - 24.61
-     - 0.160
+     - -12.85
+     - 11.16
+     - 25.01
+     - 0.149
    * - ss_hot_plow
-     - -12.24
-     - 9.19
-     - 22.43
+     - -12.30
+     - 9.08
+     - 22.38
+     - 0.135
+   * - ff_hot_phigh
+     - -12.02
+     - 10.98
+     - 24.01
      - 0.124
+   * - ss_hot_19
+     - -10.90
+     - 10.51
+     - 22.41
+     - 0.075
 
-At the slow corners the gain rises before it compresses (0.24 dB at the spot drive at ss, -40 C, and 0.48 dB with low passives), because the class-AB stages conduct for longer as the drive grows. AM-PM at P1dB is 10.7 to 14.9 degrees. The sweep itself is in ``p1db.csv`` and the points in ``p1db_points.csv``.
+At the slow corners the gain rises before it compresses (0.43 dB at the spot drive at ss, -40 C, and 0.60 dB with low passives), because the class-AB stages conduct for longer as the drive grows. AM-PM at P1dB is 6.8 to 15.7 degrees. The sweep itself is in ``p1db.csv`` and the points in ``p1db_points.csv``.
 
 Wake-up
 ^^^^^^^
@@ -232,7 +256,7 @@ Wake-up
 
    Output-stage and driver current after PD is released at 300 ns, every corner. Made by ``make curves`` (bench ``wakeup_curve``, extracted core).
 
-The output-stage current settles to within 5 % of its final value 110 to 150 ns after the release, without overshoot. The bias generator first charges VB2 and G2 from ground, which takes at most 47 ns.
+The output-stage current settles to within 5 % of its final value 84 to 113 ns after the release, without overshoot. The bias generator first charges VB2 and G2 from ground, which takes at most 48 ns.
 
 Burst spectrum
 ^^^^^^^^^^^^^^
@@ -252,33 +276,33 @@ The burst is GFSK with a bandwidth-time product of 0.5 and a modulation index of
      - 2 MHz, max hold (dBm)
      - 3 MHz and beyond, max hold (dBm)
    * - tt
-     - 7.93
-     - -41.80
-     - -49.81
+     - 7.97
+     - -41.75
+     - -49.75
    * - ss_cold_plow (worst)
-     - 8.22
-     - -41.59
-     - -49.56
+     - 8.31
+     - -41.48
+     - -49.48
 
-Both limits hold at every corner, with at least 19.6 dB to spare. The envelope is constant except during the ramps, so the amplifier's AM-AM and AM-PM act only there, and the spectrum is set by the GFSK itself. ``burst.csv`` holds every corner, with the average spectrum's band powers as well.
+Both limits hold at every corner, with at least 19.5 dB to spare. The envelope is constant except during the ramps, so the amplifier's AM-AM and AM-PM act only there, and the spectrum is set by the GFSK itself. ``burst.csv`` holds every corner, with the average spectrum's band powers as well.
 
 Drawn core
 ^^^^^^^^^^
 
 .. figure:: output_stage.png
 
-   output_stage, 5465 um2. M2 and M3 share one array, with the M2 replica at its edge. Made by ``make layout-plots``.
+   output_stage, 5385 um2. M2 and M3 share one array, with the M2 replica in three groups of two fingers inside M2's row, and M3 sits in a deep n-well on VDD. Made by ``make layout-plots``.
 
 .. figure:: bias_gen.png
 
-   bias_gen, 2760 um2. Made by ``make layout-plots``.
+   bias_gen, 2687 um2. Made by ``make layout-plots``.
 
 Both cells have zero DRC errors (Magic full rules and the kit's KLayout deck) and match their schematics in netgen LVS, in the last sign-off run.
 
 Power-down
 ----------
 
-With PD high the amplifier draws at most 0.21 uA from VDD (ff, 85 C, 1.9 V), against the specification's 10 uA. The gates of M1 and M3 are pulled to ground while their drains stay at VDD, so at 1.9 V these devices hold the whole supply with no current through them. ``make pdstress`` (wake-up deck at 1.9 V, extracted core, every corner) gives these peaks:
+With PD high the amplifier draws at most 0.036 uA from VDD and nothing measurable from PD (ff, 85 C, 1.9 V), against the specification's 10 uA, with IREF gated off (see Ports). The gates of M1 and M3 are pulled to ground while their drains stay at VDD, and the bias generator's clamps and copy switches take PD on their gates, so at 1.9 V these devices hold the whole supply across their gate oxide with no current through them. The ``pdstress`` bench (wake-up deck at 1.9 V, extracted core, every corner, in the last whole sign-off run) gives these peaks:
 
 .. list-table::
    :header-rows: 1
@@ -289,12 +313,12 @@ With PD high the amplifier draws at most 0.21 uA from VDD (ff, 85 C, 1.9 V), aga
      - Devices
    * - PD high
      - 1.900 V at every corner
-     - M1 from drain to source and from gate to drain, M3 from gate to drain
+     - M1 from drain to source and from gate to drain, M3 from gate to drain, the four clamps and the two copy switches of the bias generator
    * - At release
-     - 1.907 to 1.910 V
-     - the same devices, while VB1 and VCAS rise and M1's drain rings through its inductor
+     - 1.906 to 1.910 V
+     - M1 from drain to source, while VB1 rises and M1's drain rings through its inductor
 
-No bias_gen device exceeds 1.8 V in either state. These voltages are outside the full-drive stress row, which holds 1.8 V at 1.9 V and 3 dB above the spot drive. If your reliability rules hold 1.8 V in power-down too, keep VDD at or below 1.8 V while PD is high.
+These voltages are outside the full-drive stress row, which holds 1.8 V at 1.9 V and 3 dB above the spot drive. The project holds them under 1.93 V at every corner in CI. If your reliability rules hold 1.8 V in power-down too, keep VDD at or below 1.8 V while PD is high.
 
 Using the model
 ---------------
@@ -325,7 +349,7 @@ Each run of the bench writes ``model_params.json`` in its run folder, and ``make
 
 ``model.load`` fails with the file's name and the key at fault if a file is missing, garbled or holds a value that is not a finite number. The model is memoryless, so it holds for envelopes much slower than the bias network (tens of nanoseconds), which a 1 Mb/s burst is. It was fitted from 20 dB below to 8 dB above the spot drive and is not meant for use far outside that range.
 
-On the last sign-off run, the model's gain at the spot drive differs from the transistors by at most 0.085 dB (ff_hot). Each fitted curve lies within 0.11 dB (AM-AM) and 0.9 degrees (AM-PM) of its own block run. The bench spends about 4 CPU minutes a corner on its three transients.
+On the last sign-off run, the model's gain at the spot drive differs from the transistors by at most 0.106 dB (ff_hot_phigh). Each fitted curve lies within 0.10 dB (AM-AM) and 0.4 degrees (AM-PM) of its own block run. The bench spends about 4 CPU minutes a corner on its three transients.
 
 What was not simulated
 ----------------------
@@ -333,7 +357,7 @@ What was not simulated
 - Noise. ngspice devices are silent in transient, and no noise analysis was run, so the output noise floor and the far-out noise in the receive band are not known.
 - Load mismatch. Every figure is into 50 ohm. Output power, stress and stability into a mismatched antenna (VSWR) were not simulated.
 - ESD. The ports have no ESD protection in the drawn core and none was simulated. Your pad ring must provide it, and its capacitance will detune the input and output matches.
-- The top level and the inductors are not drawn. The inter-block wiring is an estimated capacitance and the inductors are lumped models with a Q of 10. The resistance of the drawn high-current buses is a hand budget of 0.127 ohm from the drawn widths, whose effect on the knee ``make knee`` shows.
+- The top level and the inductors are not drawn. The inter-block wiring is an estimated capacitance and the inductors are lumped models with a Q of 10. The resistance of the drawn high-current buses is a hand budget of 0.197 ohm from the drawn widths and contacts, whose effect on the knee ``make knee`` shows. The junction of M3's isolated p-well to its deep n-well holds about 80 fF less in the extraction than in the kit's diode model.
 - Thermal effects beyond the ambient temperature of each corner, and ageing.
 
 How the figures were made
@@ -354,6 +378,6 @@ How the figures were made
    * - ``make burst``
      - ``burst.png`` and ``burst.csv`` from the same model runs
    * - ``make pdstress``
-     - the power-down device voltages
+     - the power-down device voltages, also judged in ``make signoff``
    * - ``make layout-plots``
      - ``output_stage.png`` and ``bias_gen.png``

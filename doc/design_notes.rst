@@ -641,7 +641,7 @@ On the schematic, with the bias path of this revision and before the snubber and
      - 124 ns
      - 1.754 V (VCAS clamp)
 
-On the extracted core, last run of ``make crossings`` (the seven configuration corners first):
+On the extracted core, the run of ``make crossings`` on the design before this revision (the seven configuration corners first). It was not repeated on this revision as a whole. The output network of this revision was run at all 21 corners in scratch runs before the drawn core's repairs joined it, and gave PAE of at least 13.15 % and stress of at most 1.775 V:
 
 .. list-table::
    :header-rows: 1
@@ -847,7 +847,7 @@ On the extracted core, last run of ``make crossings`` (the seven configuration c
 
 The crossings of ss with low passives missed the stress aim on M1 at first (1.799 V and 1.791 V on the extracted core), because the low resistor corner shrinks the driver's drop. A drop of 87 ohm mended it, and both crossings are now corners of all three configurations, so every row holds there in CI. M3 sets 1.778 V at ss, -40 C with low passives, under the limit and above the aim.
 
-Two crossings miss the PAE limit, both at 1.9 V and 85 C with high passives: 11.73 % at ff and 11.99 % at ss, against 12 %. The high MIM lowers the output load, so the stage draws more current for the same power, and 1.9 V costs 12 % more DC power than 1.7 V. The low MIM at ss, -40 C raises the load and with it M3's stress. The attempts are recorded for the ff crossing, the worse of the two:
+Two crossings missed the PAE limit on the design before this revision, both at 1.9 V and 85 C with high passives: 11.73 % at ff and 11.99 % at ss, against 12 %. Both are now corners of all three configurations (``ff_hot_phigh`` and ``ss_hot_19``, in ``signoff/corners/hot_high_passives.toml``), so the locked pae row is judged there, and the project row ``pae_met_corners`` holds the same figure at the seven corners where it held before. The high MIM lowered the output load, so the stage drew more current for the same power, and 1.9 V costs 12 % more DC power than 1.7 V. The low MIM at ss, -40 C raised the load and with it M3's stress. The first four attempts changed the load line of the low-pass T:
 
 .. list-table::
    :header-rows: 1
@@ -858,7 +858,7 @@ Two crossings miss the PAE limit, both at 1.9 V and 85 C with high passives: 11.
    * - first cut (schematic)
      - 10.9 %
      - not run
-   * - this revision's bias path (schematic, then extracted)
+   * - bias path of the drawn core (schematic, then extracted)
      - 11.91 %, 11.77 %
      - 1.848 V, 1.799 V
    * - output T replaced by an L-section of minimum Q (schematic scratch runs, 1.5 to 1.9 nH, 1.25 to 1.46 pF)
@@ -867,16 +867,37 @@ Two crossings miss the PAE limit, both at 1.9 V and 85 C with high passives: 11.
    * - output T's shunt MIM at 27, 28 and 29 um (extracted scratch runs, with the 87 ohm drop)
      - 12.89, 12.51, 12.13 %
      - 1.882, 1.845, 1.811 V
-   * - the design as signed off (extracted, with the input match of failure 18)
-     - 11.73 %
-     - 1.778 V
 
-Every load line that mends the PAE crossing breaks the stress limit at the opposite passive corner, so both misses are listed in ``signoff/pending`` with their figures. The ss crossing was 12.005 % before the input match was re-centred for S11 (failure 18) and 11.993 % after, so it sits on the limit either way. PAE at ff, -40 C with high passives, 12.10 %, holds the limit and misses the aim for the same reason.
+Every load line of the T that mended the PAE broke the stress limit at the opposite passive corner, because the T draws the load through its shunt MIM: about 27, 23 and 20 ohm at low, nominal and high MIM, from a hand model of the network with the trap and the choke. Three more attempts were made with both crossings as corners, on the extracted core (scratch signoff runs, drive at five corners and stress at three):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - PAE, ff and ss, 1.9 V, 85 C, passives high
+     - stress, ss, -40 C, passives low
+   * - the design before this revision
+     - 11.73 %, 11.99 %
+     - 1.779 V (M3)
+   * - less driver current: M1 at 52 fingers (3.02 mA at tt), the drop raised to hold D1
+     - 11.50 %, 11.64 %
+     - 1.760 V
+   * - less output-stage current: the VB2 copy at 25 fingers (M2 at 5.17 mA at tt)
+     - 12.11 %, 12.42 %
+     - 1.814 V
+   * - series L, shunt C and series C in place of the T, no output inductor
+     - 13.11 %, 13.62 %
+     - 1.774 V, with abs(delta) at 0.999
+   * - the same with a 15 nH shunt inductor at RFOUT (taken)
+     - 13.15 %, 13.68 %
+     - 1.775 V (M1, M3 at 1.754 V)
+
+Less driver current compresses the driver before it saves enough DC power, and less output-stage current lowers M3's source in the off phase, so both bias levers lose on one row. The copies draw about 0.46 mA in all, and removing them entirely would win at most 0.2 PAE points. The output network now is a series 2.5 nH, a 15.5 um shunt MIM and a 25 um series MIM that is also the DC block. The series MIM raises the load as the MIM corner rises while the shunt MIM lowers it, so the drain sees about 26 ohm at every MIM corner. The small block leaves RFOUT open below the band, where the first cut without an output inductor reached abs(delta) of 0.999 at 100 MHz, and a 15 nH inductor from RFOUT to VSS terminates the port there (0.845). The second harmonic passes with less filtering than through the T, so H2 at ss, -40 C with low passives is about -30.3 dBc where it was -32.9 dBc. H2 is a stretch row and the margin to watch.
 
 Power-down device voltages
 --------------------------
 
-``make pdstress`` runs the wake-up deck at 1.9 V with every node kept, and reports each device's peak Vds, Vgd and Vgs with PD high (100 to 299 ns) and in the 300 ns after the release. Its rows are stretch rows of a configuration that CI does not run. On the extracted core, last run:
+The ``pdstress`` bench (``benches/pdstress.sp`` with ``benches/pdstress_post.py``) runs the wake-up deck at 1.9 V with every node kept, and reports each device's peak Vds, Vgd and Vgs with PD high (100 to 299 ns) and in the 300 ns after the release. The project row ``powerdown_voltage`` judges the higher of the two at every corner in CI, at most 1.93 V. ``make pdstress`` runs the same bench alone. From the whole run recorded in the README (extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -886,12 +907,12 @@ Power-down device voltages
      - devices
    * - PD high
      - 1.900 V at every corner
-     - M1 from drain to source and from gate to drain, M3 from gate to drain
+     - M1 from drain to source and from gate to drain, M3 from gate to drain, the four clamps from gate to source or drain, and the copy switches xmp3 and xmp5 from gate to drain
    * - release
-     - 1.907 to 1.910 V
-     - the same devices, while VB1 and VCAS rise and M1's drain rings through its inductor
+     - 1.906 to 1.910 V
+     - M1 from drain to source, while VB1 rises and M1's drain rings through its inductor
 
-With PD high the drains of M1 and M3 sit at VDD and their gates at ground, as the power-down requires. M3's source (mid) floats at 0.95 V at ss, -40 C and 0.14 V at ff, 85 C. No bias_gen device exceeds 1.8 V in either state since the nsink capacitor was added (failure 13). This state is outside the full-drive stress row and is to be stated in the datasheet.
+With PD high the drains of M1 and M3 sit at VDD and their gates at ground, as the power-down requires, and the clamps and switches take PD on their gates. M3's source (mid) floats at 0.85 V at ss, -40 C and 0.14 V at ff, 85 C, under its deep n-well on VDD (see Deep n-well of M3). This state is outside the full-drive stress row and is stated in the datasheet.
 
 Behavioural model
 -----------------
@@ -913,7 +934,7 @@ Behavioural model
 
 The block decks wire the blocks themselves, with the top level's wire loads, and scale their staircases from their own AC runs. A wiring slip in the top level therefore moves the spot run and not the fit, which is what the planted fault ``output_stage_on_vb1`` relies on. Each level is held 25 ns (the first 35 ns) and fitted over its last ten cycles. After a step the G2 bias recovers with a time constant of about 10 ns, because the gate network rectifies and recharges through Rfeed, and at 15 ns the output was still 2 % low. The bench first held 30 ns with one more level a stage (-12 dB). Going to 25 ns and dropping that level moved the spot-drive gain error by at most 0.01 dB at any corner and cut the bench by a quarter.
 
-Results of ``make p1db`` (the same fit as CI, with the transistor points added):
+Results of ``make p1db`` on this revision (the same fit as CI, with the transistor points added):
 
 .. list-table::
    :header-rows: 1
@@ -924,44 +945,54 @@ Results of ``make p1db`` (the same fit as CI, with the transistor points added):
      - worst AM-PM fit (degrees)
      - worst of five transistor points (dB)
    * - tt
-     - 0.035
-     - 0.073
-     - 0.22
-     - 0.036
-   * - ss_cold
-     - 0.009
-     - 0.085
-     - 0.21
-     - 0.126
-   * - ss_hot
-     - 0.003
-     - 0.059
-     - 0.38
-     - 0.041
-   * - ff_cold
-     - 0.031
-     - 0.103
-     - 0.33
-     - 0.067
-   * - ff_hot
-     - 0.085
      - 0.048
+     - 0.072
      - 0.22
-     - 0.085
+     - 0.048
+   * - ss_cold
+     - 0.002
+     - 0.081
+     - 0.19
+     - 0.059
+   * - ss_hot
+     - 0.005
+     - 0.076
+     - 0.19
+     - 0.028
+   * - ff_cold
+     - 0.048
+     - 0.101
+     - 0.36
+     - 0.065
+   * - ff_hot
+     - 0.095
+     - 0.051
+     - 0.22
+     - 0.095
    * - ss_cold_plow
-     - 0.046
-     - 0.091
-     - 0.86
-     - 0.160
+     - 0.068
+     - 0.094
+     - 0.31
+     - 0.149
    * - ss_hot_plow
-     - 0.035
-     - 0.075
-     - 0.82
+     - 0.047
+     - 0.086
+     - 0.28
+     - 0.135
+   * - ff_hot_phigh
+     - 0.106
+     - 0.053
+     - 0.26
      - 0.124
+   * - ss_hot_19
+     - 0.075
+     - 0.068
+     - 0.21
+     - 0.075
 
-The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (19.553 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.1 dB there. The driver stage compresses first at ss_hot (k of 0.90). The bench takes about 4 CPU minutes a corner, within the 8 minutes that the design review budgeted.
+The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (20.868 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.1 dB there. The driver stage compresses first at ss_hot (k of 0.98), and its own k reaches the bound at ff_cold. The bench takes about 4 CPU minutes a corner, within the 8 minutes that the design review budgeted.
 
-With the fault planted, the last sign-off run's fault check gave a gain error of 0.31 dB at ff_cold, 0.58 dB at ff_hot and 0.85 to 2.30 dB at the other five corners (0.96 dB at tt), so the row fails. The output stage then idles from VB1 and its replica shares the driver replica's current, so at tt the output stage idles at 1.27 mA and the driver at 0.58 mA (wakeup bench on the patched copy, against 5.54 mA and 3.78 mA). The whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
+With the fault planted, the fault check of the whole run recorded in the README gave a gain error of 0.59 to 1.66 dB at all nine corners (the largest at ff_cold), so the row fails at every corner. The output stage then idles from VB1 and its replica shares the driver replica's current. On the revision before the drawn core's repairs, the output stage idled at 1.27 mA and the driver at 0.58 mA at tt under the fault (wakeup bench on the patched copy, against 5.54 mA and 3.78 mA). The whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
 
 Design failures
 ---------------
@@ -976,7 +1007,7 @@ Design failures
 
 5. **Wake-up took 467 ns.** The G2 node is fed through 2.2 kohm, and behind it sat a 10 pF interstage DC block and a 10 pF VB1 bypass. The reference current had to charge all of it, and when the driver woke its drain step coupled through the 10 pF block and pulled G2 down again. Cutting the block to 1.5 pF and the bypass to 4 pF gave 240 ns. The VB1 copy still waited for VB2, because its mirror was driven from the M2 replica. Fix: a reference diode on IREF drives a PMOS mirror whose two 75 uA copies feed the M2 and M1 replicas at once. Settling is now 108 to 180 ns.
 
-6. **bias_gen first cut.** Five failures were met and fixed in the block. The IREF pin and VB2 were separate ports, so the host current never reached the replica (now the reference diode sits on IREF). Clamps driven straight from PD see 1.9 V Vgs in power-down (now driven from 0.7 PD). A single off switch sat across the whole supply (each such path now holds two devices). The IREF clamp let VB2 sit at 0.68 V at ss, -40 C (widened to 10 um). Fully compensated speed-up capacitors pulled GMID below ground on release and put 1.87 V on the header (now under-compensated).
+6. **bias_gen first cut.** Five failures were met and fixed in the block. The IREF pin and VB2 were separate ports, so the host current never reached the replica (now the reference diode sits on IREF). Clamps driven straight from PD see 1.9 V Vgs in power-down (then driven from 0.7 PD, and from PD again since the PD input became a gate load, see Power-down input, because the power-down voltage row allows 1.93 V). A single off switch sat across the whole supply (each such path now holds two devices). The IREF clamp let VB2 sit at 0.68 V at ss, -40 C (widened to 10 um). Fully compensated speed-up capacitors pulled GMID below ground on release and put 1.87 V on the header (now under-compensated).
 
 7. **ss_hot and ff_cold missed after failure 5.** The first whole run gave 1.35 dB of compression and 11.6 % PAE at ss_hot, and 1.896 V of stress on M3 at ff_cold. Three attempts were made:
 

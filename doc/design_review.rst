@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, a second set of cases was taken from a later reading of the plan and the specification, and the first cut was reviewed again before the core was drawn (R10 to R19). The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench figure or test that covers it now. Values are from the whole run of ``make signoff`` recorded in the README, with output_stage and bias_gen simulated from their extracted layouts.
+The plan was reviewed before design work, a second set of cases was taken from a later reading of the plan and the specification, the first cut was reviewed again before the core was drawn (R10 to R19), and the drawn core was reviewed from its netlists, waveforms and GDS (R21 to R28 and R35). The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench figure or test that covers it now. Values are from the whole run of ``make signoff`` recorded in the README, with output_stage and bias_gen simulated from their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -16,37 +16,37 @@ The plan was reviewed before design work, a second set of cases was taken from a
      - A shunt inductor at RFIN cannot cancel the driver gate's reactance, so S11 stays near 0 dB and 10 dB or more of gain is lost. Moving the inductor to G1 grounds the gate bias.
      - serious
      - Series MIM at RFIN and a shunt inductor from G1 to the bypassed VB1 node, so the bias arrives through the inductor. The match was centred over the corners (7.6 nH, 0.43 pF).
-     - sparam ``s11_max_db`` worst -10.28 dB (ss, 85 C with low passives) after the match was re-centred for the seven corners, ``s21_db`` worst 19.55 dB (ss_hot).
+     - sparam ``s11_max_db`` worst -10.58 dB (ss, 85 C with low passives) after the match was re-centred for the low-passive corners, ``s21_db`` worst 20.87 dB (ss_hot).
    * - R2
      - A weak driver with its drain near 1.3 V clips at the spot drive and reaches 2 V or more at full drive.
      - serious
      - Output stage and match carry most of the gain, the driver runs near 3.8 mA at a higher current density, and its drain sits near 1.3 V behind an 87 ohm drop.
-     - stress: M1 under 1.73 V at ff_hot, 1.9 V, full drive, and 1.762 V at ss, 85 C with low passives. drive ``compression_db`` worst 0.60 dB (ss_hot).
+     - stress: M1 at 1.732 V at ff_hot, 1.9 V, full drive, and 1.748 V at ss, 85 C with low passives. drive ``compression_db`` worst 0.50 dB (ff_hot_phigh).
    * - R3
      - A full-swing PD inverter and an on PMOS header each see 1.9 V at VDD 1.9 V.
      - serious
-     - Clamps take a 0.7 PD level (Vgs 0 with PD low), the header gate sits at 0.25 VDD, and every path from VDD to a clamped node holds two off devices.
-     - stress bench over all 304 MOS of the amplifier, extracted fingers included. The VCAS clamp (``xbias.x40``) is the worst bias_gen device, 1.764 V Vds at ff_hot.
+     - Clamps and copy switches take PD directly (Vgs 0 with PD low, 1.9 V across the gate oxide with PD high, inside the power-down row), and the header gate sits at 0.125 VDD. A 0.7 PD level on the clamps was used first and cost 4.8 uA from the PD pin (R22).
+     - stress bench over all 309 MOS of the amplifier, extracted fingers included. The VCAS clamp (``xbias.x44``) is the worst bias_gen device, 1.767 V Vds at ff_hot. ``powerdown_voltage`` judges the power-down state.
    * - R4
      - A cascoded replica waiting for VCAS overshoots the output current, and slow bias poles miss 5 % in 200 ns.
      - serious
-     - Diode replicas with no cascode. A reference diode on IREF starts two PMOS copies at once, 75 uA into the M2 replica and 75 uA into the M1 replica.
-     - wakeup ``settle_ns`` worst 149.9 ns (ss_hot), ``overshoot_pct`` at most 0.001 %, ``vb2_peak_v`` equal to the settled VB2 at every corner.
+     - Diode replicas with no cascode. A reference diode on IREF starts two PMOS copies at once, 337.5 uA into the M2 replica and 150 uA into the M1 replica.
+     - wakeup ``settle_ns`` worst 113.3 ns (ss_hot), ``overshoot_pct`` at most 0.002 %, ``vb2_peak_v`` equal to the settled VB2 at every corner.
    * - R5
      - Second-harmonic drain current with only a low-pass T gives H2 of -12 to -21 dBc and a deep drain trough.
      - serious
-     - Series trap of 1 nH and 1.06 pF at 4.88 GHz on DRN, then a low-pass T near minimum Q.
-     - drive ``h2_dbc`` worst -32.9 dBc (ss, -40 C, low passives). stress: M3 at 1.778 V at ss, -40 C with low passives, under 1.73 V at the locked corners.
+     - Series trap of 1 nH and 1.06 pF at 4.88 GHz on DRN, then a low-pass T near minimum Q. The T has since given way to a series L, shunt C and series C network (R28), which filters 2f0 less.
+     - drive ``h2_dbc`` worst -30.26 dBc (ss, -40 C, low passives), 0.26 dB inside the stretch row. stress: M3 at 1.790 V at ss, -40 C with low passives and 1.742 V at ss_cold.
    * - R6
      - PAE at ff_hot falls below 12 % with 41 mW of DC power.
      - serious
      - Idle output current lowered to about 5.5 mA, where the class-AB gain holds, and the driver to about 3.8 mA.
-     - drive ``pae_pct`` 13.99 % at ff_hot, worst 13.01 % at ss_hot. At 1.9 V, 85 C with high passives, crossings outside CI, it is 11.73 % (ff) and 11.99 % (ss), listed in ``signoff/pending``.
+     - drive ``pae_pct`` 13.71 % at ff_hot, worst 13.06 % at ff_hot_phigh (1.9 V, 85 C, high passives), a corner since R28.
    * - R7
      - With M2 cut off, M3's source rises only to VCAS - Vth3, so M3 sees 1.87 V at ff_cold.
      - moderate
      - VCAS at 0.90 VDD and M3's body tied to its source in a deep n-well, which removes the body effect from Vth3.
-     - stress worst 1.778 V, on M3 at ss, -40 C with low passives. The stack's operating point at ss_cold and ff_cold is in the design notes.
+     - stress worst 1.790 V, on M3 at ss, -40 C with low passives. The stack's operating point at ss_cold and ff_cold is in the design notes. The deep n-well has been on VDD since R21.
    * - R8
      - Long bias settling and a six-level model fit push the whole run past 30 minutes.
      - moderate
@@ -56,42 +56,42 @@ The plan was reviewed before design work, a second set of cases was taken from a
      - With PD high the host's 50 uA still flows, so counting it as supply current would read 50 uA.
      - moderate
      - No change to the row. IREF is sunk to VSS in power-down and printed beside the VDD current.
-     - wakeup ``iref_pd_ua`` 51.9 uA beside ``ipd_ua`` 0.21 uA (ff_hot).
+     - wakeup ``iref_pd_ua`` 51.9 uA beside ``ipd_ua`` 0.036 uA (ff_hot). The datasheet tells the host to gate IREF (R22).
    * - C1
      - VB2 starts at 0 V, where the replica is off and only the reference current charges the G2 network. With the plan's 10 pF interstage DC block and 10 pF VB1 bypass the output current settled in 467 ns at tt.
      - serious
      - DC block cut to 1.5 pF and VB1 bypass to 4 pF, G2 fed by a 2.2 kohm resistor with no inductor return, and VB2 charged at 75 uA from the start of the release.
-     - project row ``wakeup_vb2_charge`` (VB2 at 95 % after release), worst 46.9 ns at ss_hot against 120 ns. ``settle_ns`` worst 149.9 ns.
+     - project row ``wakeup_vb2_charge`` (VB2 at 95 % after release), worst 47.6 ns at ss_hot against 120 ns. ``settle_ns`` worst 113.3 ns.
    * - C2
      - A Rapp AM-AM curve cannot show gain expansion. The transistors expand by 0.31 dB at ss_cold, so a Rapp fit either misses the agreement row or overstates the low-level gain.
      - moderate
      - Each stage's AM-AM curve is Rapp's limiter applied after a gain term that moves from the small-signal gain g, taken from the stage's own AC run, to k times g (``fairload/model.py``). k above 1 is expansion. The lowest fitted level lies 20 dB below the spot drive, and k is bounded so that a wrong g cannot be absorbed.
-     - ``model_agreement`` (``model.gain_error_db``) at most 0.085 dB (ff_hot) over the seven corners in the last sign-off run. At ss_cold the transistors' spot-drive gain is 0.24 dB above S21 (21.999 against 21.764 dB) and the model gives 21.990 dB. ``make p1db``: five transistor points a corner, worst 0.16 dB. ``tests/test_model.py`` recovers curves with expansion and with compression within 0.03 dB.
+     - ``model_agreement`` (``model.gain_error_db``) at most 0.106 dB (ff_hot_phigh) over the nine corners in the last sign-off run. At ss_cold the transistors' spot-drive gain is 0.43 dB above S21 (23.974 against 23.542 dB) and the model gives 23.973 dB. ``make p1db``: five transistor points a corner, worst 0.149 dB. ``tests/test_model.py`` recovers curves with expansion and with compression within 0.03 dB.
    * - R10
      - One-finger replicas set both idle currents, so over 30 samples at tt the DC power spread by 9.5 % and the idle currents by about 11 %, more than the margins at ss_hot could take.
      - serious
      - Reference pair at 4 um by 2 um, PMOS mirror at L 1 um, M1 replica as three 2 um fingers at L 0.45 um, and M2's replica as six fingers of M2's own geometry in output_stage.
-     - ``idle_spread`` 3.6 % (limit 4.5 %), ``driver_spread`` 2.7 % (limit 3 %) at tt. ``compression_mismatch`` worst 0.78 dB, ``pae_mismatch`` 12.73 %, ``function_mismatch`` 7.22 dBm at ss_hot, ``wakeup_mismatch`` 152.2 ns at ss_cold.
+     - ``idle_spread`` 3.2 % (limit 4.5 %), ``driver_spread`` 4.3 % (limit 3 %, unmet since the replica returned to M1's length, R27) at tt. ``compression_mismatch`` worst 0.46 dB, ``pae_mismatch`` 14.90 %, ``function_mismatch`` 7.54 dBm at ss_hot, ``wakeup_mismatch`` 115.3 ns at ss_cold.
    * - R11
      - With the M2 replica in bias_gen, the replica could not share M2's array, dummies and gradients once the two cells were drawn apart.
      - serious
-     - The replica moved into output_stage, which already had VB2 and VSS. It is drawn at the edge of M2's row with two dummies on each side.
-     - LVS of output_stage (match, 16 devices after merging). ``idle_spread`` 3.6 %.
+     - The replica moved into output_stage, which already had VB2 and VSS. It was drawn at the edge of M2's row first and now sits inside it (R24).
+     - LVS of output_stage (match, 16 devices after merging). ``idle_spread`` 3.2 %.
    * - R12
      - Stress was never run at a crossing, while M3 and the VCAS clamp sat within 50 mV of 1.8 V.
      - serious
-     - ``make crossings`` runs every bench, stress included, at 14 crossings. ss with low passives at both temperatures missed the stress aim, was mended and is now a corner of every configuration. The PAE misses at 1.9 V, 85 C with high passives are listed as open.
+     - ``make crossings`` runs every bench, stress included, at the crossings. ss with low passives at both temperatures missed the stress aim, was mended and is a corner of every configuration. The PAE misses at 1.9 V, 85 C with high passives became corners too (R28, R35).
      - Crossing table in the design notes, on the schematic and on the extracted core.
    * - R13
      - The thinnest margins (compression 0.08 dB, output power 0.08 dB, PAE 0.39 points at ss_hot, stress 45 mV, wake-up 20 ns) were smaller than what the drawn core's wiring could take.
      - moderate
      - Design aims on the schematic before drawing. The driver's current was lowered, M2's idle set by the replica budget and interstage L2 retuned for the extracted gate.
-     - Extracted: compression 0.60 dB, PAE 13.01 %, output power 7.40 dBm, wake-up 149.9 ns at the worst corner. Stress 1.778 V (M3, ss with low passives) and the worst PAE sample 12.73 % miss their aims (design notes).
+     - Extracted: compression 0.50 dB, PAE 13.06 %, output power 7.50 dBm (all at ff_hot_phigh), wake-up 113.3 ns at the worst corner. Stress 1.790 V (M3, ss with low passives) misses its 1.76 V aim (design notes).
    * - R14
      - With PD high at 1.9 V, M1 and M3 see 1.9 V from gate to drain because their gates are grounded and their drains stay at VDD.
      - moderate
-     - Outside the full-drive stress row. ``make pdstress`` reports every device with PD high and after the release, and the datasheet will state it.
-     - ``make pdstress``: 1.9 V with PD high (M1 drain to gate and drain to source, M3 gate to drain) and at release, at every corner, on the extracted core.
+     - Outside the full-drive stress row. The ``pdstress`` bench reports every device with PD high and after the release, and the datasheet states it.
+     - project row ``powerdown_voltage``: 1.900 V with PD high (M1, M3, the clamps and the copy switches) and at most 1.9095 V at release, at every corner, on the extracted core.
    * - R15
      - ``make test`` failed on a machine without pytest.
      - minor
@@ -101,19 +101,64 @@ The plan was reviewed before design work, a second set of cases was taken from a
      - Growing only the M2 replica left the 1:1 reference pair, the PMOS mirror and the 2 um M1 replica, which move both idle currents together.
      - serious
      - Every zero-current device of the bias path was enlarged first, and the driver's idle spread is held by a project row too.
-     - Scratch runs enlarging one device at a time (design notes), ``driver_spread`` 2.7 %.
+     - Scratch runs enlarging one device at a time (design notes). ``driver_spread`` was 2.7 % with the L 0.45 um replica and is 4.3 % at M1's length (R27).
    * - R17
      - Each replica finger at M2's density costs one more copy, and more fingers can cost more PAE than their matching wins.
      - serious
      - The finger count came from a written budget of nominal PAE less a two-sigma tail. The budget is flat from four fingers on, and six were taken.
-     - Budget table in the design notes. Extracted: nominal 13.01 % less 0.34 points of tail at ss_hot, worst sample 12.73 %. ff_hot 13.99 %.
+     - Budget table in the design notes. Extracted, this revision: ss_hot 15.17 %, worst of 30 samples 14.90 %, ff_hot 13.71 %.
    * - R18
      - The extraction is capacitance only, so the VSS, mid and DRN buses' resistance at a 50 mA peak was absent from every bench.
      - serious
      - Buses of metal3 and metal4 planes with full via arrays, budgeted by hand from the drawn widths, and the knee rerun with them.
-     - ``layout/draw_core.py`` prints 27, 61 and 39 mohm (0.127 ohm against 0.2 ohm). ``make knee``: Vknee 0.940 V at 85 C against 0.929 V without the buses.
+     - ``layout/draw_core.py`` prints 48.5, 96.4 and 51.8 mohm with the strip contacts counted (0.197 ohm against 0.2 ohm, R26). ``make knee``: Vknee 0.946 V at 85 C against 0.929 V without the buses.
    * - R19
      - Crossings run once on the schematic are not seen again after extraction, and one crossing's 30 wake-up samples had reached 196 ns.
      - moderate
      - Every crossing is run again on the extracted core with ``make crossings``.
      - Extracted crossing table in the design notes.
+   * - R21
+     - M3's deep n-well was tied to VCAS, which the clamp pulls to 0 V in power-down while mid floats at 0.5 to 0.95 V, so the isolated p-well was forward-biased into its deep n-well. The C-only extraction holds that junction as a capacitor and no bench could show the current.
+     - serious
+     - The deep n-well and its ring go to VDD through a new ``vdd`` port of output_stage, and the ring is contacted in metal1 on all four sides.
+     - LVS of output_stage (match). Wakeup deck with PD high: the junction is reverse-biased by 0.85 V at ss_cold and 1.76 V at ff_hot (mid at 0.85 V and 0.14 V under a well at VDD), from a scratch copy of the deck with mid saved. Junction capacitances in the design notes.
+   * - R22
+     - With PD high the host still supplied 4.8 uA into the 400 kohm PD divider and 51.9 uA into IREF, while the power-down row read only the VDD pin.
+     - serious
+     - The clamps and the copy switches take PD directly, so the PD input is a gate load. The datasheet gives every pin's current in both states and says that the host must gate IREF to stay under 10 uA.
+     - project row ``powerdown_pins`` (VDD and PD pins with PD high), worst 0.036 uA at ff_hot, with under 1 pA of it into PD. IREF with PD high is 51.9 uA at ff_hot.
+   * - R23
+     - Power-down and release voltages were judged only by a stretch row outside CI, so a node rising above VDD at release would have passed CI.
+     - moderate
+     - A CI bench (``pdstress``) at 1.9 V and every corner judges every device with PD high and through the 300 ns after release.
+     - project row ``powerdown_voltage``, worst 1.9095 V (M1 drain to source at release, ss_cold); 1.900 V with PD high at every corner against 1.93 V.
+   * - R24
+     - The six-finger M2 replica sat 1.2 to 3.4 um from the end of the shared diffusion, inside the kit's stress zone, and 24 um from M2's centroid.
+     - serious
+     - Three groups of two fingers inside M2's array, one at the centre and two 11.7 um from the diffusion ends, each between M2 fingers. The replica's centroid and M2's are both at x = 27.495 um.
+     - ``idle_spread`` 3.2 % (limit 4.5 %). Gate positions in the design notes.
+   * - R25
+     - Each of M3's 43 um metal1 gate bars was fed through one via1 at one end, about 10 ohm end to end, in series with the cascode bypass.
+     - serious
+     - A metal2 strap along each bar with 135 via1, fed from VCAS at both ends (6.3 ohm end to end for both metals in parallel).
+     - ``stability_k_wide`` worst 5.8e5 (ss_hot_plow), ``stability_k`` worst 13.5 (ff_cold). DRC and LVS of output_stage.
+   * - R26
+     - The bus budget left out each finger's contacts and local metal1, about 0.08 ohm more, which took it over 0.2 ohm.
+     - moderate
+     - Each strip is counted from mcon to via1, the licons are held by the device model's rdsw, and the drawn strips and planes changed until the total fell to 0.197 ohm.
+     - ``layout/draw_core.py`` prints 48.5, 96.4 and 51.8 mohm. ``make knee``: Vknee 0.946 V at 85 C against 0.929 V without the buses.
+   * - R27
+     - The M1 replica was L 0.45 um, in another model bin from M1, so it could not follow M1's length, DIBL or temperature.
+     - moderate
+     - Three fingers of M1's geometry (2 um by 0.15 um) at M1's density, with a 150 uA copy, the most that the bias current row allows.
+     - M1 idles at 3.60 to 4.19 mA over ss_hot to ff_hot, against 3.21 to 4.34 mA before. ``driver_spread`` 4.3 % against 3 %, not met and listed in ``signoff/pending`` (budget in the design notes).
+   * - R28
+     - PAE missed at ff, 1.9 V, 85 C with high passives (11.73 %), but the crossing was no corner of any configuration, so every verdict was SIGNOFF PASS.
+     - serious
+     - The crossing is a corner of all three configurations (``ff_hot_phigh``). The output T, whose load followed the MIM corner, was replaced by a series L, shunt C and series C network that holds the drain near 26 ohm at every MIM corner, with a 15 nH inductor at RFOUT that terminates the port below the band. The three other attempts are in the design notes.
+     - locked ``pae`` row met at all nine corners, worst 13.06 % at ff_hot_phigh. ``pae_met_corners`` at the seven earlier corners, worst 13.71 % (ff_hot). ``stress`` worst 1.790 V (M3, ss_cold_plow).
+   * - R35
+     - ss at 1.9 V, 85 C with high passives also missed PAE (11.99 %), so promoting only the ff crossing would have left a binding miss outside the configurations.
+     - moderate
+     - The crossing is a corner of all three configurations (``ss_hot_19``).
+     - locked ``pae`` row at ss_hot_19: 13.54 %.
