@@ -193,7 +193,7 @@ Each replica finger at M2's density needs its own 56 uA of copy current, and a w
 
 The tail uses the PAE sensitivity to idle current from the same runs with the six-finger copy at 24, 27 and 30 fingers: 4.7 PAE points per 100 % of idle current at ss_hot and 6.1 at ff_hot, less PAE for more current. The tail and the copy cost trade almost evenly, so from four fingers on the budget is flat. Six fingers were taken because they hold the schematic's spread under the 3 % aim. On the extracted core the same six fingers give 3.6 %, which would need ten to twelve fingers to reach 3 %, at about 0.13 PAE points more copy cost. The ``idle_spread`` row is therefore set at 4.5 %: the extracted 3.6 % with the 26 % two-sigma uncertainty of a 30-sample estimate, while a replica cut to three fingers (5.3 % on the extracted core) still fails it. ``idle_spread`` was first written at 3 % on the schematic figure, before the extracted core showed the narrow fingers' spread, and was set to 4.5 % before the rows landed. ``driver_spread`` keeps 3 %.
 
-On the extracted core the budget reads 13.01 % less 0.34 points of tail, 12.67 % at ss_hot, and the worst of the 30 samples gave 12.73 %. Both are under the 12.8 % aim (see Design aims).
+On the first drawn core the budget read 13.01 % less 0.34 points of tail, 12.67 % at ss_hot, and the worst of the 30 samples gave 12.73 %, both under the 12.8 % aim. With the output network of this revision the worst sample is 14.90 % (see Design aims).
 
 Driver replica budget
 ^^^^^^^^^^^^^^^^^^^^^
@@ -294,31 +294,37 @@ The clamps then release as fast as PD falls, and the wake-up settles in 83 to 11
 Design aims
 -----------
 
-Before drawing, the schematic was brought to these aims at every corner and under mismatch, so that the drawn core's wiring would not take the rows past their limits. The schematic column is the signoff run at the resizing of the bias path (five corners), the extracted column the last whole run (seven corners, with ss at low passives). Each cell gives the worst corner and, after the slash, the worst of the 30 mismatch samples at ss_hot (ss_cold for the wake-up):
+Before drawing, the schematic was brought to these aims at every corner and under mismatch, so that the drawn core's wiring would not take the rows past their limits. The schematic column is the signoff run at the resizing of the bias path (five corners), the first extracted column the whole run of the first drawn core (seven corners), and the last column the whole run recorded in the README (nine corners). Each cell gives the worst corner and, after the slash, the worst of the 30 mismatch samples at ss_hot (ss_cold for the wake-up):
 
 .. list-table::
    :header-rows: 1
 
    * - aim
      - schematic
-     - extracted
+     - first drawn core
+     - this revision
    * - compression at most 0.85 dB
      - 0.56 / 0.77 dB
      - 0.60 / 0.78 dB
+     - 0.50 / 0.46 dB
    * - PAE at least 12.8 %
      - 13.32 / 12.97 %
      - 13.01 / **12.73** %
+     - 13.06 / 14.90 %
    * - output power at least 7.15 dBm
      - 7.44 / 7.23 dBm
      - 7.40 / 7.22 dBm
+     - 7.50 / 7.54 dBm
    * - stress at most 1.76 V
      - 1.757 V
      - **1.778 V** (1.764 V at the locked corners)
+     - **1.790 V** (1.767 V at the locked corners)
    * - wake-up at most 180 ns
      - 142.7 / 144.2 ns
      - 149.9 / 152.2 ns
+     - 113.3 / 115.3 ns
 
-Two aims are missed on the extracted core and every limit holds. The stress figure is M3 at ss, -40 C with low passives, where the low MIM raises the load line (see Crossings). At the locked corners it is the VCAS clamp in bias_gen, whose drain sees VCAS plus 54 mV of RF ripple at ff_hot and 1.9 V. A scratch run with VCAS at 0.89 VDD brought the clamp to 1.749 V but took the worst PAE sample to 12.66 %, and a scratch run with the M1 replica at L 0.5 um raised the driver's current, so both were dropped. The PAE miss is the two-sigma tail of the idle current at ss_hot, which no replica finger count removes (see Replica finger budget). Lower idle current would win PAE back at the cost of M3's stress, which rose from 1.727 V to 1.819 V at ff_cold in scratch runs on the schematic when the idle current fell by a fifth.
+On this revision one aim is missed and every limit holds. The stress figure is M3 at ss, -40 C with low passives, where the low MIM raises the load line (see Crossings), and it rose by 12 mV with the drawn core's repairs, which put more capacitance on g2i and mid. At the locked corners it is the VCAS clamp in bias_gen, whose drain sees VCAS plus its RF ripple at ff_hot and 1.9 V. On the first drawn core a scratch run with VCAS at 0.89 VDD brought the clamp to 1.749 V but took the worst PAE sample to 12.66 %, so it was dropped. The PAE aim, missed on the first drawn core by the two-sigma tail of the idle current at ss_hot, is met since the output network was changed (see Crossings). Lower idle current would win PAE at the cost of M3's stress, which rose from 1.727 V to 1.819 V at ff_cold in scratch runs on the schematic when the idle current fell by a fifth.
 
 Drawn core
 ----------
@@ -333,13 +339,13 @@ Drawn core
      - area
      - wiring capacitance
    * - output_stage
-     - 108.44 x 50.40 um
-     - 5465 um2
-     - 731 fF
+     - 106.84 x 50.40 um
+     - 5385 um2
+     - 838 fF
    * - bias_gen
-     - 65.87 x 41.91 um
-     - 2760 um2
-     - 338 fF
+     - 73.61 x 36.51 um
+     - 2687 um2
+     - 331 fF
 
 M2 is one row of shared diffusion at 0.44 um finger pitch, every finger 4 um by 0.15 um in one orientation: two dummies, then 24, 26, 26 and 24 M2 fingers with a two-finger replica group between each pair, then two dummies. Each group runs source, vb2 drain, source and shares its outer sources with M2, so every group sits between M2 drains and no group ends a diffusion. Every dummy has gate, drain and source on VSS. M3 is a second row of 100 fingers with two dummies on mid at each end. Rg2 and Rfeed sit under M2's gate contacts, Ccas beside M3's gates, the snubber on M3's drain band and Cvb2 above the array. M3's two gate bars are strapped in metal2 along their whole length (135 via1 each, 6.3 ohm end to end for metal1 and metal2 together) and fed from VCAS at both ends. In bias_gen the PMOS mirror is one interdigitated row of 3 um by 1 um fingers with dummies at both ends, the reference pair and the M1 replica have a dummy on each side, and every NMOS is inside one p+ ring on VSS.
 
@@ -1060,7 +1066,7 @@ Design failures
 Margins to watch
 ----------------
 
-On the extracted core the thinnest margins are stress at ss, -40 C with low passives (1.778 V against 1.8 V, on M3), PAE in the worst ss_hot sample (12.73 % against 12 %, 0.07 under the aim), the idle spread (3.6 % against the 4.5 % row) and S11 at ss, 85 C with low passives (-10.28 dB against the stretch row's -10 dB). The model's P1dB sweep and burst spectrum add no new margin to watch: every transistor point lies within 0.15 dB of the model, and the burst clears the in-band emission limits by 19.6 dB.
+On the extracted core the thinnest margins are stress at ss, -40 C with low passives (1.790 V against 1.8 V, on M3), H2 at the same corner (-30.26 dBc against the stretch row's -30 dBc), S11 at ss, 85 C with low passives (-10.58 dB against the stretch row's -10 dB) and the idle spread (3.2 % against the 4.5 % row, with about 0.8 points of movement from the netlist order alone, failure 23). The driver spread misses its row (4.3 % against 3 %, Driver replica budget). The model's P1dB sweep and burst spectrum add no new margin to watch: every transistor point lies within 0.15 dB of the model, and the burst clears the in-band emission limits by 19.5 dB.
 
 The bias generator draws up to 0.67 mA from VDD (``bias_current`` in ``signoff/bias_gen.toml``, worst at ff_cold), above the 0.25 mA of the plan, because the six-finger M2 replica takes a 337.5 uA copy and the three-finger M1 replica 150 uA. DC power stays at most 18.7 mW over the 30 mismatch samples at tt.
 
