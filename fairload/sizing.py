@@ -18,6 +18,7 @@ VDD_MIN = 1.7
 IDC_SPOT = 18e-3
 POPT_DBM = 10.5
 L_CHOKE_NOMINAL = 2.3e-9
+L_OUT_NOMINAL = 15e-9
 
 # Device figures are hand estimates for first sizing only. Replace them with
 # the values from the operating-point and AC runs once those are in.
@@ -136,46 +137,71 @@ def trap_equivalent_capacitance(l_trap, c_trap, f0):
 
 
 def output_network(r_opt, c_drain, f0, r_load=50.0, l_trap=1e-9,
-                   r_virtual=None, c_block=None):
-    """Drain choke, second-harmonic trap and low-pass T from Ropt to the load.
+                   l_out=L_OUT_NOMINAL):
+    """Drain choke, second-harmonic trap and series-L, shunt-C, series-C match.
 
-    Returns element values in H, F and ohm, with the loaded Q of the drain
-    side (q1) and of the load side (q2) of the T.
+    The load is r_load in parallel with l_out. The series C and the shunt C
+    form a tapped capacitor across l_out, and the series L cancels the
+    reactance left at the tap. One of the three elements is free. It is
+    chosen so that the drain resistance does not move to first order when
+    both capacitors scale together, as they do over the MIM corners.
+
+    Let x be the load's Q (r_load / (w*l_out)), qa the Q of the load and
+    series C in series (capacitive taken as positive) and qn the Q of the
+    series L at the drain (w*l_series / r_opt). Setting the derivative of the
+    drain resistance with respect to the common scale to zero gives
+
+        atan(qn) = atan(x) + atan(qa)
+
+    and with the match itself, for m = sqrt(r_opt / r_load),
+
+        c_series = 1 / (w^2 * l_out * (1 - m))
+        c_shunt = 1 / (w^2 * l_out * m)
+        l_series = m * (1 - m) * l_out
+
+    The two capacitors in series resonate l_out at f0 and divide in the ratio
+    m, which sets the transformation. A common scale leaves the ratio alone and
+    only detunes the tank, which moves the resistance at second order.
+
+    Returns element values in H, F and ohm, with the tap fraction m and the
+    series L's Q at the drain.
     """
     r_opt = _positive("r_opt", r_opt)
     c_drain = _positive("c_drain", c_drain)
     f0 = _positive("f0", f0)
     r_load = _positive("r_load", r_load)
     l_trap = _positive("l_trap", l_trap)
+    l_out = _positive("l_out", l_out)
+    if r_opt >= r_load:
+        raise SizingError(
+            f"r_opt {r_opt:g} ohm is not below r_load {r_load:g} ohm, so the "
+            f"tapped capacitor cannot reach it")
     omega = 2.0 * math.pi * f0
-    r_virtual = _virtual_resistance(r_virtual, r_opt, r_load)
-    c_block = _block_capacitor(c_block, r_load, omega)
 
     # Tune the trap to 2*f0 and resonate the drain with the choke
     c_trap = 1.0 / ((2.0 * omega) ** 2 * l_trap)
     c_trap_eq = trap_equivalent_capacitance(l_trap, c_trap, f0)
     l_choke = 1.0 / (omega ** 2 * (c_drain + c_trap_eq))
 
-    # Size the T through the virtual resistance
-    q1 = math.sqrt(r_virtual / r_opt - 1.0)
-    q2 = math.sqrt(r_virtual / r_load - 1.0)
-    l_series1 = q1 * r_opt / omega
-    c_shunt = (q1 + q2) / r_virtual / omega
+    # Split the tank capacitance in the ratio of the tap
+    tap = math.sqrt(r_opt / r_load)
+    c_series = 1.0 / (omega ** 2 * l_out * (1.0 - tap))
+    c_shunt = 1.0 / (omega ** 2 * l_out * tap)
 
-    # Enlarge the load-side arm to cancel the block cap
-    l_series2 = (q2 * r_load + 1.0 / (omega * c_block)) / omega
+    # Cancel the reactance left at the tap
+    l_series = tap * (1.0 - tap) * l_out
+    q_series = omega * l_series / r_opt
 
     return {
         "l_choke": l_choke,
         "l_trap": l_trap,
         "c_trap": c_trap,
-        "l_series1": l_series1,
+        "l_series": l_series,
         "c_shunt": c_shunt,
-        "l_series2": l_series2,
-        "c_block": c_block,
-        "r_virtual": r_virtual,
-        "q1": q1,
-        "q2": q2,
+        "c_series": c_series,
+        "l_out": l_out,
+        "tap_fraction": tap,
+        "q_series": q_series,
     }
 
 

@@ -67,29 +67,40 @@ def test_choke_drop_changes_ropt_by_expected_amount():
     assert without_drop / with_drop == rel(1.181474)
 
 
-# Output network, Ropt 25 ohm, RL 50 ohm, Rv 60 ohm, w0 = 1e10, Cd = 1 pF
+# Output network, Ropt 24.5 ohm, RL 50 ohm, Lout 10 nH, w0 = 1e10, Cd = 1 pF
 
 def output_round():
-    return sizing.output_network(25.0, 1e-12, F_ROUND, r_load=50.0,
-                                 l_trap=1e-9, r_virtual=60.0)
+    return sizing.output_network(24.5, 1e-12, F_ROUND, r_load=50.0,
+                                 l_trap=1e-9, l_out=10e-9)
 
 
 def test_output_network_elements():
-    # Q1 = sqrt(60/25 - 1) = sqrt(1.4) = 1.183216
-    # Q2 = sqrt(60/50 - 1) = sqrt(0.2) = 0.4472136
-    # XL1 = 1.183216 * 25 = 29.580399 ohm, L1 = 2.9580399 nH
-    # XL2 = 0.4472136 * 50 = 22.360680 ohm
-    # Cblock = 10 / (1e10 * 50) = 20 pF, reactance 5 ohm
-    # L2 = (22.360680 + 5) / 1e10 = 2.7360680 nH
-    # BC = (1.183216 + 0.4472136) / 60 = 0.027173826 S, C = 2.7173826 pF
+    # m = sqrt(24.5 / 50) = 0.7, w^2 * Lout = 1e20 * 10e-9 = 1e12
+    # Cseries = 1 / (1e12 * 0.3) = 3.333333 pF, reactance -30 ohm
+    # Cshunt = 1 / (1e12 * 0.7) = 1.4285714 pF, reactance -70 ohm
+    # Lseries = 0.7 * 0.3 * 10 nH = 2.1 nH, reactance 21 ohm, Q = 21 / 24.5
+    # 50 || j100 = j5000 / (50 + j100) = 40 + j20, then Cseries gives 40 - j10
+    # -j70 || (40 - j10) = (-700 - j2800) / (40 - j80) = 24.5 - j21
     net = output_round()
-    assert net["q1"] == rel(1.183216)
-    assert net["q2"] == rel(0.4472136)
-    assert net["l_series1"] == rel(2.9580399e-9)
-    assert net["c_block"] == rel(20e-12)
-    assert net["l_series2"] == rel(2.7360680e-9)
-    assert net["c_shunt"] == rel(2.7173826e-12)
-    assert net["r_virtual"] == 60.0
+    assert net["tap_fraction"] == rel(0.7)
+    assert net["c_series"] == rel(3.3333333e-12)
+    assert net["c_shunt"] == rel(1.4285714e-12)
+    assert net["l_series"] == rel(2.1e-9)
+    assert net["q_series"] == rel(0.8571429)
+    assert net["l_out"] == 10e-9
+
+
+def test_output_network_meets_insensitivity_condition():
+    # x = 50 / 100 = 0.5, qa = 10 / 40 = 0.25
+    # tan(atan 0.5 + atan 0.25) = 0.75 / (1 - 0.125) = 0.8571429 = Q
+    net = output_round()
+    load = parallel(50.0, inductor(10e-9, OMEGA))
+    arm = load + capacitor(net["c_series"], OMEGA)
+    x = load.imag / load.real
+    qa = -arm.imag / arm.real
+    assert x == rel(0.5)
+    assert qa == rel(0.25)
+    assert math.atan(net["q_series"]) == rel(math.atan(x) + math.atan(qa))
 
 
 def test_output_trap_and_choke():
@@ -115,31 +126,65 @@ def test_output_choke_cancels_drain_susceptance():
     assert abs(admittance.imag) < 1e-9 * 0.01
 
 
-def drain_impedance(net, c_drain, r_load, omega):
-    arm2 = inductor(net["l_series2"], omega) + capacitor(net["c_block"], omega) + r_load
-    node = parallel(capacitor(net["c_shunt"], omega), arm2)
-    t_input = inductor(net["l_series1"], omega) + node
+def match_impedance(net, r_load, l_out, omega, scale=1.0):
+    load = parallel(r_load, inductor(l_out, omega))
+    arm = capacitor(scale * net["c_series"], omega) + load
+    tap = parallel(capacitor(scale * net["c_shunt"], omega), arm)
+    return inductor(net["l_series"], omega) + tap
+
+
+def drain_impedance(net, c_drain, r_load, l_out, omega):
     trap = inductor(net["l_trap"], omega) + capacitor(net["c_trap"], omega)
     return parallel(capacitor(c_drain, omega), inductor(net["l_choke"], omega),
-                    trap, t_input)
+                    trap, match_impedance(net, r_load, l_out, omega))
 
 
 def test_output_network_presents_ropt():
     print("checking drain impedance of the round case")
-    z = drain_impedance(output_round(), 1e-12, 50.0, OMEGA)
-    assert z.real == rel(25.0)
-    assert abs(z.imag) < 1e-6 * 25.0
+    z = drain_impedance(output_round(), 1e-12, 50.0, 10e-9, OMEGA)
+    assert z.real == rel(24.5)
+    assert abs(z.imag) < 1e-6 * 24.5
 
 
 def test_output_network_default_case():
-    print("checking drain impedance with default Rv and block cap")
+    print("checking drain impedance with the default 15 nH output inductor")
     omega = 2.0 * math.pi * 2.44e9
-    net = sizing.output_network(64.0, 0.35e-12, 2.44e9)
-    # Rv = 1.2 * max(64, 50) = 76.8 ohm
-    assert net["r_virtual"] == rel(76.8)
-    z = drain_impedance(net, 0.35e-12, 50.0, omega)
-    assert z.real == rel(64.0)
-    assert abs(z.imag) < 1e-6 * 64.0
+    net = sizing.output_network(22.3, 0.35e-12, 2.44e9)
+    # m = sqrt(22.3 / 50) = 0.6678323, Lseries = m * (1 - m) * 15 nH
+    assert net["tap_fraction"] == rel(0.6678323)
+    assert net["l_series"] == rel(3.3275422e-9)
+    z = drain_impedance(net, 0.35e-12, 50.0, 15e-9, omega)
+    assert z.real == rel(22.3)
+    assert abs(z.imag) < 1e-6 * 22.3
+
+
+# Both MIMs scaled by 1.1 and 0.9, as between the MIM corners. The match moves
+# at second order only (24.439 ohm either way), while the old low-pass T of
+# Ropt 25 ohm through Rv 60 ohm (L1 2.9580399 nH, C 2.7173826 pF,
+# L2 2.7360680 nH, block 20 pF) moves to 21.41 and 29.19 ohm.
+MIM_SHIFT_BOUND = 0.1
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_output_network_holds_over_mim_scale(scale):
+    print(f"checking match resistance with both MIMs scaled by {scale:g}")
+    z = match_impedance(output_round(), 50.0, 10e-9, OMEGA, scale)
+    assert abs(z.real - 24.5) < MIM_SHIFT_BOUND
+
+    omega = 2.0 * math.pi * 2.44e9
+    net = sizing.output_network(22.3, 0.35e-12, 2.44e9)
+    z = match_impedance(net, 50.0, 15e-9, omega, scale)
+    assert abs(z.real - 22.3) < MIM_SHIFT_BOUND
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_old_output_t_follows_mim_scale(scale):
+    print(f"checking the old T's resistance with both caps scaled by {scale:g}")
+    arm2 = (inductor(2.7360680e-9, OMEGA) + capacitor(scale * 20e-12, OMEGA)
+            + 50.0)
+    node = parallel(capacitor(scale * 2.7173826e-12, OMEGA), arm2)
+    z = inductor(2.9580399e-9, OMEGA) + node
+    assert abs(z.real - 25.0) > 30 * MIM_SHIFT_BOUND
 
 
 # Interstage T, Rs 100 ohm, gate 25 ohm + 1 pF, Rv 125 ohm, w0 = 1e10
@@ -233,6 +278,8 @@ def test_main_prints_every_value(capsys):
     values = dict(line.split(" = ", 1) for line in lines if " = " in line)
     assert values["ropt"].endswith(" ohm")
     assert values["output.l_choke"].endswith(" nH")
+    assert values["output.c_series"].endswith(" pF")
+    assert values["output.tap_fraction"] == "0.6678"
     assert values["input.loss_db"].endswith(" dB")
     assert "interstage.c_shunt" in values
 
@@ -266,8 +313,10 @@ def test_ropt_rejects_headroom_eaten_by_choke():
     lambda: sizing.ropt(1.7, 0.8, -4.0, 0.018, POPT),
     lambda: sizing.choke_resistance(2.5e-9, f0=-2.44e9),
     lambda: sizing.output_network(-25.0, 1e-12, F_ROUND),
+    lambda: sizing.output_network(25.0, 1e-12, F_ROUND, l_out=0.0),
+    lambda: sizing.output_network(25.0, 1e-12, F_ROUND, l_out=-15e-9),
 ], ids=["negative power", "zero power", "negative watts", "negative rchoke",
-        "negative frequency", "negative ropt"])
+        "negative frequency", "negative ropt", "zero lout", "negative lout"])
 def test_rejects_non_positive(call):
     with pytest.raises(SizingError, match="positive|negative"):
         call()
@@ -278,8 +327,9 @@ def test_rejects_non_positive(call):
     lambda: sizing.ropt(1.7, 0.8, 4.0, 0.018, math.inf),
     lambda: sizing.dbm_to_w(math.nan),
     lambda: sizing.output_network(25.0, math.nan, F_ROUND),
+    lambda: sizing.output_network(25.0, 1e-12, F_ROUND, l_out=math.inf),
     lambda: sizing.input_match(10.0, 1e-12, math.nan),
-], ids=["nan vdd", "inf power", "nan dbm", "nan drain cap", "nan f0"])
+], ids=["nan vdd", "inf power", "nan dbm", "nan drain cap", "inf lout", "nan f0"])
 def test_rejects_non_finite(call):
     with pytest.raises(SizingError, match="finite"):
         call()
@@ -292,7 +342,9 @@ def test_rejects_non_finite(call):
     lambda: sizing.input_match(None, 1e-12, F_ROUND),
     lambda: sizing.output_network(25.0, 1e-12, F_ROUND, r_load=True),
     lambda: sizing.output_network(25.0, 1e-12, F_ROUND, r_load=50 + 0j),
-], ids=["string vdd", "string inductance", "string f0", "none", "bool", "complex"])
+    lambda: sizing.output_network(25.0, 1e-12, F_ROUND, l_out="15n"),
+], ids=["string vdd", "string inductance", "string f0", "none", "bool", "complex",
+        "string lout"])
 def test_rejects_non_numbers(call):
     with pytest.raises(SizingError, match="real number"):
         call()
@@ -311,11 +363,19 @@ def test_input_match_rejects_parallel_resistance_equal_to_source():
 
 
 @pytest.mark.parametrize("call", [
-    lambda: sizing.output_network(25.0, 1e-12, F_ROUND, r_virtual=40.0),
-    lambda: sizing.output_network(60.0, 1e-12, F_ROUND, r_virtual=55.0),
     lambda: sizing.interstage_t(100.0, 25.0, 1e-12, F_ROUND, r_virtual=90.0),
     lambda: sizing.interstage_t(20.0, 25.0, 1e-12, F_ROUND, r_virtual=22.0),
-], ids=["below load", "below ropt", "below source", "below gate"])
+], ids=["below source", "below gate"])
 def test_rejects_virtual_resistance_below_an_end(call):
     with pytest.raises(SizingError, match="r_virtual"):
+        call()
+
+
+@pytest.mark.parametrize("call", [
+    lambda: sizing.output_network(50.0, 1e-12, F_ROUND),
+    lambda: sizing.output_network(60.0, 1e-12, F_ROUND),
+    lambda: sizing.output_network(30.0, 1e-12, F_ROUND, r_load=25.0),
+], ids=["equal", "above", "small load"])
+def test_output_network_rejects_ropt_at_or_above_load(call):
+    with pytest.raises(SizingError, match="r_load"):
         call()
