@@ -30,7 +30,34 @@ Load line and sizing
 
 The hot corner gives the larger knee, not the cold one, so ``make sizing`` draws the load line at 85 C. With the 2.3 nH choke (3.53 ohm), 18 mA and Popt of 10.5 dBm at the drain it gives Ropt = 22.3 ohm. The 90 % point would give about 64 ohm, whose swing breaks the 1.8 V stress limit at 1.9 V.
 
-The output network in ``circuits/output_match.sp`` follows the sizing closely (choke 2.4 nH against 2.3 nH used, trap 1.06 pF, T of 1.89 nH, 1.90 pF and 1.79 nH against 1.9 nH, 1.82 pF and 1.9 nH, with a 10 pF block against 13 pF). The T in the circuit was drawn for about 24 ohm, about 2 ohm above the sizing's load line. The interstage and the input match were tuned in simulation from the sizing's first values, because the device impedances under drive differ from the first estimates in ``fairload/sizing.py``:
+The output network in ``circuits/output_match.sp`` is a series inductor from the drain followed by a tapped capacitor. The shunt MIM and the series MIM together resonate the 15 nH output inductor, and the load is tapped between them. The ratio of the two capacitors sets the resistance that the drain sees, so a common shift of both MIMs only detunes the tank and moves the resistance at second order. ``make sizing`` chooses the free element so that the first-order change is exactly zero. For m = sqrt(Ropt/50 ohm), the series C is 1/(w^2 x 15 nH x (1-m)), the shunt C is 1/(w^2 x 15 nH x m) and the series L is m(1-m) x 15 nH. A resistive load alone has no such solution, so the 15 nH inductor serves this as well as terminating RFOUT below the band. The network replaced a low-pass T whose load followed the MIM corner (see Crossings).
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - sizing (22.3 ohm)
+     - used
+   * - choke
+     - 2.41 nH
+     - 2.3 nH
+   * - trap
+     - 1 nH, 1.06 pF
+     - 1 nH, 1.06 pF
+   * - series L
+     - 3.33 nH
+     - 2.5 nH
+   * - shunt C
+     - 0.42 pF
+     - 0.51 pF with its wire load
+   * - series C
+     - 0.85 pF
+     - 1.27 pF
+   * - output L
+     - 15 nH
+     - 15 nH
+
+The circuit uses the tap ratio for about 25 ohm (0.713), and both of its capacitors are 1.28 times the zero-slope values for that ratio, with the series inductor shortened to suit. It therefore keeps a small residual slope: in Python complex arithmetic with the Q of 10 losses and the drain capacitance, the drain sees 26.6, 26.0 and 26.0 ohm at low, nominal and high MIM. Scaling both capacitors by 10 % either way moves the sized network by 0.06 ohm and the old T by about 4 ohm (``tests/test_sizing.py``). The interstage and the input match were tuned in simulation from the sizing's first values, because the device impedances under drive differ from the first estimates in ``fairload/sizing.py``:
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 fairload is a 2.44 GHz two-stage class-AB power amplifier driver on SKY130. It is a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio, with 50 ohm ports, one 1.7 to 1.9 V supply, a power-down pin and a 50 uA reference-current input. It delivers 8 dBm into 50 ohm at the spot drive with under 1 dB of gain compression.
 
-The output load follows Cripps' load line as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4), Ropt = (VDD - Vknee - Rchoke*Idc)^2 / (2*Popt). The load is 22 to 24 ohm (`make sizing` gives 22.3 ohm), so the output power comes from current rather than swing and every device stays under 1.8 V at 1.9 V. Both stages carry a series gate resistor for stability, as in the same paper (section 3).
+The output load follows Cripps' load line as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4), Ropt = (VDD - Vknee - Rchoke*Idc)^2 / (2*Popt). `make sizing` gives 22.3 ohm at ss, 1.7 V and 85 C, and the output network, a series inductor and a tapped capacitor across a 15 nH output inductor, holds the drain near 26 ohm at every MIM corner. The load is low, so the output power comes from current rather than swing and every device stays under 1.8 V at 1.9 V. Both stages carry a series gate resistor for stability, as in the same paper (section 3).
 
 The output stage and the bias generator form the drawn core. `layout/draw_core.py` draws them with klayout.db, `signoff` checks them with Magic DRC and netgen LVS, and every whole-amplifier bench simulates their extracted netlists. The other blocks (the matching networks, the driver and the lumped Q=10 inductors) stay schematic.
 
@@ -12,8 +12,8 @@ The output stage and the bias generator form the drawn core. `layout/draw_core.p
          +-------------+   +----------+   +------------+   +--------------+   +--------------+
 RFIN --->| input_match |-->|  driver  |-->| interstage |-->| output_stage |-->| output_match |---> RFOUT
          | series C,   | G1| Rg1, M1, |D1 | 1.5 pF,    | G2| Rg2, M2, M3, |DRN| choke, 2f0   |
-         | shunt L     |   | Ld, Rd   |   | low-pass T |   | replica,     |   | trap, T, DC  |
-         |             |   |          |   |            |   | snubber      |   | block        |
+         | shunt L     |   | Ld, Rd   |   | low-pass T |   | replica,     |   | trap, L-C-C, |
+         |             |   |          |   |            |   | snubber      |   | shunt L      |
          +-------------+   +----------+   +------------+   +--------------+   +--------------+
                 ^ VB1                                          ^ VB2  ^ VCAS
          +------+----------------------------------------------+------+------+
@@ -25,7 +25,7 @@ PD ----->|   reference pair, PMOS copies, M1 replica, VCAS divider, clamps   |
 | port | direction | function |
 |---|---|---|
 | RFIN | input | 50 ohm RF input, DC-blocked |
-| RFOUT | output | 50 ohm RF output, DC-blocked |
+| RFOUT | output | 50 ohm RF output, DC-blocked from the drain, at VSS through 15 nH |
 | VDD | supply | 1.7 to 1.9 V |
 | VSS | ground | substrate and signal ground |
 | PD | input | power-down, CMOS level on VDD, high parks the amplifier |
@@ -33,63 +33,60 @@ PD ----->|   reference pair, PMOS copies, M1 replica, VCAS divider, clamps   |
 
 ## Results
 
-The tables give the worst value of every row and its corner from the last whole run (signoff 1.6c, ngspice 45), `signoff run --release` on `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`, which runs every check of `make signoff` and the release bars. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. signoff's own table marks these rows "met on the schematic", and its note names the four blocks that stay schematic (input_match, driver, interstage, output_match). The corners are the five locked ones and ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`). All three configurations end SIGNOFF PASS. All three planted faults are caught: the IREF clamp left out (by powerdown_current), the VCAS clamp's via left out of the layout (by the LVS of bias_gen), and the output stage wired to VB1 in the top level (by model_agreement).
+The tables give the worst value of every row and its corner from the last whole run, `make signoff` (signoff 1.6c, ngspice 45) on commit 0712458, whose circuits, benches, layout and configurations are those of this revision. It ran every check of `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. signoff's own table marks these rows "met on the schematic", and its note names the four blocks that stay schematic (input_match, driver, interstage, output_match). The corners are the five locked ones, ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`), and ff and ss at 1.9 V and 85 C with high passives (`ff_hot_phigh`, `ss_hot_19`). bias_gen and output_stage end SIGNOFF PASS. fairload ends SIGNOFF OPEN, because `driver_spread` is missed and stands in `signoff/pending`. Every planted fault is caught: the IREF clamp left out (by powerdown_current, 45.2 to 50.5 uA at all nine corners), the VCAS clamp's via left out of the layout (by the LVS of bias_gen), and the output stage wired to VB1 in the top level (by model_agreement, 0.59 to 1.66 dB at all nine corners).
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| function_typical (output power at the spot drive, tt) | at least 7 dBm | 8.11 dBm | tt | extracted |
-| function | at least 7 dBm | 7.40 dBm | ss_hot | extracted |
-| s21 | at least 12 dB | 19.55 dB | ss_hot | extracted |
-| s21_mismatch (30 samples) | at least 12 dB | 23.94 dB | tt sample 19 | extracted |
-| compression | at most 1 dB | 0.60 dB | ss_hot | extracted |
-| pae | at least 12 % | 13.01 % | ss_hot | extracted |
-| stability_k | above 1 | 12.8 | ff_cold | extracted |
-| stability_delta | below 1 | 0.972 | ss_hot_plow | extracted |
-| wakeup_settling | at most 200 ns | 149.9 ns | ss_hot | extracted |
-| wakeup_overshoot | at most 10 % | 0.0010 % | ss_cold_plow | extracted |
-| powerdown_current | at most 10 uA | 0.210 uA | ff_hot | extracted |
-| dc_power (30 samples) | at most 40 mW | 18.71 mW | tt sample 30 | extracted |
-| stress (1.9 V, full drive) | at most 1.8 V | 1.778 V | ss_cold_plow | extracted |
-| model_agreement | at most 0.5 dB | 0.085 dB | ff_hot | model against extracted |
-| s11 (stretch) | at most -10 dB | -10.28 dB | ss_hot_plow | extracted |
-| h2 (stretch) | at most -30 dBc | -32.9 dBc | ss_cold_plow | extracted |
-| h3 (stretch) | at most -30 dBc | -50.9 dBc | ss_hot | extracted |
+| function_typical (output power at the spot drive, tt) | at least 7 dBm | 8.14 dBm | tt | extracted |
+| function | at least 7 dBm | 7.50 dBm | ff_hot_phigh | extracted |
+| s21 | at least 12 dB | 20.87 dB | ss_hot | extracted |
+| s21_mismatch (30 samples) | at least 12 dB | 24.07 dB | tt sample 7 | extracted |
+| compression | at most 1 dB | 0.50 dB | ff_hot_phigh | extracted |
+| pae | at least 12 % | 13.06 % | ff_hot_phigh | extracted |
+| stability_k | above 1 | 13.5 | ff_cold | extracted |
+| stability_delta | below 1 | 0.844 | ss_hot_plow | extracted |
+| wakeup_settling | at most 200 ns | 113.3 ns | ss_hot | extracted |
+| wakeup_overshoot | at most 10 % | 0.0018 % | ss_cold_plow | extracted |
+| powerdown_current | at most 10 uA | 0.036 uA | ff_hot | extracted |
+| dc_power (30 samples) | at most 40 mW | 19.18 mW | tt sample 24 | extracted |
+| stress (1.9 V, full drive) | at most 1.8 V | 1.790 V | ss_cold_plow | extracted |
+| model_agreement | at most 0.5 dB | 0.106 dB | ff_hot_phigh | model against extracted |
+| s11 (stretch) | at most -10 dB | -10.58 dB | ss_hot_plow | extracted |
+| h2 (stretch) | at most -30 dBc | -30.26 dBc | ss_cold_plow | extracted |
+| h3 (stretch) | at most -30 dBc | -42.0 dBc | ss_hot_plow | extracted |
 
 Project rows of `signoff/fairload.toml`:
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| wakeup_vb2_charge | at most 120 ns | 46.9 ns | ss_hot | extracted |
-| stability_k_wide (10 to 30 GHz) | above 1 | 6.14e+06 | ss_hot_plow | extracted |
-| idle_spread (30 samples at tt) | at most 4.5 % | 3.59 % | tt | extracted |
-| driver_spread (30 samples at tt) | at most 3 % | 2.67 % | tt | extracted |
-| compression_mismatch (30 samples at ss_hot) | at most 1 dB | 0.78 dB | ss_hot sample 30 | extracted |
-| pae_mismatch (30 samples at ss_hot) | at least 12 % | 12.73 % | ss_hot sample 30 | extracted |
-| function_mismatch (30 samples at ss_hot) | at least 7 dBm | 7.22 dBm | ss_hot sample 30 | extracted |
-| wakeup_mismatch (30 samples at ss_cold) | at most 200 ns | 152.2 ns | ss_cold sample 20 | extracted |
+| pae_met_corners (the seven corners before the last two) | at least 12 % | 13.71 % | ff_hot | extracted |
+| powerdown_pins (VDD and PD pins, PD high) | at most 10 uA | 0.036 uA | ff_hot | extracted |
+| powerdown_voltage (1.9 V, PD high and release) | at most 1.93 V | 1.910 V | ss_cold | extracted |
+| wakeup_vb2_charge | at most 120 ns | 47.6 ns | ss_hot | extracted |
+| stability_k_wide (10 to 30 GHz) | above 1 | 5.8e+05 | ss_hot_plow | extracted |
+| idle_spread (30 samples at tt) | at most 4.5 % | 3.21 % | tt | extracted |
+| driver_spread (30 samples at tt) | at most 3 % | **4.32 %, missed** | tt | extracted |
+| compression_mismatch (30 samples at ss_hot) | at most 1 dB | 0.46 dB | ss_hot sample 11 | extracted |
+| pae_mismatch (30 samples at ss_hot) | at least 12 % | 14.90 % | ss_hot sample 11 | extracted |
+| function_mismatch (30 samples at ss_hot) | at least 7 dBm | 7.54 dBm | ss_hot sample 11 | extracted |
+| wakeup_mismatch (30 samples at ss_cold) | at most 200 ns | 115.3 ns | ss_cold sample 9 | extracted |
 
 The drawn cells, from the same run:
 
 | cell | area_um2 | wiring_fF | DRC | LVS | verdict |
 |---|---|---|---|---|---|
-| output_stage | 5465 | 731 | 0 errors | match | SIGNOFF PASS |
-| bias_gen | 2760 | 338 | 0 errors | match | SIGNOFF PASS |
+| output_stage | 5385 | 838 | 0 errors | match | SIGNOFF PASS |
+| bias_gen | 2687 | 331 | 0 errors | match | SIGNOFF PASS |
 
-The model's sweep and burst run outside CI. `make p1db` gives P1dB of 11.51 dBm out at tt, 8.07 dBm at ss_hot and 13.49 dBm at ff_cold, and every one of its 35 whole-amplifier transistor points lies within 0.16 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.6 dB to spare. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
+`driver_spread` is missed because the M1 replica now has M1's own length. Three fingers of 2 um by 0.15 um at M1's density take 150 uA of copy, the most that the 700 uA `bias_current` row of bias_gen allows, and the spread falls only with the copy current, so 3 % would need about 550 uA. The scan of finger counts is in the design notes (Driver replica budget).
 
-The release run of the three configurations took 16 minutes of wall time on 8 cores, and clean-clone CI with an empty HOME (`.ci/run`, which also installs the Python packages, runs the tests and draws the core) took 14 minutes 41 seconds and 82 CPU minutes. About 70 % of the CPU time goes to the model bench and its planted fault, which run three transients a corner of about 4 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budget and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
+The model's sweep and burst run outside CI. `make p1db` (run on commit 0712458) gives P1dB of 11.79 dBm out at tt, 9.00 dBm at ss_hot and 13.04 dBm at ff_cold, and every one of its 45 whole-amplifier transistor points lies within 0.149 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.5 dB to spare. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
+
+The whole run above took 22 minutes 24 seconds of wall time and 107 CPU minutes on 8 cores, while other work shared the machine. Most of the CPU time goes to the model bench and its planted fault, which run three transients a corner of about 4 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budgets and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
 
 ## Release
 
-`signoff run --release` was run on each configuration on the tree of commit db39f4d, whose circuits, benches and configurations are those of this revision. Its run is the one the results above come from.
-
-| configuration | verdict | wall time |
-|---|---|---|
-| `signoff/bias_gen.toml` | SIGNOFF PASS | under 1 minute |
-| `signoff/output_stage.toml` | SIGNOFF PASS | under 1 minute |
-| `signoff/fairload.toml` | SIGNOFF PASS (spec 22 of 22, faults 2 of 2) | 15 minutes |
-
-One row stays in `signoff/pending`, the project's own: PAE at two crossings outside the configurations' corners (1.9 V, 85 C, high resistors and MIM) is 11.73 % at ff and 11.99 % at ss, against 12 %. It is not a row of any configuration, so the release bars do not see it, and it is still open.
+No release is cut from this revision, because `driver_spread` stands in `signoff/pending` and `signoff run --release` fails on an open item. The last release run was on commit db39f4d, before the drawn core's repairs and the last two corners.
 
 ## Set-up
 
@@ -109,7 +106,7 @@ While designing, `make sim BENCH=drive CORNER=ss_hot` runs one bench at one corn
 | `make layout` | draws output_stage and bias_gen into `build/gds` |
 | `make layout-plots` | draws `doc/output_stage.png` and `doc/bias_gen.png` from the GDS |
 | `make crossings` | every bench at the 14 crossings of `benches/crossings.toml`, outside CI |
-| `make pdstress` | peak device voltages with PD high and after its release, at 1.9 V, outside CI |
+| `make pdstress` | peak device voltages with PD high and after its release, at 1.9 V and every corner (the `pdstress` bench alone) |
 | `make p1db` | the model bench at every corner with five transistor points each, then the model's P1dB sweep into `doc/p1db.png`, `doc/p1db.csv` and `doc/p1db_points.csv` |
 | `make burst` | an LE 1 Mb/s burst through the model of every corner, into `doc/burst.png` and `doc/burst.csv` |
 | `make curves` | S-parameters from 0.1 to 10 GHz and the wake-up currents into `doc/sparams.png` and `doc/wakeup.png`, and the pin currents |
