@@ -82,7 +82,7 @@ The drawn cells, from the same run:
 
 The model's sweep and burst run outside CI. `make p1db` (run on commit 0712458) gives P1dB of 11.79 dBm out at tt, 9.00 dBm at ss_hot and 13.04 dBm at ff_cold, and every one of its 45 whole-amplifier transistor points lies within 0.149 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.5 dB to spare. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
 
-The whole run above took 22 minutes 24 seconds of wall time and 107 CPU minutes on 8 cores, while other work shared the machine. Most of the CPU time goes to the model bench and its planted fault, which run three transients a corner of about 4 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budgets and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
+Clean-clone CI with an empty HOME (`.ci/run` on commit 66f8440, which also installs the Python packages, runs the tests and draws the core) took 25 minutes 38 seconds of wall time and 105 CPU minutes on 8 cores, part of it beside a stray second run on the same machine, and its reports give the same verdicts and figures as the run above. The whole run above took 22 minutes 24 seconds and 107 CPU minutes, while other work shared the machine. Most of the CPU time goes to the model bench and its planted fault, which run three transients a corner of about 4 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budgets and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
 
 ## Release
 
