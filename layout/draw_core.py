@@ -1,7 +1,10 @@
 """Drawn core cells"""
 
 import argparse
+import os
 import pathlib
+import re
+import tomllib
 
 import klayout.db as db
 
@@ -27,9 +30,20 @@ CUTS = [
     ("via4", "m4", "m5", 0.80, 0.80, 0.19, 0.31),
 ]
 
-# Take sheet (ohm/sq) and cut (ohm) resistances from the kit's Magic tech file
-SHEET = {"li": 12.8, "m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.029}
-CUT_OHMS = {"licon": 185.0, "mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+# Name the kit's sheet (ohm/sq) and cut (ohm) parameters and their temperature coefficients
+KIT_RC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice"
+KIT_PARAMS = {
+    "li": ("rl1", "rl1"), "m1": ("rm1", "rm1"), "m2": ("rm2", "rm2"), "m3": ("rm3", "rm3"),
+    "m4": ("rm4", "rm4"), "m5": ("rm5", "rm5"), "licon": ("rcn", "rcn"), "mcon": ("rcl1", "rcl1"),
+    "via1": ("rcvia", "rvia"), "via2": ("rcvia2", "rvia2"), "via3": ("rcvia3", "rvia3"), "via4": ("rcvia4", "rvia4"),
+}
+KIT_TNOM = 30.0
+CORNER_FILES = ["signoff/corners/locked.toml", "signoff/corners/low_passives.toml", "signoff/corners/hot_high_passives.toml"]
+
+# nfet_01v8 holds rsh * nrd on each side of every extracted finger, with its default
+# nrd = 0.14/w and rsh = 89.1 nf/w + 443.5 ohm/sq. It has no temperature or corner term.
+MODEL_CONTACT_NRD = 0.14
+MODEL_CONTACT_RSH = (89.1, 443.5)
 
 # Set MOS array rules
 SD = 0.29                   # diffusion between gates and past the end gates
@@ -628,11 +642,12 @@ def draw_output_stage(layout):
         "drn": (snap(m3_x - 0.2), snap(m3_y + half + BAND_GAP / 2), snap(m3_end - 0.1), snap(m3_y + FINGER_W + 1.0)),
     }
     bands = {"vss": [vss_band], "mid": [mid_band, m3_source_band], "drn": [drn_band]}
+    # List each bus's strip sets as (strips, finger sides they serve, cut positions)
     strips = {
-        "vss": [(len(m2_vss_strips), strip_cuts(main, [low_band]))],
-        "mid": [(len(mid_strips), strip_cuts(main, [high_band])),
-                (len(m3_source_strips), strip_cuts(m3_row, [m3_low]))],
-        "drn": [(len(drn_strips), strip_cuts(m3_row, [m3_high]))],
+        "vss": [(len(m2_vss_strips), M2_FINGERS, strip_cuts(main, [low_band]))],
+        "mid": [(len(mid_strips), M2_FINGERS, strip_cuts(main, [high_band])),
+                (len(m3_source_strips), M3_FINGERS, strip_cuts(m3_row, [m3_low]))],
+        "drn": [(len(drn_strips), M3_FINGERS, strip_cuts(m3_row, [m3_high]))],
     }
     buses = {}
     for name, plane in planes.items():
@@ -1003,7 +1018,7 @@ def solve(matrix, vector):
     return values
 
 
-def strip_resistance(positions, li_width=0.17, m1_width=0.26):
+def strip_resistance(positions, ohms, li_width=0.17, m1_width=0.26):
     """One S/D strip from its licons to the metal2 band, solved as a resistor network.
 
     Each licon feeds an equal share of 1 A into the li line, mcon joins li to the metal1
@@ -1029,11 +1044,11 @@ def strip_resistance(positions, li_width=0.17, m1_width=0.26):
 
     for layer, nodes, width in (("li", li_nodes, li_width), ("m1", m1_nodes, m1_width)):
         for y0, y1 in zip(nodes, nodes[1:]):
-            join(index[(layer, y0)], index[(layer, y1)], SHEET[layer] * (y1 - y0) / width, layer)
+            join(index[(layer, y0)], index[(layer, y1)], ohms[layer] * (y1 - y0) / width, layer)
     for y in positions["mcon"]:
-        join(index[("li", y)], index[("m1", y)], CUT_OHMS["mcon"], "mcon")
+        join(index[("li", y)], index[("m1", y)], ohms["mcon"], "mcon")
     for y in positions["via1"]:
-        join(index[("m1", y)], None, CUT_OHMS["via1"], "via1")
+        join(index[("m1", y)], None, ohms["via1"], "via1")
     vector = [0.0] * size
     for y in positions["licon"]:
         vector[index[("li", y)]] += 1 / len(positions["licon"])
@@ -1046,10 +1061,43 @@ def strip_resistance(positions, li_width=0.17, m1_width=0.26):
     return parts
 
 
-def bus_resistance(bus):
+def kit_resistances(res="typical", temp=27.0):
+    """Sheet and cut resistances of the kit at one passive corner and temperature."""
+    text = (KIT_RC / "r+c" / f"res_{res}__cap_{res}.spice").read_text()
+    text += (KIT_RC / "sky130_fd_pr__model__r+c.model.spice").read_text()
+    values = {name: float(value) for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)\s*(?:\n|$)", text)}
+    ohms = {}
+    for layer, (name, tc_name) in KIT_PARAMS.items():
+        missing = [key for key in (name, f"tc1{tc_name}", f"tc2{tc_name}") if key not in values]
+        if missing:
+            raise SystemExit(f"kit resistances: {', '.join(missing)} not found under {KIT_RC}")
+        delta = temp - KIT_TNOM
+        ohms[layer] = values[name] * (1 + values[f"tc1{tc_name}"] * delta + values[f"tc2{tc_name}"] * delta ** 2)
+    return ohms
+
+
+def budget_corners():
+    """(name, res, temp) of every corner of the configurations, typical first."""
+    found = []
+    for path in CORNER_FILES:
+        for corner in tomllib.loads(pathlib.Path(path).read_text()).get("corner", []):
+            found.append((corner["name"], corner.get("res", "typical"), float(corner["temp"])))
+    if not found or found[0][0] != "tt":
+        raise SystemExit(f"bus budget: no tt corner first in {CORNER_FILES[0]}")
+    return found
+
+
+def model_contact(finger_w):
+    """The S/D resistance that the device model adds on each side of one finger."""
+    per_width, fixed = MODEL_CONTACT_RSH
+    return (per_width / finger_w + fixed) * MODEL_CONTACT_NRD / finger_w
+
+
+def bus_resistance(bus, ohms):
     """Hand estimate of one bus: the metal3 and metal4 planes in parallel from band to band or band
-    to the plane's far edge, the via2 and via3 arrays that it passes, and the S/D strips' contacts
-    from mcon to via1, each set of strips in parallel. Returns the parts in ohms."""
+    to the plane's far edge, the via2 and via3 arrays that it passes, each S/D strip from mcon to
+    via1 with the strips of a set in parallel, and the share of the strips' licons that the device
+    model does not hold. Returns the parts in ohms."""
     plane, bands, counts = bus["plane"], bus["bands"], bus["cuts"]
     centres = [(band[1] + band[3]) / 2 for band in bands]
     if len(centres) == 2:
@@ -1057,19 +1105,21 @@ def bus_resistance(bus):
     else:
         length = max(centres[0] - plane[1], plane[3] - centres[0])
     width = plane[2] - plane[0]
-    sheet = 1 / (1 / SHEET["m3"] + 1 / SHEET["m4"])
+    sheet = 1 / (1 / ohms["m3"] + 1 / ohms["m4"])
     ends = len(bands)
     parts = {"width": width, "length": length, "planes": sheet * length / width,
-             "via2": ends * CUT_OHMS["via2"] / (counts["via2"] / ends),
-             "via3": CUT_OHMS["via3"] / counts["via3"]}
-    for name in ("mcon", "li", "m1", "via1"):
+             "via2": ends * ohms["via2"] / (counts["via2"] / ends),
+             "via3": ohms["via3"] / counts["via3"]}
+    for name in ("mcon", "li", "m1", "via1", "licon", "licon_model"):
         parts[name] = 0.0
-    parts["licon"] = 0.0
-    for count, positions in bus["strips"]:
-        for name, ohms in strip_resistance(positions, positions["li_width"], positions["m1_width"]).items():
-            parts[name] += ohms / count
-        parts["licon"] += CUT_OHMS["licon"] / len(positions["licon"]) / count
-    parts["total"] = sum(parts[name] for name in ("planes", "via2", "via3", "mcon", "li", "m1", "via1"))
+    for count, fingers, positions in bus["strips"]:
+        for name, value in strip_resistance(positions, ohms, positions["li_width"], positions["m1_width"]).items():
+            parts[name] += value / count
+        parts["licon"] += ohms["licon"] / len(positions["licon"]) / count
+        parts["licon_model"] += model_contact(FINGER_W) / fingers
+    parts["licon_left"] = parts["licon"] - parts["licon_model"]
+    parts["drawn"] = sum(parts[name] for name in ("planes", "via2", "via3", "mcon", "li", "m1", "via1"))
+    parts["total"] = parts["drawn"] + parts["licon_left"]
     return parts
 
 
@@ -1095,25 +1145,39 @@ def report(name, cell, facts):
         centroids = {device: sum(xs) / len(xs) for device, xs in gates.items()}
         print(f"{name}: replica gates at x = " + ", ".join(f"{x:.3f}" for x in gates["replica"]) + " um")
         print(f"{name}: gate centroids M2 {centroids['M2']:.3f} um, replica {centroids['replica']:.3f} um")
+    typical = kit_resistances()
     for side, (bar, strap_box, count) in facts.get("straps", {}).items():
         length = bar[2] - bar[0]
-        bar_ohms = SHEET["m1"] * length / (bar[3] - bar[1])
-        strap_ohms = SHEET["m2"] * length / (strap_box[3] - strap_box[1])
+        bar_ohms = typical["m1"] * length / (bar[3] - bar[1])
+        strap_ohms = typical["m2"] * length / (strap_box[3] - strap_box[1])
         print(f"{name}: M3 {side} gate bar {length:.2f} um, metal1 with a metal2 strap on {count} via1, "
               f"{bar_ohms * strap_ohms / (bar_ohms + strap_ohms):.1f} ohm end to end, fed from vcas at both ends")
-    total = 0.0
-    for bus, values in facts.get("buses", {}).items():
-        parts = bus_resistance(values)
-        total += parts["total"]
+    buses = facts.get("buses", {})
+    if not buses:
+        return
+
+    # Break each bus down at typical resistances
+    for bus, values in buses.items():
+        parts = bus_resistance(values, typical)
         cuts = ", ".join(f"{count} {cut_name}" for cut_name, count in values["cuts"].items())
-        strips = " + ".join(str(count) for count, _ in values["strips"])
-        print(f"{name}: bus {bus}: met3+met4 {parts['width']:.2f} um wide, {parts['length']:.2f} um long, "
+        strips = " + ".join(str(count) for count, _, _ in values["strips"])
+        print(f"{name}: bus {bus} at tt: met3+met4 {parts['width']:.2f} um wide, {parts['length']:.2f} um long, "
               f"{parts['planes'] * 1e3:.1f} mohm; via2 {parts['via2'] * 1e3:.1f}, via3 {parts['via3'] * 1e3:.1f} mohm "
               f"({cuts}); {strips} strips: mcon {parts['mcon'] * 1e3:.1f}, li {parts['li'] * 1e3:.1f}, "
-              f"met1 {parts['m1'] * 1e3:.1f}, via1 {parts['via1'] * 1e3:.1f} mohm; total {parts['total'] * 1e3:.1f} mohm "
-              f"(licon {parts['licon'] * 1e3:.0f} mohm more, held by the device model)")
-    if facts.get("buses"):
-        print(f"{name}: buses {total * 1e3:.1f} mohm in all")
+              f"met1 {parts['m1'] * 1e3:.1f}, via1 {parts['via1'] * 1e3:.1f} mohm; licon {parts['licon'] * 1e3:.0f} mohm "
+              f"of which the device model holds {parts['licon_model'] * 1e3:.0f}")
+
+    # Sum the buses at every corner's own resistances
+    print(f"{name}: bus budget in mohm, drawn metal and cuts + licon left by the device model, "
+          f"by bus ({', '.join(buses)}) and in all")
+    for corner, res, temp in budget_corners():
+        ohms = kit_resistances(res, temp)
+        parts = [bus_resistance(values, ohms) for values in buses.values()]
+        by_bus = "  ".join(f"{part['drawn'] * 1e3:5.1f} + {part['licon_left'] * 1e3:6.1f}" for part in parts)
+        drawn = sum(part["drawn"] for part in parts)
+        left = sum(part["licon_left"] for part in parts)
+        print(f"{name}: {corner:13s} res {res:8s} {temp:4.0f} C  {by_bus}  all {drawn * 1e3:5.1f} + {left * 1e3:6.1f} "
+              f"= {(drawn + left) * 1e3:6.1f}")
 
 
 CELLS = {"output_stage": draw_output_stage, "bias_gen": draw_bias_gen}
