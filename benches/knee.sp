@@ -6,9 +6,10 @@ Output stack knee at ss, VDD 1.7 V
 
 .param vdd=1.7
 
-* Bus resistances of the drawn output stage, from layout/draw_core.py's printed
-* budget (metal3 and metal4 planes, via2 and via3 arrays, and each S/D strip's mcon,
-* li, metal1 and via1). The first pass runs without them.
+* Bus resistances of the drawn output stage at ss_cold and ss_hot (res high), from
+* layout/draw_core.py's printed budget. "drawn" is the metal planes, via2 and via3
+* arrays and each S/D strip's mcon, li, metal1 and via1. "all" adds the share of the
+* strips' licons that the device model does not hold. The first pass runs without them.
 .param rvss=1u rmid=1u rdrn=1u
 
 * Supplies
@@ -29,17 +30,41 @@ rvss sbus 0 {rvss}
 set num_threads=1
 set numdgt=6
 
-* Run the stack alone (pass 0), then with the drawn buses (pass 1)
-foreach pass 0 1
-  if $pass = 1
-    alterparam rvss = 0.049
-    alterparam rmid = 0.096
-    alterparam rdrn = 0.052
-    reset
+* Run the stack alone (pass 0), with the drawn metal and cuts (pass 1), then with
+* the licons left by the model as well (pass 2). Passes 1 and 2 run at the two
+* bus corners, ss_cold and ss_hot.
+foreach pass 0 1 2
+  if $pass = 0
+    set temps = ( -40 27 85 )
+  else
+    set temps = ( -40 85 )
   end
-
-  * Run the cold corner first, then 27 C and 85 C
-  foreach temp_c -40 27 85
+  foreach temp_c $temps
+    * Set each corner's buses
+    if $pass = 1
+      if $temp_c = -40
+        alterparam rvss = 0.0803
+        alterparam rmid = 0.1692
+        alterparam rdrn = 0.0930
+      else
+        alterparam rvss = 0.1011
+        alterparam rmid = 0.2084
+        alterparam rdrn = 0.1140
+      end
+      reset
+    end
+    if $pass = 2
+      if $temp_c = -40
+        alterparam rvss = 0.4054
+        alterparam rmid = 0.8871
+        alterparam rdrn = 0.4571
+      else
+        alterparam rvss = 0.4412
+        alterparam rmid = 0.9584
+        alterparam rdrn = 0.4943
+      end
+      reset
+    end
     option temp=$temp_c
 
     * Set the gate for 50 mA at 1.7 V
@@ -60,8 +85,12 @@ foreach pass 0 1
 
     * Report, keeping meas quiet so every name is printed once
     if $pass = 1
-      echo "vknee_bus_{$temp_c}c = $&vknee"
-    else
+      echo "vknee_drawn_{$temp_c}c = $&vknee"
+    end
+    if $pass = 2
+      echo "vknee_all_{$temp_c}c = $&vknee"
+    end
+    if $pass = 0
       if $temp_c = -40
         echo "vgs_peak = $vgs_peak"
         echo "vknee = $&vknee"

@@ -6,7 +6,8 @@
 xrg1 g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrg2 g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
-* M1, 65 fingers of 2 um, about 3.8 mA from a 75 uA replica, so its gain holds at full drive
+* M1, 65 fingers of 2 um, about 4 mA at tt from a 150 uA replica of three of its fingers,
+* so its gain holds at full drive
 xm1 d1 g1i vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=130 nf=65
 + ad=19.14 as=19.14 pd=151.14 ps=151.14
 

@@ -5,6 +5,8 @@ import re
 from fairload.measure import MeasureError
 
 _MOS_LEAF = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+# Kit resistors and capacitors hold no device voltage row
+_PASSIVE_LEAF = re.compile(r"sky130_fd_pr__(res|cap)_\w+$")
 _GROUND = {"0": "0", "gnd": "0"}
 
 
@@ -152,3 +154,8 @@ def _expand(subckts, globals_, name, path, mapping, stack, devices):
                 if len(nodes) != 4:
                     raise MeasureError(f"kit device {child(instance)} ({target}) needs 4 nodes, got {len(nodes)}")
                 devices.append((child(instance), *(node(local) for local in nodes)))
+            elif not _PASSIVE_LEAF.match(target):
+                raise MeasureError(
+                    f"instance {child(instance)} in {name} calls {target}, which is neither defined "
+                    "in the netlist nor a kit MOS, resistor or capacitor, so its devices would go unjudged"
+                )

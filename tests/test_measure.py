@@ -322,6 +322,25 @@ def test_mos_devices_errors():
         mos_devices(NETLIST, "cell_top", port_map={"in": "rfin"})
 
 
+def test_mos_devices_unknown_subckt():
+    # A standard cell or kit macro the netlist does not define must not be skipped
+    unknown = NETLIST.replace("xr1 bias gnd", "xinv bias tail vdd vss nokit_inv_1\nxr1 bias gnd")
+    with pytest.raises(MeasureError, match="nokit_inv_1"):
+        mos_devices(unknown, "cell_top")
+
+    undefined_stage = NETLIST.replace(".SUBCKT Stage", ".SUBCKT stage_renamed")
+    with pytest.raises(MeasureError, match="xdut.xstage1.*calls stage"):
+        mos_devices(undefined_stage, "cell_top", prefix="xdut")
+
+
+def test_mos_devices_kit_passives_are_leaves():
+    # The kit's resistors and MIM capacitors add no device and raise nothing
+    passives = NETLIST.replace(
+        "xr1 bias gnd", "xc1 bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10\nxr2 a y vss sky130_fd_pr__res_high_po w=0.35 l=2\nxr1 bias gnd"
+    )
+    assert mos_devices(passives, "STAGE") == mos_devices(NETLIST, "STAGE")
+
+
 # Raw files
 
 RAW_NAMES = ["time", "v(a)", "v(xdiv.mid)", "i(vin)"]
