@@ -82,6 +82,8 @@ M2_SEGMENTS = (24, 26, 26, 24)
 REPLICA_GROUP = 2
 # Widen the 4 um strips' li and metal1 and run them to 0.14 um of the gate bars (width, bottom, top)
 STRIP_METAL = (0.30, 0.27, -0.02, 4.02)
+# Contact every S/D strip of M2's and M3's rows with this many columns of licon, mcon and via1
+OUTPUT_CONTACT_COLUMNS = 1
 DUMMIES = 2
 RG2_STRIPS = 6
 RG2_W = 5.73
@@ -185,6 +187,11 @@ def cut_line(start, stop, size, pitch):
     return [snap(start + offset + index * pitch) for index in range(count)]
 
 
+def column_offsets(count, pitch):
+    """Offsets of count cut columns at one pitch, centred on a strip."""
+    return [snap((index - (count - 1) / 2) * pitch) for index in range(count)]
+
+
 def cuts(cell, cut, x0, y0, x1, y1):
     """Fill a rectangle with cuts, leaving both metals their enclosure. Returns the count."""
     name, _, _, size, space, lower, upper = next(row for row in CUTS if row[0] == cut)
@@ -207,23 +214,32 @@ def stack(cell, x0, y0, x1, y1, bottom, top):
 
 
 class Row:
-    """Finger positions of one MOS array: gate k spans gate(k), S/D strip i is centred on sd(i)."""
+    """Finger positions of one MOS array: gate k spans gate(k), S/D strip i is centred on sd(i).
 
-    def __init__(self, kind, x, y, fingers, width, length, metal=None):
+    Each S/D strip holds columns of licon, mcon and via1 side by side, and its diffusion
+    widens by one licon pitch for every column past the first.
+    """
+
+    def __init__(self, kind, x, y, fingers, width, length, metal=None, columns=1):
         self.kind, self.x, self.y, self.fingers, self.width, self.length = kind, x, y, fingers, width, length
-        self.metal = metal
-        self.pitch = snap(length + SD)
-        self.right = snap(x + fingers * self.pitch + SD)
+        self.metal, self.columns = metal, columns
+        self.sd_width = snap(SD + (columns - 1) * LICON_PITCH)
+        self.pitch = snap(length + self.sd_width)
+        self.right = snap(x + fingers * self.pitch + self.sd_width)
+        self.licon_x = column_offsets(columns, LICON_PITCH)
+        self.mcon_x = column_offsets(columns, MCON_PITCH)
+        self.via1_x = column_offsets(columns, VIA1_PITCH)
+        self.band_reach = snap(0.2 + self.via1_x[-1])
         self.top = snap(y + width)
         self.gap = BAR_GAP[kind]
         self.reach = snap(self.gap + 0.22)
 
     def gate(self, k):
-        left = snap(self.x + SD + k * self.pitch)
+        left = snap(self.x + self.sd_width + k * self.pitch)
         return left, snap(left + self.length)
 
     def sd(self, i):
-        return snap(self.x + SD / 2 + i * self.pitch)
+        return snap(self.x + self.sd_width / 2 + i * self.pitch)
 
     def strip(self):
         """S/D contacts: (licon count, first licon y, strip bottom, strip top)."""
@@ -235,10 +251,10 @@ class Row:
         return count, first, snap(first - 0.08), snap(first + span + 0.08)
 
 
-def mos_array(cell, kind, x, y, fingers, width, length, metal=None):
+def mos_array(cell, kind, x, y, fingers, width, length, metal=None, columns=1):
     """MOS fingers on one shared diffusion. metal is (metal1 width, li width, bottom, top) of
     the S/D strips, for a pick-up other than the default 0.26/0.17 um over the licons."""
-    row = Row(kind, x, y, fingers, width, length, metal)
+    row = Row(kind, x, y, fingers, width, length, metal, columns)
     m1_half, li_half = (0.13, 0.085) if metal is None else (metal[0] / 2, metal[1] / 2)
     box(cell, "diff", row.x, row.y, row.right, row.top)
     box(cell, "nsdm" if kind == "n" else "psdm", row.x - IMPLANT, row.y - IMPLANT, row.right + IMPLANT, row.top + IMPLANT)
@@ -251,11 +267,14 @@ def mos_array(cell, kind, x, y, fingers, width, length, metal=None):
     count, first, low, high = row.strip()
     for i in range(fingers + 1):
         centre = row.sd(i)
-        for j in range(count):
-            box(cell, "licon", centre - 0.085, first + j * LICON_PITCH, centre + 0.085, first + j * LICON_PITCH + LICON)
+        for offset in row.licon_x:
+            for j in range(count):
+                y0 = first + j * LICON_PITCH
+                box(cell, "licon", centre + offset - 0.085, y0, centre + offset + 0.085, y0 + LICON)
         box(cell, "li", centre - li_half, low, centre + li_half, high)
-        for y0 in cut_line(low + 0.06, high - 0.06, 0.17, MCON_PITCH):
-            box(cell, "mcon", centre - 0.085, y0, centre + 0.085, y0 + 0.17)
+        for offset in row.mcon_x:
+            for y0 in cut_line(low + 0.06, high - 0.06, 0.17, MCON_PITCH):
+                box(cell, "mcon", centre + offset - 0.085, y0, centre + offset + 0.085, y0 + 0.17)
         box(cell, "m1", centre - m1_half, low, centre + m1_half, high)
     return row
 
@@ -327,14 +346,15 @@ def sd_band(cell, row, strips, y0, y1, x0=None, x1=None, ends=(0.085, 0.085)):
     ends is the via1 enclosure at the band's bottom and top. 0.055 is enough on a side where
     the strip's metal1 runs on past the band, because the band's own sides then hold 0.085.
     """
-    x0 = row.sd(min(strips)) - 0.2 if x0 is None else x0
-    x1 = row.sd(max(strips)) + 0.2 if x1 is None else x1
+    x0 = row.sd(min(strips)) - row.band_reach if x0 is None else x0
+    x1 = row.sd(max(strips)) + row.band_reach if x1 is None else x1
     count = 0
     for i in strips:
-        centre = row.sd(i)
-        for y in cut_line(y0 + ends[0], y1 - ends[1], 0.15, VIA1_PITCH):
-            box(cell, "via1", centre - 0.075, y, centre + 0.075, y + 0.15)
-            count += 1
+        for offset in row.via1_x:
+            centre = row.sd(i) + offset
+            for y in cut_line(y0 + ends[0], y1 - ends[1], 0.15, VIA1_PITCH):
+                box(cell, "via1", centre - 0.075, y, centre + 0.075, y + 0.15)
+                count += 1
     return box(cell, "m2", x0, y0, x1, y1), count
 
 
@@ -441,27 +461,48 @@ def strap(cell, bar, side):
     return box(cell, "m2", bar[0], y0, bar[2], y1), count
 
 
+def riser_on_bar(middle, left, right, bars, half=0.2):
+    """Move a riser's centre within left..right until the riser lies wholly on one of the bars.
+
+    A riser that ends just past a bar's end leaves a metal1 notch below the 0.14 um spacing,
+    which happens once wide S/D strips push the bar ends off the comb's fingers.
+    """
+    spans = [(max(bar[0], left) + half, min(bar[2], right) - half) for bar in bars]
+    spans = [(low, high) for low, high in spans if low <= high + 1e-6]
+    if not spans or any(low - 1e-6 <= middle <= high + 1e-6 for low, high in spans):
+        return middle
+    return min((snap(min(max(middle, low), high)) for low, high in spans), key=lambda x: abs(x - middle))
+
+
 def strip_cuts(row, bands):
-    """Centres along one S/D strip of its licon, mcon and via1 (via1 in the listed bands), and its widths."""
+    """Centres along one S/D strip of its licon, mcon and via1 rows (via1 in the listed bands), its
+    widths, and the number of columns side by side in each row."""
     count, first, low, high = row.strip()
     via1 = [y + 0.075 for y0, y1, ends in bands for y in cut_line(y0 + ends[0], y1 - ends[1], 0.15, VIA1_PITCH)]
     return {
         "li_width": row.metal[1] if row.metal else 0.17,
         "m1_width": row.metal[0] if row.metal else 0.26,
+        "columns": {"licon": len(row.licon_x), "mcon": len(row.mcon_x), "via1": len(row.via1_x)},
         "licon": [first + j * LICON_PITCH + LICON / 2 for j in range(count)],
         "mcon": [y + 0.085 for y in cut_line(low + 0.06, high - 0.06, 0.17, MCON_PITCH)],
         "via1": via1,
     }
 
 
-def draw_output_stage(layout):
+def draw_output_stage(layout, columns=OUTPUT_CONTACT_COLUMNS):
     assert sum(M2_SEGMENTS) == M2_FINGERS and M3_FINGERS % 2 == 0, "M2's segments must add up to M2"
     assert all(count % 2 == 0 for count in M2_SEGMENTS), "every M2 segment must end on sources"
     assert (len(M2_SEGMENTS) - 1) * REPLICA_GROUP == REPLICA_FINGERS
     assert M2_SEGMENTS == M2_SEGMENTS[::-1], "the replica groups must sit symmetric about M2's centre"
     cell = layout.create_cell("output_stage")
-    pitch = snap(FINGER_L + SD)
+    sd_width = snap(SD + (columns - 1) * LICON_PITCH)
+    pitch = snap(FINGER_L + sd_width)
     half = snap(FINGER_W / 2)
+    # Widen li and metal1 with the diffusion, so the gaps between strips stay as at one column
+    widen = snap((columns - 1) * LICON_PITCH)
+    strip_metal = (snap(STRIP_METAL[0] + widen), snap(STRIP_METAL[1] + widen), *STRIP_METAL[2:])
+    if columns > 1:
+        print(f"output_stage: {columns} contact columns a strip, {sd_width} um of diffusion between gates")
     rg2_l = max(RG2_L, RES_MIN_L)
     if rg2_l != RG2_L:
         print(f"output_stage: Rg2 drawn with l = {rg2_l} um, the shortest body that Magic accepts")
@@ -496,10 +537,10 @@ def draw_output_stage(layout):
     feed_x = 1.6
     m2_x = snap(feed_x + RFEED_W + 1.2)
     guard_left = feed_x - 1.0
-    m2_end = snap(m2_x + slots * pitch + SD)
+    m2_end = snap(m2_x + slots * pitch + sd_width)
     guard_right = m2_end + 1.25
     m3_x = snap(m2_x + (slots - m3_slots) // 2 * pitch)
-    m3_end = snap(m3_x + m3_slots * pitch + SD)
+    m3_end = snap(m3_x + m3_slots * pitch + sd_width)
     deep_left = m3_x - 0.76 - NWELL_IN
     deep_right = m3_end + 0.76 + NWELL_IN
 
@@ -509,7 +550,7 @@ def draw_output_stage(layout):
             tie_strip(cell, row, i, bar)
 
     print("output_stage: drawing M2 with its replica groups inside")
-    main = mos_array(cell, "n", m2_x, m2_y, slots, FINGER_W, FINGER_L, STRIP_METAL)
+    main = mos_array(cell, "n", m2_x, m2_y, slots, FINGER_W, FINGER_L, strip_metal, columns)
 
     # Name the S/D strips: each M2 segment runs source to source, each group S, vb2, S
     nets = ["vss"] * (slots + 1)
@@ -545,13 +586,13 @@ def draw_output_stage(layout):
     low_band = (strip_low, snap(m2_y + half - M2_GAP / 2), (0.085, 0.055))
     high_band = (snap(m2_y + half + M2_GAP / 2), strip_high, (0.055, 0.085))
     vss_strips = [i for i, net in enumerate(nets) if net == "vss"]
-    vss_band, _ = sd_band(cell, main, vss_strips, *low_band[:2], m2_x - 0.2, main.sd(main.fingers) + 0.2, low_band[2])
+    vss_band, _ = sd_band(cell, main, vss_strips, *low_band[:2], m2_x - 0.2, main.sd(main.fingers) + main.band_reach, low_band[2])
     mid_strips = [i for i, net in enumerate(nets) if net == "mid"]
     mid_band, _ = sd_band(cell, main, mid_strips, *high_band[:2], ends=high_band[2])
     m2_vss_strips = sorted({i for first, count in segments for i in range(first, first + count + 1) if nets[i] == "vss"})
 
     print("output_stage: drawing M3 in its deep n-well")
-    m3_row = mos_array(cell, "n", m3_x, m3_y, m3_slots, FINGER_W, FINGER_L, STRIP_METAL)
+    m3_row = mos_array(cell, "n", m3_x, m3_y, m3_slots, FINGER_W, FINGER_L, strip_metal, columns)
     for first in (0, DUMMIES + M3_FINGERS):
         tie_dummies(m3_row, first)
     m3_bottom = gate_contact(cell, m3_row, DUMMIES, M3_FINGERS, "bottom", BAR_METAL)
@@ -581,9 +622,12 @@ def draw_output_stage(layout):
     stack(cell, pwell[0] + 0.7, snap(mid_tap_bottom - 0.55), pwell[2] - 0.7, mid_tap_bottom + TAP_W, "m1", "m3")
 
     print("output_stage: drawing Rg2, Rfeed and the guard ring")
+    # Spread Rg2's strips with the finger pitch, so that its heads cover the same share of M2
+    # and reach past the outer replica columns as they do with one contact column
     centre = snap((main.gate(0)[0] + main.gate(slots - 1)[1]) / 2)
-    rg2_span = RG2_STRIPS * RG2_W + (RG2_STRIPS - 1) * 0.5
-    rg2 = res_high_po(cell, snap(centre - rg2_span / 2), res_bottom, RG2_W, RG2_L, RG2_STRIPS)
+    rg2_gap = snap(0.5 + (RG2_STRIPS * RG2_W + (RG2_STRIPS - 1) * 0.5) * (pitch / snap(FINGER_L + SD) - 1) / (RG2_STRIPS - 1))
+    rg2_span = RG2_STRIPS * RG2_W + (RG2_STRIPS - 1) * rg2_gap
+    rg2 = res_high_po(cell, snap(centre - rg2_span / 2), res_bottom, RG2_W, RG2_L, RG2_STRIPS, rg2_gap)
     feed = res_high_po(cell, feed_x, res_bottom, RFEED_W, RFEED_L)[0]
     tap_ring(cell, guard_left, guard_bottom, guard_right, guard_top + TAP_W, "p", TAP_W, "nsew")
     vss_tap = (guard_left + 0.5, snap(guard_bottom - 0.6), guard_right - 0.5, guard_bottom + TAP_W)
@@ -605,7 +649,7 @@ def draw_output_stage(layout):
         for k in range(count):
             left = snap(x0 + k * (width + 0.3))
             box(cell, "m1", left, channel[0] - 0.35, left + width, channel[0] - 0.3)
-            middle = snap(left + width / 2)
+            middle = riser_on_bar(snap(left + width / 2), left, snap(left + width), m2_bottoms)
             box(cell, "m1", middle - 0.2, channel[0] - 0.35, middle + 0.2, snap(m2_bottoms[0][1] + 0.05))
 
     # Gather g2 from the bottom heads on one metal2 bus out to the left edge
@@ -635,7 +679,7 @@ def draw_output_stage(layout):
     box(cell, "m5", middle - 0.8, left_feed[1], vcas_stack[2], left_feed[3])
 
     print("output_stage: drawing the VSS, mid and DRN planes")
-    plane_x1 = snap(max(main.sd(main.fingers), m3_row.sd(m3_row.fingers)) + 0.2)
+    plane_x1 = snap(max(main.sd(main.fingers), m3_row.sd(m3_row.fingers)) + main.band_reach)
     planes = {
         "vss": (m2_x - 0.2, vss_tap[1], plane_x1, snap(m2_y + half - BAND_GAP / 2)),
         "mid": (snap(m3_x - 0.2), snap(m2_y + half + BAND_GAP / 2), snap(m3_end - 0.1), snap(m3_y + half - BAND_GAP / 2)),
@@ -1021,10 +1065,12 @@ def solve(matrix, vector):
 def strip_resistance(positions, ohms, li_width=0.17, m1_width=0.26):
     """One S/D strip from its licons to the metal2 band, solved as a resistor network.
 
-    Each licon feeds an equal share of 1 A into the li line, mcon joins li to the metal1
-    line, and via1 drops the metal1 line onto the band. Returns the power in each part,
-    which is that part's share of the strip's resistance.
+    Each licon row feeds an equal share of 1 A into the li line, mcon joins li to the metal1
+    line, and via1 drops the metal1 line onto the band. The columns of a cut row stand in
+    parallel at one node. Returns the power in each part, which is that part's share of the
+    strip's resistance.
     """
+    columns = positions.get("columns", {})
     li_nodes = sorted(set(positions["licon"]) | set(positions["mcon"]))
     m1_nodes = sorted(set(positions["mcon"]) | set(positions["via1"]))
     index = {("li", y): k for k, y in enumerate(li_nodes)}
@@ -1046,9 +1092,9 @@ def strip_resistance(positions, ohms, li_width=0.17, m1_width=0.26):
         for y0, y1 in zip(nodes, nodes[1:]):
             join(index[(layer, y0)], index[(layer, y1)], ohms[layer] * (y1 - y0) / width, layer)
     for y in positions["mcon"]:
-        join(index[("li", y)], index[("m1", y)], ohms["mcon"], "mcon")
+        join(index[("li", y)], index[("m1", y)], ohms["mcon"] / columns.get("mcon", 1), "mcon")
     for y in positions["via1"]:
-        join(index[("m1", y)], None, ohms["via1"], "via1")
+        join(index[("m1", y)], None, ohms["via1"] / columns.get("via1", 1), "via1")
     vector = [0.0] * size
     for y in positions["licon"]:
         vector[index[("li", y)]] += 1 / len(positions["licon"])
@@ -1115,7 +1161,8 @@ def bus_resistance(bus, ohms):
     for count, fingers, positions in bus["strips"]:
         for name, value in strip_resistance(positions, ohms, positions["li_width"], positions["m1_width"]).items():
             parts[name] += value / count
-        parts["licon"] += ohms["licon"] / len(positions["licon"]) / count
+        licons = len(positions["licon"]) * positions.get("columns", {}).get("licon", 1)
+        parts["licon"] += ohms["licon"] / licons / count
         parts["licon_model"] += model_contact(FINGER_W) / fingers
     parts["licon_left"] = parts["licon"] - parts["licon_model"]
     parts["drawn"] = sum(parts[name] for name in ("planes", "via2", "via3", "mcon", "li", "m1", "via1"))
@@ -1170,14 +1217,20 @@ def report(name, cell, facts):
     # Sum the buses at every corner's own resistances
     print(f"{name}: bus budget in mohm, drawn metal and cuts + licon left by the device model, "
           f"by bus ({', '.join(buses)}) and in all")
+    negative = []
     for corner, res, temp in budget_corners():
         ohms = kit_resistances(res, temp)
         parts = [bus_resistance(values, ohms) for values in buses.values()]
+        if any(part["licon_left"] < 0 for part in parts):
+            negative.append(corner)
         by_bus = "  ".join(f"{part['drawn'] * 1e3:5.1f} + {part['licon_left'] * 1e3:6.1f}" for part in parts)
         drawn = sum(part["drawn"] for part in parts)
         left = sum(part["licon_left"] for part in parts)
         print(f"{name}: {corner:13s} res {res:8s} {temp:4.0f} C  {by_bus}  all {drawn * 1e3:5.1f} + {left * 1e3:6.1f} "
               f"= {(drawn + left) * 1e3:6.1f}")
+    if negative:
+        print(f"{name}: the drawn licons come to less than the device model holds at {', '.join(negative)}, "
+              f"so the extracted netlist already carries more than they add there (licon left below 0)")
 
 
 CELLS = {"output_stage": draw_output_stage, "bias_gen": draw_bias_gen}
@@ -1186,14 +1239,19 @@ CELLS = {"output_stage": draw_output_stage, "bias_gen": draw_bias_gen}
 def main():
     parser = argparse.ArgumentParser(description="Draw the core's analog cells into build/gds.")
     parser.add_argument("cells", nargs="*", metavar="CELL", help=f"cells to draw: {', '.join(CELLS)} (default: all)")
+    parser.add_argument("--columns", type=int, default=OUTPUT_CONTACT_COLUMNS,
+                        help=f"contact columns a S/D strip in the output stage's rows (default {OUTPUT_CONTACT_COLUMNS})")
     args = parser.parse_args()
+    if args.columns < 1:
+        parser.error("--columns must be 1 or more")
     unknown = [name for name in args.cells if name not in CELLS]
     if unknown:
         parser.error(f"no such cell: {', '.join(unknown)}")
     for name in args.cells or list(CELLS):
         layout = db.Layout()
         layout.dbu = 0.001
-        cell, facts = CELLS[name](layout)
+        options = {"columns": args.columns} if name == "output_stage" else {}
+        cell, facts = CELLS[name](layout, **options)
         print(f"{name}: written to {write(cell)}")
         report(name, cell, facts)
 
