@@ -165,11 +165,11 @@ The first five are the specification's. The other four are crossings of its rang
 Electrical characteristics
 --------------------------
 
-The spot drive is an available input power of 8 dBm less the small-signal S21 of the corner, about -16.4 dBm at tt. Min and max are taken over the nine corners, and typ is the tt corner at 1.8 V and 27 C. The stress row runs at 1.9 V. Every figure marked "extracted core" comes from the last whole sign-off run (``make signoff`` on commit 0712458), which simulates output_stage and bias_gen from their extracted layouts and the other blocks from their schematics. The model row comes from the same run.
+The spot drive is an available input power of 8 dBm less the small-signal S21 of the corner, about -16.4 dBm at tt. Min and max are taken over the nine corners, and typ is the tt corner at 1.8 V and 27 C. The stress row runs at 1.9 V. Every figure marked "extracted core" comes from the last whole sign-off run (``make signoff`` on commit c872a03), which simulates output_stage and bias_gen from their extracted layouts and the other blocks from their schematics. The model row comes from the same run.
 
 .. include:: characteristics.rst
 
-Over 30 fixed-seed mismatch samples, the same run gives S21 of at least 24.07 dB at tt, DC power of at most 19.18 mW at tt, compression of at most 0.46 dB, PAE of at least 14.90 % and output power of at least 7.54 dBm at ss_hot, and a wake-up time of at most 115.3 ns at ss_cold. The output-stage idle current spreads by 3.2 % (sigma over mean) and the driver's by 4.3 % at tt, above the project's 3 % aim for the driver.
+Over 30 fixed-seed mismatch samples, the same run gives S21 of at least 24.07 dB at tt, DC power of at most 19.18 mW at tt, compression of at most 0.61 dB, PAE of at least 12.83 % and output power of at least 7.39 dBm at ff_hot_phigh, and a wake-up time of at most 115.3 ns at ss_cold. The output-stage idle current spreads by 3.2 % (sigma over mean) and the driver's by 4.3 % at tt, above the project's 3 % aim for the driver.
 
 Typical curves
 --------------
@@ -359,6 +359,7 @@ What was not simulated
 - ESD. The ports have no ESD protection in the drawn core and none was simulated. Your pad ring must provide it, and its capacitance will detune the input and output matches.
 - The top level and the inductors are not drawn. The inter-block wiring is an estimated capacitance and the inductors are lumped models with a Q of 10. The resistance of the drawn high-current buses is a hand budget of 0.197 ohm from the drawn widths and contacts, whose effect on the knee ``make knee`` shows. The junction of M3's isolated p-well to its deep n-well holds about 80 fF less in the extraction than in the kit's diode model.
 - Thermal effects beyond the ambient temperature of each corner, and ageing.
+- Wire and contact resistance of the drawn core. The extraction is capacitance only, so the output stage's buses and the share of their licons that the device model does not hold (0.84 ohm at tt, 1.89 ohm at the res high, 85 C corners) are a hand budget outside the figures above. Drive runs outside CI with that budget in series give 7.30 dBm, 0.70 dB of compression and 12.64 % PAE at ff, 1.9 V, 85 C with high passives, and 7.29 dBm, 0.71 dB and 14.19 % at ss_hot (design notes, Bus resistance).
 
 How the figures were made
 -------------------------

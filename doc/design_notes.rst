@@ -171,7 +171,7 @@ The spread rows are ``idle_spread`` and ``driver_spread``, sigma over mean of 30
      - 3.6 %
      - 2.7 %
 
-The first two lines are signoff runs on the schematic before and after the resizing. The third is the last whole run. The extracted replica is six separate 4 um devices, and the kit's mismatch model gives a lone narrow finger about 16 % more spread than the lumped 24 um device of the schematic, so the extracted figure is the one to trust.
+The first two lines are signoff runs on the schematic before and after the resizing. The third is the first whole run of the drawn core, with the L 0.45 um driver replica. The whole run recorded in the README gives 3.2 % and 4.3 %, after the M2 replica moved inside M2's array and the M1 replica returned to M1's length. The extracted replica is six separate 4 um devices, and the kit's mismatch model gives a lone narrow finger about 16 % more spread than the lumped 24 um device of the schematic, so the extracted figure is the one to trust.
 
 Replica finger budget
 ^^^^^^^^^^^^^^^^^^^^^
@@ -220,7 +220,7 @@ Each replica finger at M2's density needs its own 56 uA of copy current, and a w
 
 The tail uses the PAE sensitivity to idle current from the same runs with the six-finger copy at 24, 27 and 30 fingers: 4.7 PAE points per 100 % of idle current at ss_hot and 6.1 at ff_hot, less PAE for more current. The tail and the copy cost trade almost evenly, so from four fingers on the budget is flat. Six fingers were taken because they hold the schematic's spread under the 3 % aim. On the extracted core the same six fingers give 3.6 %, which would need ten to twelve fingers to reach 3 %, at about 0.13 PAE points more copy cost. The ``idle_spread`` row is therefore set at 4.5 %: the extracted 3.6 % with the 26 % two-sigma uncertainty of a 30-sample estimate, while a replica cut to three fingers (5.3 % on the extracted core) still fails it. ``idle_spread`` was first written at 3 % on the schematic figure, before the extracted core showed the narrow fingers' spread, and was set to 4.5 % before the rows landed. ``driver_spread`` keeps 3 %.
 
-On the first drawn core the budget read 13.01 % less 0.34 points of tail, 12.67 % at ss_hot, and the worst of the 30 samples gave 12.73 %, both under the 12.8 % aim. With the output network of this revision the worst sample is 14.90 % (see Design aims).
+On the first drawn core the budget read 13.01 % less 0.34 points of tail, 12.67 % at ss_hot, and the worst of the 30 samples gave 12.73 %, both under the 12.8 % aim. With the output network of this revision the worst corner for PAE is ff_hot_phigh, where the drive samples now run, and the worst of its 30 samples gives 12.83 % (see Design aims).
 
 Driver replica budget
 ^^^^^^^^^^^^^^^^^^^^^
@@ -273,7 +273,7 @@ The M1 replica was first three 2 um fingers at L 0.45 um fed with 75 uA. That re
      - 12.74 %
      - 13.68 %
 
-The spread falls as about 10 % over the square root of the finger count, so the 3 % row needs about eleven fingers and 550 uA of copy. The copy cannot be bought more cheaply at another density. The replica's gate is M1's gate through the input match, so its density is M1's. At a given copy current, a lower density gives more gate area but a larger gm/I, and in strong inversion the two cancel, so the spread follows the copy current alone. Eleven fingers break the 700 uA ``bias_current`` row of bias_gen. Three fingers are the most that row allows, and the 150 uA copy also speeds the VB1 charge. The driver's spread is therefore 7.1 % against the 3 % row, which stands in ``signoff/pending``. Over 30 samples at ss_hot the larger spread left compression, PAE and output power where the L 0.45 um replica had them (0.77 dB, 12.68 % and 7.23 dBm), and S21 over 30 samples at tt keeps more than 10 dB to its 12 dB limit. The 30-sample figure itself moved between 5.6 % and 7.1 % on two drawings of the same circuit, with the extracted device order.
+The spread falls as about 10 % over the square root of the finger count, so the 3 % row needs about eleven fingers and 550 uA of copy. The copy cannot be bought more cheaply at another density. The replica's gate is M1's gate through the input match, so its density is M1's. At a given copy current, a lower density gives more gate area but a larger gm/I, and in strong inversion the two cancel, so the spread follows the copy current alone. Eleven fingers break the 700 uA ``bias_current`` row of bias_gen. Three fingers are the most that row allows, and the 150 uA copy also speeds the VB1 charge. The driver's spread is therefore 4.32 % against the 3 % row in the whole run named in the README (7.1 % in the scan, whose drawing had another extracted device order), and the row stands in ``signoff/pending`` with the four scan points as its ``out_of_reach`` records (``doc/records/``). The larger spread costs the drive rows little. Over the 30 samples at ff_hot_phigh the whole run gives compression of at most 0.61 dB, PAE of at least 12.83 % and output power of at least 7.39 dBm, and S21 over 30 samples at tt keeps more than 12 dB to its 12 dB limit. The 30-sample spread moved between 5.6 % and 7.1 % on two drawings of the same circuit, with the extracted device order alone.
 
 Power-down input
 ^^^^^^^^^^^^^^^^
@@ -321,7 +321,7 @@ The clamps then release as fast as PD falls, and the wake-up settles in 83 to 11
 Design aims
 -----------
 
-Before drawing, the schematic was brought to these aims at every corner and under mismatch, so that the drawn core's wiring would not take the rows past their limits. The schematic column is the signoff run at the resizing of the bias path (five corners), the first extracted column the whole run of the first drawn core (seven corners), and the last column the whole run recorded in the README (nine corners). Each cell gives the worst corner and, after the slash, the worst of the 30 mismatch samples at ss_hot (ss_cold for the wake-up):
+Before drawing, the schematic was brought to these aims at every corner and under mismatch, so that the drawn core's wiring would not take the rows past their limits. The schematic column is the signoff run at the resizing of the bias path (five corners), the first extracted column the whole run of the first drawn core (seven corners), and the last column the whole run recorded in the README (nine corners). Each cell gives the worst corner and, after the slash, the worst of the 30 mismatch samples of the drive bench (at ss_hot in the first two columns and at ff_hot_phigh, now the worst corner for all three, in the last) or of the wake-up at ss_cold:
 
 .. list-table::
    :header-rows: 1
@@ -333,15 +333,15 @@ Before drawing, the schematic was brought to these aims at every corner and unde
    * - compression at most 0.85 dB
      - 0.56 / 0.77 dB
      - 0.60 / 0.78 dB
-     - 0.50 / 0.46 dB
+     - 0.50 / 0.61 dB
    * - PAE at least 12.8 %
      - 13.32 / 12.97 %
      - 13.01 / **12.73** %
-     - 13.06 / 14.90 %
+     - 13.06 / 12.83 %
    * - output power at least 7.15 dBm
      - 7.44 / 7.23 dBm
      - 7.40 / 7.22 dBm
-     - 7.50 / 7.54 dBm
+     - 7.50 / 7.39 dBm
    * - stress at most 1.76 V
      - 1.757 V
      - **1.778 V** (1.764 V at the locked corners)
@@ -462,53 +462,159 @@ The zero-bias kit figures are 126 fF of area and 39 fF of sidewall for the p-wel
 Bus resistance
 ^^^^^^^^^^^^^^
 
-The extraction is capacitance only. The VSS, mid and DRN buses of output_stage carry a 50 mA peak, so ``layout/draw_core.py`` budgets their resistance by hand each time it runs, from the drawn widths, the kit's sheet resistances and its cut resistances. The budget counts the metal3 and metal4 planes, the via2 and via3 arrays, and each S/D strip from its mcon to its via1 (mcon, li, local metal1 and via1), solved as a resistor network along the strip with the strips of a bus in parallel.
+The extraction is capacitance only. The VSS, mid and DRN buses of output_stage carry a 50 mA peak, so ``layout/draw_core.py`` budgets their resistance by hand each time it runs, from the drawn widths and the kit's sheet and cut resistances. It reads them from the kit's ngspice files at each corner's own passive corner (res typical, high or low) and applies the kit's first- and second-order temperature coefficients about its 30 C reference. The budget counts the metal3 and metal4 planes, the via2 and via3 arrays, each S/D strip from its mcon to its via1 (mcon, li, local metal1 and via1), solved as a resistor network along the strip with the strips of a bus in parallel, and the share of each strip's licons that the device model does not hold.
 
-The diffusion contacts (licon) are left out, because the kit's nfet_01v8 model holds them. Its source and drain resistance is ``rdsw`` (66 ohm um, inside the I-V equations with ``rdsmod`` 0), fitted on contacted devices drawn as these are, and it has no contact term of its own. Its ``rsh`` acts only through ``nrd`` and ``nrs``, which Magic leaves at 0. Magic's 185 ohm for each licon would be 63 ohm um on each side by itself, against the model's 66 ohm um for both sides, so counting the licons again would count them twice. The script prints what they would add beside each bus (1.31 ohm for the three).
+The kit's nfet_01v8 holds part of the licons. Its source and drain resistance is ``rsh`` times ``nrd`` (or ``nrs``) on each side, outside the I-V equations. Magic writes no ``nrd`` or ``nrs``, so the subcircuit's defaults apply: ``nrd = 0.14/w`` and ``rsh = 89.1 nf/w + 443.5`` ohm per square, which give 16.3 ohm on each side of every extracted 4 um finger, with no corner and no temperature term. A scratch ngspice run of one 4 um finger at tt, 0.1 V across it and 1.8 V on its gate, confirms it: 0.487 mA with the defaults and 0.573 mA with ``nrd`` and ``nrs`` at 0. The 16.3 ohm are the eleven licons of a strip that serves one finger (182 ohm each at res typical, 16.5 ohm together). In the drawn arrays every inner strip serves two fingers, so the model holds half of its licons at res typical and 30 % at res high and 85 C (296 ohm each). The rest is in the budget as "licon left". The earlier budget left every licon out on the belief that ``rdsw`` held them, but ``rdsw`` is the channel's own series resistance, and that budget was short by 0.64 ohm at tt.
+
+At each corner, in mohm, as the script prints it (drawn metal and cuts, then licon left):
 
 .. list-table::
    :header-rows: 1
 
-   * - bus
-     - planes
-     - via2 and via3
-     - strips
-     - total
-   * - VSS
-     - 4.4 mohm
-     - 8.2 mohm
-     - 35.9 mohm
-     - 48.5 mohm
-   * - mid
-     - 3.4 mohm
-     - 16.2 mohm
-     - 76.8 mohm
-     - 96.4 mohm
-   * - DRN
-     - 1.0 mohm
-     - 12.1 mohm
-     - 38.6 mohm
-     - 51.8 mohm
+   * - corner
+     - passives
+     - VSS
+     - mid
+     - DRN
+     - all
+   * - tt
+     - typical, 27 C
+     - 48.8 + 143.2
+     - 96.8 + 328.8
+     - 51.8 + 167.7
+     - 197.4 + 639.7 = 837.0
+   * - ss_cold
+     - high, -40 C
+     - 80.3 + 325.1
+     - 169.2 + 717.9
+     - 93.0 + 364.1
+     - 342.5 + 1407.1 = 1749.5
+   * - ss_hot, ff_hot_phigh, ss_hot_19
+     - high, 85 C
+     - 101.1 + 340.1
+     - 208.4 + 750.0
+     - 114.0 + 380.3
+     - 423.6 + 1470.4 = 1894.0
+   * - ff_cold, ss_cold_plow
+     - low, -40 C
+     - 24.0 + 7.8
+     - 46.8 + 39.2
+     - 24.3 + 21.4
+     - 95.1 + 68.4 = 163.5
+   * - ff_hot, ss_hot_plow
+     - low, 85 C
+     - 29.5 + 13.0
+     - 56.7 + 50.4
+     - 29.7 + 27.1
+     - 115.9 + 90.5 = 206.5
 
-The three buses come to 0.197 ohm against the 0.2 ohm budget. The first count with the strips (0.266 ohm) was brought down by running li and metal1 along each strip to within 0.14 um of the gate bars, which gives 11 mcon and 6 via1 rows a strip, and by moving M3's metal3 and metal4 planes from 1.0 to 0.4 um apart. ``make knee`` runs the stack once alone and once with these three resistances in place:
+At tt the cuts make up 163 of the 197 mohm of drawn metal and cuts (mcon 67, via1 60, via2 29 and via3 7 mohm). Mid counts twice, because its current leaves M2's drains and enters M3's sources through two sets of strips. The 0.2 ohm aim holds only at the res low, -40 C corners.
+
+``make knee`` runs the stack alone, then with the drawn metal and cuts, then with the licon left as well, at the two res high corners:
 
 .. list-table::
    :header-rows: 1
 
    * - ss, 1.7 V
-     - -40 C
-     - 27 C
-     - 85 C
+     - -40 C (ss_cold buses)
+     - 85 C (ss_hot buses)
    * - Vknee, stack alone
      - 0.734 V
-     - 0.837 V
      - 0.929 V
-   * - Vknee, with the buses
-     - 0.744 V
-     - 0.851 V
-     - 0.946 V
+   * - Vknee, drawn metal and cuts
+     - 0.752 V
+     - 0.966 V
+   * - Vknee, with the licon left
+     - 0.854 V
+     - 1.105 V
 
-The buses cost 10 to 17 mV of knee, about a quarter of the headroom at ss_hot.
+At ss_hot the whole budget takes 175 mV of the 0.77 V between the knee and VDD. The drive bench was rerun outside CI on copies of its own run folders, under the same ``.spiceinit``, with each corner's three bus totals in series with M2's sources, M2's drains and M3's drains of the extracted output stage. With 1 uohm in their place the copies give the CI figures to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - drive bench
+     - output power
+     - compression
+     - PAE
+   * - ss_hot, as in CI
+     - 7.68 dBm
+     - 0.32 dB
+     - 15.17 %
+   * - ss_hot, with 1.894 ohm
+     - 7.29 dBm
+     - 0.71 dB
+     - 14.19 %
+   * - ff_hot_phigh, as in CI
+     - 7.50 dBm
+     - 0.50 dB
+     - 13.06 %
+   * - ff_hot_phigh, with the drawn 0.424 ohm only
+     - 7.46 dBm
+     - 0.54 dB
+     - 12.96 %
+   * - ff_hot_phigh, with 1.894 ohm
+     - 7.30 dBm
+     - 0.70 dB
+     - 12.64 %
+   * - tt, as in CI
+     - 8.14 dBm
+     - -0.14 dB
+     - 15.65 %
+   * - tt, with 0.837 ohm
+     - 8.04 dBm
+     - -0.04 dB
+     - 15.39 %
+
+Each run sets its own spot drive from its own S21, as the bench does. Every locked row still holds with the whole budget in place. The margins shrink: compression at ff_hot_phigh keeps 0.30 dB where CI sees 0.50 dB, and PAE keeps 0.64 points where CI sees 1.06. These runs stay outside CI, because the extraction holds no resistance.
+
+The cuts cannot grow along a strip, because each strip already holds a licon, mcon and via1 row from end to end. They can only grow across it, with more contact columns in a wider diffusion between the gates. ``layout/draw_core.py --columns N`` draws the output stage's two rows with N columns of licon, mcon and via1 a strip (0.29 + 0.34 (N - 1) um of diffusion between gates), and widens li, metal1, the metal2 bands and Rg2's spread to suit. The three attempts, each DRC and LVS clean in ``signoff run signoff/output_stage.toml``, with the drive bench on the extracted core at two corners and the same bus insertion as above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - contact columns
+     - 1 (drawn)
+     - 2
+     - 3
+   * - output_stage
+     - 106.8 x 50.4 um, 5385 um2
+     - 143.6 x 50.4 um, 7235 um2
+     - 180.3 x 50.4 um, 9086 um2
+   * - buses at ss_hot, drawn + licon left
+     - 424 + 1470 = 1894 mohm
+     - 212 + 409 = 621 mohm
+     - 147 + 55 = 203 mohm
+   * - wiring capacitance
+     - 838 fF
+     - 1102 fF
+     - 1363 fF
+   * - M3 gate bar, end to end
+     - 6.2 ohm
+     - 11.0 ohm
+     - 15.8 ohm
+   * - ss_hot, as CI sees it
+     - 7.68 dBm, 0.32 dB, 15.17 %
+     - 7.57 dBm, 0.43 dB, 14.62 %
+     - 7.44 dBm, 0.56 dB, 14.03 %
+   * - ss_hot, with its budget
+     - 7.29 dBm, 0.71 dB, 14.19 %
+     - 7.45 dBm, 0.55 dB, 14.32 %
+     - 7.40 dBm, 0.60 dB, 13.94 %
+   * - ff_hot_phigh, as CI sees it
+     - 7.50 dBm, 0.50 dB, 13.06 %
+     - 7.39 dBm, 0.61 dB, 12.66 %
+     - 7.21 dBm, 0.79 dB, 12.13 %
+   * - ff_hot_phigh, with its budget
+     - 7.30 dBm, 0.70 dB, 12.64 %
+     - 7.32 dBm, 0.68 dB, 12.52 %
+     - 7.19 dBm, 0.81 dB, 12.09 %
+   * - S21 at ff_cold and ss_hot, sparam bench
+     - 29.30 dB, 20.87 dB
+     - 28.02 dB, 19.53 dB
+     - 26.87 dB, 18.30 dB
+
+Three columns come within 3 mohm of the 0.2 ohm aim at ss_hot, but every figure at the worst corners is lower than with one column, with or without the bus resistance. The wider rows add junction and wiring capacitance on mid and DRN and lengthen the gate bars, and that costs more gain and PAE than the lower resistance wins back. Two columns trade almost evenly with one. With more than one column the drawn licons at res low come to less than the 16.3 ohm a finger side that the model holds, so the budget's licon share turns negative there and the extracted netlist already carries more than the layout. The drawing therefore keeps one column, the 0.2 ohm aim is missed at the res high corners, and ``bus_budget_ss_hot`` stands in ``signoff/pending``. The knee and drive figures above, not the 0.2 ohm, are what the rows feel. The attempts' figures come from scratch runs on this revision (two corners, nominal devices), not from the whole run.
 
 Crossings
 ---------
@@ -1023,9 +1129,9 @@ Results of ``make p1db`` on this revision (the same fit as CI, with the transist
      - 0.21
      - 0.075
 
-The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (20.868 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.1 dB there. The driver stage compresses first at ss_hot (k of 0.98), and its own k reaches the bound at ff_cold. The bench takes about 4 CPU minutes a corner, within the 8 minutes that the design review budgeted.
+The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (20.868 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.1 dB there. The driver stage compresses first at ss_hot (k of 0.98), and its own k reaches the bound at ff_cold. The bench took 43.1 CPU minutes over the nine corners in the whole run recorded in the README, about 5 a corner, within the 8 minutes that the design review budgeted.
 
-With the fault planted, the fault check of the whole run recorded in the README gave a gain error of 0.59 to 1.66 dB at all nine corners (the largest at ff_cold), so the row fails at every corner. The output stage then idles from VB1 and its replica shares the driver replica's current. On the revision before the drawn core's repairs, the output stage idled at 1.27 mA and the driver at 0.58 mA at tt under the fault (wakeup bench on the patched copy, against 5.54 mA and 3.78 mA). The whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
+With the fault planted, the fault check of the whole run on commit 0712458 gave a gain error of 0.59 to 1.66 dB at all nine corners (the largest at ff_cold), so the row fails at every corner. The fault now reruns only ``model_agreement_ff_cold``, a twin of the row at that corner, and the whole run recorded in the README gave 1.66 dB there in 4.2 CPU minutes, where the nine corners took 34.5. The output stage then idles from VB1 and its replica shares the driver replica's current. On the revision before the drawn core's repairs, the output stage idled at 1.27 mA and the driver at 0.58 mA at tt under the fault (wakeup bench on the patched copy, against 5.54 mA and 3.78 mA). The whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
 
 Design failures
 ---------------
@@ -1088,14 +1194,16 @@ Design failures
 
 27. **LVS mismatch on the first drawing of the three-finger M1 replica.** The wider psrc band of the twelve-finger driver copy crossed xmp5's source drop. Fix: xmp2's finger pairs keep clear of the row's last two fingers, and the VB2 clamp and switch are placed from the cell's right edge.
 
-28. **Driver spread of 7.1 % with the replica at M1's length.** See Driver replica budget. Not fixed: the 3 % row stands in ``signoff/pending``.
+28. **Driver spread of 7.1 % with the replica at M1's length.** See Driver replica budget. Not fixed: the 3 % row stands in ``signoff/pending`` with four recorded attempts, 4.32 % in the whole run.
+
+29. **Licons left out of the bus budget.** The budget counted none of the diffusion contacts, on the belief that the model's ``rdsw`` held them, and it was written at typical resistances only. ``rdsw`` is the channel's own series resistance. The model holds the contacts through ``rsh`` times its default ``nrd``, 16.3 ohm a side of each 4 um finger, which is one strip's licons when the strip serves one finger. The drawn strips serve two. A scratch run of one finger with and without the default ``nrd`` showed the term. Fix: the budget now reads the kit's resistances at each corner and counts the licon share that the model does not hold, 0.837 ohm at tt and 1.894 ohm at ss_hot, against the 0.197 ohm it gave before. The drive bench with that budget in series still meets every locked row (see Bus resistance). The 0.2 ohm aim is not met and stands in ``signoff/pending``.
 
 Margins to watch
 ----------------
 
-On the extracted core the thinnest margins are stress at ss, -40 C with low passives (1.790 V against 1.8 V, on M3), H2 at the same corner (-30.26 dBc against the stretch row's -30 dBc), S11 at ss, 85 C with low passives (-10.58 dB against the stretch row's -10 dB) and the idle spread (3.2 % against the 4.5 % row, with about 0.8 points of movement from the netlist order alone, failure 23). The driver spread misses its row (4.3 % against 3 %, Driver replica budget). The model's P1dB sweep and burst spectrum add no new margin to watch: every transistor point lies within 0.15 dB of the model, and the burst clears the in-band emission limits by 19.5 dB.
+On the extracted core the thinnest margins are stress at ss, -40 C with low passives (1.790 V against 1.8 V, on M3), H2 at the same corner (-30.26 dBc against the stretch row's -30 dBc), S11 at ss, 85 C with low passives (-10.58 dB against the stretch row's -10 dB) and the idle spread (3.2 % against the 4.5 % row, with about 0.8 points of movement from the netlist order alone, failure 23). The driver spread misses its row (4.3 % against 3 %, Driver replica budget). At ff_hot_phigh the worst of the 30 drive samples keeps 0.83 PAE points and 0.39 dB of compression to the limits, and the bus resistance that the extraction does not hold takes about 0.4 points of PAE and 0.2 dB of compression more there (Bus resistance). The model's P1dB sweep and burst spectrum add no new margin to watch: every transistor point lies within 0.15 dB of the model, and the burst clears the in-band emission limits by 19.5 dB.
 
-The bias generator draws up to 0.67 mA from VDD (``bias_current`` in ``signoff/bias_gen.toml``, worst at ff_cold), above the 0.25 mA of the plan, because the six-finger M2 replica takes a 337.5 uA copy and the three-finger M1 replica 150 uA. DC power stays at most 18.7 mW over the 30 mismatch samples at tt.
+The bias generator draws up to 0.67 mA from VDD (``bias_current`` in ``signoff/bias_gen.toml``, worst at ff_cold), above the 0.25 mA of the plan, because the six-finger M2 replica takes a 337.5 uA copy and the three-finger M1 replica 150 uA. DC power stays at most 19.18 mW over the 30 mismatch samples at tt in the whole run named in the README.
 
 Tests of the measurement and sizing code
 ----------------------------------------

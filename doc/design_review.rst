@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, a second set of cases was taken from a later reading of the plan and the specification, the first cut was reviewed again before the core was drawn (R10 to R19), and the drawn core was reviewed from its netlists, waveforms and GDS (R21 to R28 and R35). The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench figure or test that covers it now. Values are from the whole run of ``make signoff`` recorded in the README, with output_stage and bias_gen simulated from their extracted layouts.
+The plan was reviewed before design work, a second set of cases was taken from a later reading of the plan and the specification, the first cut was reviewed again before the core was drawn (R10 to R19), the drawn core was reviewed from its netlists, waveforms and GDS (R21 to R28 and R35), and its repairs were reviewed by rerunning the landed decks with single changes (R44, R45, R50 and R51 are mended in this revision). The table keeps each finding with its failing case, its severity, the fix taken in the design and the bench figure or test that covers it now. Values are from the whole run of ``make signoff`` recorded in the README, with output_stage and bias_gen simulated from their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was reviewed before design work, a second set of cases was taken from a
      - One-finger replicas set both idle currents, so over 30 samples at tt the DC power spread by 9.5 % and the idle currents by about 11 %, more than the margins at ss_hot could take.
      - serious
      - Reference pair at 4 um by 2 um, PMOS mirror at L 1 um, M1 replica as three 2 um fingers at L 0.45 um, and M2's replica as six fingers of M2's own geometry in output_stage.
-     - ``idle_spread`` 3.2 % (limit 4.5 %), ``driver_spread`` 4.3 % (limit 3 %, unmet since the replica returned to M1's length, R27) at tt. ``compression_mismatch`` worst 0.46 dB, ``pae_mismatch`` 14.90 %, ``function_mismatch`` 7.54 dBm at ss_hot, ``wakeup_mismatch`` 115.3 ns at ss_cold.
+     - ``idle_spread`` 3.2 % (limit 4.5 %), ``driver_spread`` 4.3 % (limit 3 %, unmet since the replica returned to M1's length, R27) at tt. ``compression_mismatch`` worst 0.61 dB, ``pae_mismatch`` 12.83 %, ``function_mismatch`` 7.39 dBm at ff_hot_phigh (R44), ``wakeup_mismatch`` 115.3 ns at ss_cold.
    * - R11
      - With the M2 replica in bias_gen, the replica could not share M2's array, dummies and gradients once the two cells were drawn apart.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed before design work, a second set of cases was taken from a
      - Each replica finger at M2's density costs one more copy, and more fingers can cost more PAE than their matching wins.
      - serious
      - The finger count came from a written budget of nominal PAE less a two-sigma tail. The budget is flat from four fingers on, and six were taken.
-     - Budget table in the design notes. Extracted, this revision: ss_hot 15.17 %, worst of 30 samples 14.90 %, ff_hot 13.71 %.
+     - Budget table in the design notes. Extracted, this revision: ss_hot 15.17 %, ff_hot 13.71 %, ff_hot_phigh 13.06 % and the worst of its 30 samples 12.83 %.
    * - R18
      - The extraction is capacitance only, so the VSS, mid and DRN buses' resistance at a 50 mA peak was absent from every bench.
      - serious
@@ -145,8 +145,8 @@ The plan was reviewed before design work, a second set of cases was taken from a
    * - R26
      - The bus budget left out each finger's contacts and local metal1, about 0.08 ohm more, which took it over 0.2 ohm.
      - moderate
-     - Each strip is counted from mcon to via1, the licons are held by the device model's rdsw, and the drawn strips and planes changed until the total fell to 0.197 ohm.
-     - ``layout/draw_core.py`` prints 48.5, 96.4 and 51.8 mohm. ``make knee``: Vknee 0.946 V at 85 C against 0.929 V without the buses.
+     - Each strip is counted from mcon to via1 and the drawn strips and planes changed until the total fell to 0.197 ohm at typical resistances. The licons were left out as held by the device model's rdsw, which R50 found wrong.
+     - ``layout/draw_core.py`` prints 48.8, 96.8 and 51.8 mohm of drawn metal and cuts at tt. The budget at each corner and with the licons is under R50.
    * - R27
      - The M1 replica was L 0.45 um, in another model bin from M1, so it could not follow M1's length, DIBL or temperature.
      - moderate
@@ -162,3 +162,23 @@ The plan was reviewed before design work, a second set of cases was taken from a
      - moderate
      - The crossing is a corner of all three configurations (``ss_hot_19``).
      - locked ``pae`` row at ss_hot_19: 13.54 %.
+   * - R44
+     - The 30 drive samples ran at ss_hot, but ff_hot_phigh had become the worst corner for compression (0.50 against 0.32 dB), PAE (13.06 against 15.17 %) and output power (7.50 against 7.68 dBm).
+     - moderate
+     - ``compression_mismatch``, ``pae_mismatch`` and ``function_mismatch`` run their 30 samples at ff_hot_phigh.
+     - ``compression_mismatch`` worst 0.61 dB, ``pae_mismatch`` 12.83 % and ``function_mismatch`` 7.39 dBm, all at ff_hot_phigh, against 1 dB, 12 % and 7 dBm.
+   * - R45
+     - The design notes gave figures that the run they cited did not hold (driver spread 7.1 % against 4.32 %, ss_hot samples 0.77 dB, 12.68 % and 7.23 dBm against 0.46 dB, 14.90 % and 7.54 dBm, DC power 18.7 against 19.18 mW), and a comment in ``circuits/driver.sp`` still gave a 75 uA replica.
+     - moderate
+     - The figures in the README, the design notes and the datasheet were regenerated from the whole run that the README names, each scratch figure says that it is one, and the driver comment gives the 150 uA replica.
+     - The README's run, compared with the design notes' Design aims, Driver replica budget and Bus resistance and with the datasheet's characteristics table.
+   * - R50
+     - The bus budget, 0.198 ohm, held at typical resistances only. At res high and 85 C the kit's cut and metal values give 0.424 ohm, 88 % of it in the cuts, the knee rises 37 mV, and with the buses in the drive deck PAE falls from 13.06 to 12.96 % at ff_hot_phigh. The licons were also left out on the belief that the model's ``rdsw`` held them, but the model holds only one finger's own strip (16.3 ohm a side through its default ``nrd``), half of a shared strip at res typical and 30 % at res high.
+     - serious
+     - The budget reads the kit's resistances at each corner's passive corner with their temperature coefficients and counts the licon share that the model does not hold: 0.837 ohm at tt and 1.894 ohm at ss_hot. Two and three contact columns a strip were drawn (0.621 and 0.203 ohm at ss_hot) and both lowered gain and PAE at the worst corners, so one column stays and the 0.2 ohm aim stands in ``signoff/pending``.
+     - ``make knee``: Vknee at ss_hot 0.929 V alone, 0.966 V with the drawn metal and cuts and 1.105 V with the licons left. Drive bench with the whole budget in series, outside CI: PAE 12.64 %, compression 0.70 dB and 7.30 dBm at ff_hot_phigh. Design notes (Bus resistance).
+   * - R51
+     - The model fault re-simulated byte-identical block runs at nine corners, 34.5 CPU minutes, although it fails at every corner.
+     - moderate
+     - Each circuit fault aims at a one-corner twin of its locked row: the wiring fault at ``model_agreement_ff_cold`` and the IREF clamp fault at ``powerdown_current_ff_hot``.
+     - Whole run in the README: 86.6 CPU minutes and 15 min 43 s on 8 cores, with the wiring fault at 4.2 CPU minutes. Wiring fault caught at ff_cold with a gain error of 1.66 dB, IREF clamp fault with 50.5 uA at ff_hot.

@@ -33,7 +33,7 @@ PD ----->|   reference pair, PMOS copies, M1 replica, VCAS divider, clamps   |
 
 ## Results
 
-The tables give the worst value of every row and its corner from the last whole run, `make signoff` (signoff 1.6c, ngspice 45) on commit 0712458, whose circuits, benches, layout and configurations are those of this revision. It ran every check of `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. signoff's own table marks these rows "met on the schematic", and its note names the four blocks that stay schematic (input_match, driver, interstage, output_match). The corners are the five locked ones, ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`), and ff and ss at 1.9 V and 85 C with high passives (`ff_hot_phigh`, `ss_hot_19`). bias_gen and output_stage end SIGNOFF PASS. fairload ends SIGNOFF OPEN, because `driver_spread` is missed and stands in `signoff/pending`. Every planted fault is caught: the IREF clamp left out (by powerdown_current, 45.2 to 50.5 uA at all nine corners), the VCAS clamp's via left out of the layout (by the LVS of bias_gen), and the output stage wired to VB1 in the top level (by model_agreement, 0.59 to 1.66 dB at all nine corners).
+The tables give the worst value of every row and its corner from the last whole run, `make signoff` (signoff 1.6c, ngspice 45) on commit c872a03, whose circuits, benches, layout and configurations are those of this revision. It ran every check of `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. signoff's own table marks these rows "met on the schematic", and its note names the four blocks that stay schematic (input_match, driver, interstage, output_match). The corners are the five locked ones, ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`), and ff and ss at 1.9 V and 85 C with high passives (`ff_hot_phigh`, `ss_hot_19`). bias_gen and output_stage end SIGNOFF PASS. fairload ends SIGNOFF OPEN, because `driver_spread` is missed and stands in `signoff/pending` with four recorded attempts. Every planted fault is caught, each by a row of one corner: the IREF clamp left out (by powerdown_current_ff_hot, 50.5 uA at ff_hot), the VCAS clamp's via left out of the layout (by the LVS of bias_gen), and the output stage wired to VB1 in the top level (by model_agreement_ff_cold, 1.66 dB at ff_cold).
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
@@ -66,10 +66,12 @@ Project rows of `signoff/fairload.toml`:
 | stability_k_wide (10 to 30 GHz) | above 1 | 5.8e+05 | ss_hot_plow | extracted |
 | idle_spread (30 samples at tt) | at most 4.5 % | 3.21 % | tt | extracted |
 | driver_spread (30 samples at tt) | at most 3 % | **4.32 %, missed** | tt | extracted |
-| compression_mismatch (30 samples at ss_hot) | at most 1 dB | 0.46 dB | ss_hot sample 11 | extracted |
-| pae_mismatch (30 samples at ss_hot) | at least 12 % | 14.90 % | ss_hot sample 11 | extracted |
-| function_mismatch (30 samples at ss_hot) | at least 7 dBm | 7.54 dBm | ss_hot sample 11 | extracted |
+| compression_mismatch (30 samples at ff_hot_phigh) | at most 1 dB | 0.61 dB | ff_hot_phigh sample 11 | extracted |
+| pae_mismatch (30 samples at ff_hot_phigh) | at least 12 % | 12.83 % | ff_hot_phigh sample 11 | extracted |
+| function_mismatch (30 samples at ff_hot_phigh) | at least 7 dBm | 7.39 dBm | ff_hot_phigh sample 11 | extracted |
 | wakeup_mismatch (30 samples at ss_cold) | at most 200 ns | 115.3 ns | ss_cold sample 9 | extracted |
+| powerdown_current_ff_hot (target of the IREF clamp fault) | at most 10 uA | 0.036 uA | ff_hot | extracted |
+| model_agreement_ff_cold (target of the wiring fault) | at most 0.5 dB | 0.048 dB | ff_cold | model against extracted |
 
 The drawn cells, from the same run:
 
@@ -78,15 +80,33 @@ The drawn cells, from the same run:
 | output_stage | 5385 | 838 | 0 errors | match | SIGNOFF PASS |
 | bias_gen | 2687 | 331 | 0 errors | match | SIGNOFF PASS |
 
-`driver_spread` is missed because the M1 replica now has M1's own length. Three fingers of 2 um by 0.15 um at M1's density take 150 uA of copy, the most that the 700 uA `bias_current` row of bias_gen allows, and the spread falls only with the copy current, so 3 % would need about 550 uA. The scan of finger counts is in the design notes (Driver replica budget).
+`driver_spread` is missed because the M1 replica now has M1's own length. Three fingers of 2 um by 0.15 um at M1's density take 150 uA of copy, the most that the 700 uA `bias_current` row of bias_gen allows, and the spread falls only with the copy current, so 3 % would need about 550 uA. The scan of finger counts is in the design notes (Driver replica budget), and its four points are the row's `out_of_reach` records in `doc/records/`.
+
+The output stage's bus resistance is not held by the C-only extraction, so `layout/draw_core.py` budgets it at each corner's own kit resistances. It also counts the licons that the device model does not hold, because the model's default `nrd` and `nrs` carry one finger's own contact strip while the drawn strips each serve two fingers. The budget is 0.837 ohm at tt and 1.894 ohm at ss_hot and the other res high corners, against a 0.2 ohm aim, and `bus_budget_ss_hot` stands in `signoff/pending`. Drive runs outside CI with the whole budget in series still meet every locked row, with PAE of 12.64 % and compression of 0.70 dB at ff_hot_phigh. Two and three contact columns a strip were drawn and lowered the drive figures at the worst corners, so one column stays (design notes, Bus resistance).
 
 The model's sweep and burst run outside CI. `make p1db` (run on commit 0712458) gives P1dB of 11.79 dBm out at tt, 9.00 dBm at ss_hot and 13.04 dBm at ff_cold, and every one of its 45 whole-amplifier transistor points lies within 0.149 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.5 dB to spare. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
 
-Clean-clone CI with an empty HOME (`.ci/run` on commit 66f8440, which also installs the Python packages, runs the tests and draws the core) took 25 minutes 38 seconds of wall time and 105 CPU minutes on 8 cores, part of it beside a stray second run on the same machine, and its reports give the same verdicts and figures as the run above. The whole run above took 22 minutes 24 seconds and 107 CPU minutes, while other work shared the machine. Most of the CPU time goes to the model bench and its planted fault, which run three transients a corner of about 4 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budgets and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
+The whole run above took 15 minutes 43 seconds of wall time and 86.6 CPU minutes (user and system time of `make signoff`) on 8 cores, with nothing else running. The CPU time of each bench and fault below was read from /proc every half second by a scratch script beside that run, which saw 85.3 of the 86.6 minutes (processes shorter than half a second are missed). A machine with 2 cores needs about 45 minutes for it, inside CI's 120.
+
+| item | runs | CPU minutes |
+|---|---|---|
+| model bench (fairload) | nine corners, three transients each | 43.1 |
+| drive bench (fairload) | nine corners and 30 samples at ff_hot_phigh | 26.9 |
+| wakeup bench (fairload) | nine corners, 30 samples at tt and 30 at ss_cold | 5.0 |
+| stress bench (fairload) | nine corners at 1.9 V | 3.7 |
+| pdstress bench (fairload) | nine corners at 1.9 V | 0.6 |
+| sparam bench (fairload) | nine corners and 30 samples at tt | 0.5 |
+| block benches of output_stage and bias_gen | nine corners each | 0.3 |
+| fault output_stage_on_vb1 | model bench at ff_cold | 4.2 |
+| fault iref_clamp_left_out | `make layout` and the wakeup bench at ff_hot | 0.1 |
+| fault vcas_clamp_via_left_out | extraction and LVS of bias_gen | under 0.1 |
+| DRC, extraction, LVS and signoff's own Python | | 0.8 |
+
+The wiring fault cost 34.5 CPU minutes at nine corners before it was aimed at one. The model bench took 43.1 minutes here where the earlier accounting gave 33.5 for the same decks, and that difference was not traced. Most of the CPU time goes to the model bench, which runs three transients a corner of about 5 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budgets and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
 
 ## Release
 
-No release is cut from this revision, because `driver_spread` stands in `signoff/pending` and `signoff run --release` fails on an open item. The last release run was on commit db39f4d, before the drawn core's repairs and the last two corners.
+No release is cut from this revision, because `signoff/pending` holds `driver_spread` and `bus_budget_ss_hot`. `signoff run --release` was not run on it. The last release run was on commit db39f4d, before the drawn core's repairs and the last two corners.
 
 ## Set-up
 
@@ -102,7 +122,7 @@ While designing, `make sim BENCH=drive CORNER=ss_hot` runs one bench at one corn
 | target | what it does |
 |---|---|
 | `make sizing` | prints the load line and the matching networks |
-| `make knee` | knee of the M2-M3 stack at ss and 1.7 V, alone and with the drawn bus resistances |
+| `make knee` | knee of the M2-M3 stack at ss and 1.7 V, alone, with the drawn bus metal and cuts, and with the licons that the model does not hold, at the ss_cold and ss_hot budgets |
 | `make layout` | draws output_stage and bias_gen into `build/gds` |
 | `make layout-plots` | draws `doc/output_stage.png` and `doc/bias_gen.png` from the GDS |
 | `make crossings` | every bench at the 14 crossings of `benches/crossings.toml`, outside CI |
