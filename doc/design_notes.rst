@@ -464,7 +464,7 @@ Bus resistance
 
 The extraction is capacitance only. The VSS, mid and DRN buses of output_stage carry a 50 mA peak, so ``layout/draw_core.py`` budgets their resistance by hand each time it runs, from the drawn widths and the kit's sheet and cut resistances. It reads them from the kit's ngspice files at each corner's own passive corner (res typical, high or low) and applies the kit's first- and second-order temperature coefficients about its 30 C reference. The budget counts the metal3 and metal4 planes, the via2 and via3 arrays, each S/D strip from its mcon to its via1 (mcon, li, local metal1 and via1), solved as a resistor network along the strip with the strips of a bus in parallel, and the share of each strip's licons that the device model does not hold.
 
-The kit's nfet_01v8 holds part of the licons. Its source and drain resistance is ``rsh`` times ``nrd`` (or ``nrs``) on each side, outside the I-V equations. Magic writes no ``nrd`` or ``nrs``, so the subcircuit's defaults apply: ``nrd = 0.14/w`` and ``rsh = 89.1 nf/w + 443.5`` ohm per square, which give 16.3 ohm on each side of every extracted 4 um finger, with no corner and no temperature term. A scratch ngspice run of one 4 um finger at tt, 0.1 V across it and 1.8 V on its gate, confirms it: 0.487 mA with the defaults and 0.573 mA with ``nrd`` and ``nrs`` at 0. The 16.3 ohm are the eleven licons of a strip that serves one finger (182 ohm each at res typical, 16.5 ohm together). In the drawn arrays every inner strip serves two fingers, so the model holds half of its licons at res typical and 30 % at res high and 85 C (296 ohm each). The rest is in the budget as "licon left". The earlier budget left every licon out on the belief that ``rdsw`` held them, but ``rdsw`` is the channel's own series resistance, and that budget was short by 0.64 ohm at tt.
+The kit's nfet_01v8 holds part of the licons. Its source and drain resistance is ``rsh`` times ``nrd`` (or ``nrs``) on each side, outside the I-V equations. Magic writes no ``nrd`` or ``nrs``, so the subcircuit's defaults apply: ``nrd = 0.14/w`` and ``rsh = 89.1 nf/w + 443.5`` ohm per square, which give 16.3 ohm on each side of every extracted 4 um finger. The model card gives ``rsh`` no corner term, and BSIM4 gives it no temperature coefficient, so the budget holds the model's share fixed. A scratch ngspice run of one 4 um finger at tt, 0.1 V across it and 1.8 V on its gate, confirms it: 0.487 mA with the defaults and 0.573 mA with ``nrd`` and ``nrs`` at 0. The 16.3 ohm are the eleven licons of a strip that serves one finger (182 ohm each at res typical, 16.5 ohm together). In the drawn arrays every inner strip serves two fingers, so the model holds half of its licons at res typical and 30 % at res high and 85 C (296 ohm each). The rest is in the budget as "licon left". The earlier budget left every licon out on the belief that ``rdsw`` held them, but ``rdsw`` is the channel's own series resistance, and that budget was short by 0.64 ohm at tt.
 
 At each corner, in mohm, as the script prints it (drawn metal and cuts, then licon left):
 

@@ -51,7 +51,7 @@ The plan was reviewed before design work, a second set of cases was taken from a
      - Long bias settling and a six-level model fit push the whole run past 30 minutes.
      - moderate
      - Transients of 60 ns (drive) and 40 ns (stress) at 4 ps steps, drive applied on the settled bias.
-     - clean-clone CI (``.ci/run``) in 25 min 38 s of wall time and 105 CPU minutes on 8 cores, with nine corners, 30 mismatch samples of sparam, wakeup and drive, the model bench and three faults.
+     - clean-clone CI (``.ci/run`` on commit 760221a) in 18 min 58 s of wall time and 110 CPU minutes on 8 cores, and the whole run in the README in 15 min 43 s and 86.6 CPU minutes, with nine corners, 30 mismatch samples of sparam, wakeup and drive, the model bench and three faults, each fault at one corner.
    * - R9
      - With PD high the host's 50 uA still flows, so counting it as supply current would read 50 uA.
      - moderate

@@ -102,7 +102,7 @@ The whole run above took 15 minutes 43 seconds of wall time and 86.6 CPU minutes
 | fault vcas_clamp_via_left_out | extraction and LVS of bias_gen | under 0.1 |
 | DRC, extraction, LVS and signoff's own Python | | 0.8 |
 
-The wiring fault cost 34.5 CPU minutes at nine corners before it was aimed at one. The model bench took 43.1 minutes here where the earlier accounting gave 33.5 for the same decks, and that difference was not traced. Most of the CPU time goes to the model bench, which runs three transients a corner of about 5 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budgets and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
+Clean-clone CI with an empty HOME (`.ci/run` on commit 760221a, which also installs the Python packages, runs the tests and draws the core) exited 0 after 18 minutes 58 seconds of wall time and 110 CPU minutes on 8 cores, and its reports give the same verdicts and the same text for every row as the whole run above. The same work took a quarter more CPU time in that run than in the whole run, with nothing else running in either, so the machine's speed varies by that much from run to run. The wiring fault cost 34.5 CPU minutes at nine corners before it was aimed at one. The model bench took 43.1 minutes here where the earlier accounting gave 33.5 for the same decks, and that difference was not traced. Most of the CPU time goes to the model bench, which runs three transients a corner of about 5 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budgets and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
 
 ## Release
 
