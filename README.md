@@ -86,7 +86,7 @@ The output stage's bus resistance is not held by the C-only extraction, so `layo
 
 The model's sweep and burst run outside CI. `make p1db` (run on commit 0712458) gives P1dB of 11.79 dBm out at tt, 9.00 dBm at ss_hot and 13.04 dBm at ff_cold, and every one of its 45 whole-amplifier transistor points lies within 0.149 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.5 dB to spare. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
 
-The whole run above took 15 minutes 43 seconds of wall time and 86.6 CPU minutes (user and system time of `make signoff`) on 8 cores, with nothing else running. The CPU time of each bench and fault below was read from /proc every half second by a scratch script beside that run, which saw 85.3 of the 86.6 minutes (processes shorter than half a second are missed). A machine with 2 cores needs about 45 minutes for it, inside CI's 120.
+The whole run above took 15 minutes 43 seconds of wall time and 86.6 CPU minutes (user and system time of `make signoff`) on 8 cores, with nothing else running. The CPU time of each bench and fault below was read from /proc every half second by a scratch script beside that run, which saw 85.3 of the 86.6 minutes (processes shorter than half a second are missed). On 2 cores, the 86.6 and 110 CPU minutes of this run and the clean-clone CI run below come to about 45 to 55 minutes, inside CI's 120.
 
 | item | runs | CPU minutes |
 |---|---|---|
