@@ -187,6 +187,11 @@ def cut_line(start, stop, size, pitch):
     return [snap(start + offset + index * pitch) for index in range(count)]
 
 
+def diffusion_width(columns):
+    """Diffusion between gates for S/D strips of that many contact columns."""
+    return snap(SD + (columns - 1) * LICON_PITCH)
+
+
 def column_offsets(count, pitch):
     """Offsets of count cut columns at one pitch, centred on a strip."""
     return [snap((index - (count - 1) / 2) * pitch) for index in range(count)]
@@ -223,7 +228,7 @@ class Row:
     def __init__(self, kind, x, y, fingers, width, length, metal=None, columns=1):
         self.kind, self.x, self.y, self.fingers, self.width, self.length = kind, x, y, fingers, width, length
         self.metal, self.columns = metal, columns
-        self.sd_width = snap(SD + (columns - 1) * LICON_PITCH)
+        self.sd_width = diffusion_width(columns)
         self.pitch = snap(length + self.sd_width)
         self.right = snap(x + fingers * self.pitch + self.sd_width)
         self.licon_x = column_offsets(columns, LICON_PITCH)
@@ -495,11 +500,11 @@ def draw_output_stage(layout, columns=OUTPUT_CONTACT_COLUMNS):
     assert (len(M2_SEGMENTS) - 1) * REPLICA_GROUP == REPLICA_FINGERS
     assert M2_SEGMENTS == M2_SEGMENTS[::-1], "the replica groups must sit symmetric about M2's centre"
     cell = layout.create_cell("output_stage")
-    sd_width = snap(SD + (columns - 1) * LICON_PITCH)
+    sd_width = diffusion_width(columns)
     pitch = snap(FINGER_L + sd_width)
     half = snap(FINGER_W / 2)
     # Widen li and metal1 with the diffusion, so the gaps between strips stay as at one column
-    widen = snap((columns - 1) * LICON_PITCH)
+    widen = snap(sd_width - SD)
     strip_metal = (snap(STRIP_METAL[0] + widen), snap(STRIP_METAL[1] + widen), *STRIP_METAL[2:])
     if columns > 1:
         print(f"output_stage: {columns} contact columns a strip, {sd_width} um of diffusion between gates")
