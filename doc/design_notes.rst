@@ -1198,6 +1198,8 @@ Design failures
 
 29. **Licons left out of the bus budget.** The budget counted none of the diffusion contacts, on the belief that the model's ``rdsw`` held them, and it was written at typical resistances only. ``rdsw`` is the channel's own series resistance. The model holds the contacts through ``rsh`` times its default ``nrd``, 16.3 ohm a side of each 4 um finger, which is one strip's licons when the strip serves one finger. The drawn strips serve two. A scratch run of one finger with and without the default ``nrd`` showed the term. Fix: the budget now reads the kit's resistances at each corner and counts the licon share that the model does not hold, 0.837 ohm at tt and 1.894 ohm at ss_hot, against the 0.197 ohm it gave before. The drive bench with that budget in series still meets every locked row (see Bus resistance). The 0.2 ohm aim is not met and stands in ``signoff/pending``.
 
+30. **Scratch drive copies ran without signoff's .spiceinit.** The first copies of the drive folders with the bus budget in series ran plain ngspice, without the ``ngbehavior=hsa`` that signoff gives its decks, and gave PAE of 12.38 % at ff_hot_phigh where the consistent figure is 12.64 %. With 1 uohm in place of the buses they already differed from CI. Fix: each copy takes its run's ``.spiceinit``, and with 1 uohm it reproduces the CI figures to the last digit. Every figure in Bus resistance is from the fixed copies.
+
 Margins to watch
 ----------------
 
