@@ -86,5 +86,5 @@ pending:
 curves:
 	mkdir -p build/curves
 	cat $(CONFIG) benches/curves.toml > build/curves/fairload.toml
-	signoff sim build/curves/fairload.toml sparam_curve wakeup_curve --samples 0 --out build/curves/report $(SIM_FLAGS)
+	signoff sim build/curves/fairload.toml sparam_curve wakeup_curve pdlevel_curve --samples 0 --out build/curves/report $(SIM_FLAGS)
 	$(PYTHON) -m fairload.curves --config build/curves/fairload.toml --runs build/curves/report --out doc --tables build/curves

@@ -24,7 +24,7 @@ rin rfin 0 50
 xinput rfin g1 vb1 0 input_match
 xdriver g1 d1 vdd 0 driver
 cd1 d1 0 1p
-xout g2 drn vb2 vcas vdd 0 output_stage
+xout g2 drn vb2 vcas pd vdd 0 output_stage
 xmatch drn rfout vdd 0 output_match
 rload rfout 0 50
 

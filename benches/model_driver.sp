@@ -30,7 +30,7 @@ xdriver g1 d1 vdddriver 0 driver
 xinter d1 g2 0 interstage
 
 * Its load
-xout g2 drn vb2 vcas vdd 0 output_stage
+xout g2 drn vb2 vcas pd vdd 0 output_stage
 xmatch drn rfout vdd 0 output_match
 rload rfout 0 50
 

@@ -22,7 +22,7 @@ rsource src d1 50
 xinter d1 g2 0 interstage
 
 * The stage
-xout g2 drn vb2 vcas vdd 0 output_stage
+xout g2 drn vb2 vcas pd vdd 0 output_stage
 voutput vddoutput 0 {vdd}
 xmatch drn rfout vddoutput 0 output_match
 rload rfout 0 50

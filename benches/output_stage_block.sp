@@ -22,7 +22,7 @@ cg2 g2ac g2 10p
 * 50 ohm load behind the output match
 rload rfout 0 50
 
-xdut g2 drn vb2 vcas vdd 0 output_stage
+xdut g2 drn vb2 vcas 0 vdd 0 output_stage
 xmatch drn rfout vdd 0 output_match
 
 .control

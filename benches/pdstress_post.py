@@ -1,4 +1,4 @@
-# Peak device voltages with PD high and after its release
+# Peak device voltages through power-down entered from the running state
 import os
 import sys
 
@@ -10,8 +10,22 @@ import numpy as np
 from fairload import measure
 from stress_post import devices, report
 
-# Power-down window after the start-up edge, and the release window
-WINDOWS = {"pd_peak_v": (100e-9, 299e-9), "release_peak_v": (300e-9, 600e-9)}
+# PD rises at 38 ns and falls at 638 ns (benches/pdstress.sp)
+ASSERT_S = 38e-9
+RELEASE_S = 638e-9
+
+# Windows of each transient, from 2 ns before each edge
+WINDOWS = {
+    "pdstress_carrier.raw": {"assert_carrier_peak_v": (ASSERT_S - 2e-9, 90e-9)},
+    "pdstress_idle.raw": {
+        "assert_peak_v": (ASSERT_S - 2e-9, 150e-9),
+        "park_peak_v": (150e-9, RELEASE_S - 2e-9),
+        "release_peak_v": (RELEASE_S - 2e-9, 1000e-9),
+    },
+}
+
+# Nodes of the power-down sequence, printed for the design notes
+WATCHED = ["v(xdut.xout.mid)", "v(xdut.vcas)", "v(xdut.g2)", "v(xdut.vb2)", "v(xdut.drn)", "v(xdut.xbias.hsrc)"]
 
 
 def window(vectors, start, stop):
@@ -23,16 +37,50 @@ def window(vectors, start, stop):
     return {name: np.asarray(values)[inside] for name, values in vectors.items()}
 
 
+def watch(tag, vectors):
+    """Print the range of each watched node that the raw file holds."""
+    for name in WATCHED:
+        if name in vectors:
+            values = np.asarray(vectors[name], dtype=float)
+            print(f"{tag}: {name} from {values.min():.4f} to {values.max():.4f} V")
+
+
+def crossing(vectors, name, level, after):
+    """First time after the given one that a falling node is under level, in seconds."""
+    time = np.asarray(vectors["time"], dtype=float)
+    below = (time > after) & (np.asarray(vectors[name], dtype=float) < level)
+    if not below.any():
+        raise measure.MeasureError(f"{name} never falls under {level:g} V after {after:g} s")
+    return time[below][0]
+
+
+def sequence(vectors):
+    """Print when G2 has fallen after the assertion and where VCAS stands then."""
+    g2 = crossing(vectors, "v(xdut.g2)", 0.1, ASSERT_S)
+    time = np.asarray(vectors["time"], dtype=float)
+    vcas = np.interp(g2, time, np.asarray(vectors["v(xdut.vcas)"], dtype=float))
+    print(f"sequence: G2 under 0.1 V {(g2 - ASSERT_S) * 1e9:.1f} ns after PD, VCAS then {vcas:.3f} V")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     mos = devices(folder)
-    vectors, _ = measure.read_raw(os.path.join(folder, "pdstress.raw"))
-    peaks = []
-    for figure, (start, stop) in WINDOWS.items():
-        peaks.append(report(figure.removesuffix("_peak_v"), window(vectors, start, stop), mos, figure))
+    s21_db, pavs_dbm, emf = measure.read_drive_record(os.path.join(folder, "pdstress_drive.txt"))
+    print(f"pdstress: S21 {s21_db:.3f} dB, carrier Pavs {pavs_dbm:.3f} dBm, EMF {emf:.4g} V")
 
-    # Judge both states together
-    print(f"peak_v = {max(peaks):.4f}")
+    # Judge each window of both transients
+    peaks = {}
+    for raw, windows in WINDOWS.items():
+        vectors, _ = measure.read_raw(os.path.join(folder, raw))
+        if raw == "pdstress_idle.raw":
+            sequence(vectors)
+        for figure, (start, stop) in windows.items():
+            cut = window(vectors, start, stop)
+            tag = figure.removesuffix("_peak_v")
+            watch(tag, cut)
+            peaks[figure] = report(tag, cut, mos, figure)
+
+    print(f"peak_v = {max(peaks.values()):.4f}")
 
 
 if __name__ == "__main__":

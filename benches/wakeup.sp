@@ -4,8 +4,9 @@ fairload power-down and wake-up
 * Supply
 vdd vdd 0 {vdd}
 
-* PD high for 300 ns, released with a 1 ns edge through 200 ohm
-vpd pdin 0 pwl(0 {vdd} 300n {vdd} 301n 0)
+* PD high for 300 ns at its lowest legal level, VDD - 0.2 V, where the
+* header leaks most, then released with a 1 ns edge through 200 ohm
+vpd pdin 0 pwl(0 {vdd-0.2} 300n {vdd-0.2} 301n 0)
 rpd pdin pd 200
 
 * Host reference on its own supply
@@ -32,10 +33,11 @@ meas tran iiref_pd avg i(virefsup) from=200n to=290n
 let ipd_ua = -ivdd_pd*1e6
 let iref_pd_ua = -iiref_pd*1e6
 
-* PD pin current from the host's PD driver, and the pins that the host supplies
+* PD pin current from the host's PD driver, and the pins that the host supplies.
+* Magnitudes add, so that a current leaving one pin never cancels another.
 meas tran ipdpin_pd avg i(vpd) from=200n to=290n
 let pdpin_pd_ua = -ipdpin_pd*1e6
-let ipins_ua = ipd_ua + pdpin_pd_ua
+let ipins_ua = abs(ipd_ua) + abs(pdpin_pd_ua)
 
 * Output-stage current across the choke's series resistance
 let rchoke = @r.xdut.xmatch.xlch.r1[resistance]

@@ -60,6 +60,12 @@ xrtop top hsrc vss sky130_fd_pr__res_high_po w=1.41 l=5.35
 * TOP below ground at release while the header was still off (2.2 V on XMH1).
 xmh2 vcas hgate hsrc hsrc sky130_fd_pr__pfet_01v8 l=0.15 w=80 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
+* DC path for TOP and HSRC with both switches off, 15 kohm across the header.
+* Without it the header's gate edge couples them to 1.97 V in power-down. Tied to
+* VCAS instead, they sit at ground in power-down and the release edge couples
+* them to -0.37 V, which puts 2.24 V on the header. Drawn in the vdd well.
+xrpark vdd top vdd sky130_fd_pr__res_high_po w=0.35 l=15
+
 * Eight 1.88 kohm strips, 1.4 kohm Thevenin (7 ns with 5 pF)
 xrb1 vcas rb1 vss sky130_fd_pr__res_high_po w=1.41 l=7
 xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1.41 l=7
@@ -86,8 +92,10 @@ xmc2 iref pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2
 * Holds VB2 and G2 to ground
 xmc4 vb2 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
-* Discharges the 5 pF cascode bypass
-xmc3 vcas pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Holds VCAS at ground once it is down, and is weak on purpose.
+* VCAS must fall after G2, so that M3 stays on while M2's current dies, and the
+* bypass drains mainly through the divider's 15 kohm (75 ns with 5 pF).
+xmc3 vcas pd vss vss sky130_fd_pr__nfet_01v8 l=3 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends bias_gen

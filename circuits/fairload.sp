@@ -4,7 +4,7 @@
 xinput rfin g1 vb1 vss input_match
 xdriver g1 d1 vdd vss driver
 xinter d1 g2 vss interstage
-xout g2 drn vb2 vcas vdd vss output_stage
+xout g2 drn vb2 vcas pd vdd vss output_stage
 xmatch drn rfout vdd vss output_match
 xbias iref pd vb1 vb2 vcas vdd vss bias_gen
 

@@ -1,6 +1,6 @@
 * Cascoded output stage
 
-.subckt output_stage g2 drn vb2 vcas vdd vss
+.subckt output_stage g2 drn vb2 vcas pd vdd vss
 
 * vdd only biases M3's deep n-well. With PD high VCAS falls to 0 V while mid floats
 * up to 0.95 V, so a well on VCAS would forward-bias the isolated p-well junction.
@@ -33,6 +33,12 @@ xrsn1 drn nsn vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrsn2 drn nsn vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrsn3 drn nsn vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xcsn nsn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Holds mid at ground in power-down. Without it mid floats to -0.08 V.
+* L of 0.5 um keeps its pull through M3 to a few hundred uA while VCAS falls,
+* and 1 um of width holds mid within 10 mV of ground as VCAS's fall couples in.
+xmcm mid pd vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cascode gate bypassed by 5 pF (13 ohm at f0)
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -26,6 +26,10 @@ WAKEUP_VECTORS = {"time": "time", "iout": "iout", "idrv": "i(idrv)", "ivdd": "i(
 WAKEUP_WINDOW = (250e-9, 600e-9)
 RELEASE = 300e-9
 
+PDLEVEL_BENCH = "pdlevel_curve"
+PDLEVEL_STEPS = 20
+PDLEVEL_NAMES = ("pd_v", "ivdd_ua", "ipd_ua")
+
 PIN_FIGURES = (
     "ipd_pin_pd_ua",
     "ipd_pin_on_ua",
@@ -193,6 +197,16 @@ def read_figures(path, names):
     return figures
 
 
+def read_pdlevels(path):
+    """PD level, VDD pin current and PD pin current at each step of the PD sweep."""
+    names = [f"{name}_{step}" for step in range(PDLEVEL_STEPS) for name in PDLEVEL_NAMES]
+    figures = read_figures(path, names)
+    table = np.array([[figures[f"{name}_{step}"] for name in PDLEVEL_NAMES] for step in range(PDLEVEL_STEPS)])
+    if np.any(np.diff(table[:, 0]) >= 0):
+        raise MeasureError(f"{path}: the PD levels do not fall step by step")
+    return table
+
+
 # Collection
 
 def collect(runs, corners):
@@ -204,6 +218,7 @@ def collect(runs, corners):
             "sparams": read_sparams(run_file(runs, SPARAM_BENCH, corner, SPARAM_FILE)),
             "wakeup": read_wakeup(run_file(runs, WAKEUP_BENCH, corner, WAKEUP_FILE)),
             "pins": read_figures(run_file(runs, WAKEUP_BENCH, corner, "run.log"), PIN_FIGURES),
+            "pdlevels": read_pdlevels(run_file(runs, PDLEVEL_BENCH, corner, "run.log")),
         }
     return results
 
@@ -222,6 +237,18 @@ def write_tables(results, folder):
         for corner, result in results.items():
             writer.writerow([corner, *(f"{result['pins'][name]:.6g}" for name in PIN_FIGURES)])
     print(f"curves: wrote {pins}")
+
+    # Write the pin currents against the PD level, positive into the pin
+    levels = folder / "pdlevel.csv"
+    with open(levels, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "pd_v", "below_vdd_v", "ivdd_ua", "ipd_ua", "pins_ua"])
+        for corner, result in results.items():
+            table = result["pdlevels"]
+            for pd_v, ivdd_ua, ipd_ua in table:
+                writer.writerow([corner, f"{pd_v:.3f}", f"{table[0, 0] - pd_v:.3f}", f"{ivdd_ua:.4g}", f"{ipd_ua:.4g}",
+                                 f"{abs(ivdd_ua) + abs(ipd_ua):.4g}"])
+    print(f"curves: wrote {levels}")
 
     # Write gain at the carrier and lowest K
     summary = folder / "curves.csv"
@@ -307,6 +334,31 @@ def draw_wakeup(results, path):
     print(f"curves: wrote {path}")
 
 
+def draw_pdlevels(results, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+
+    # Draw the VDD pin's current against how far PD sits under VDD
+    for index, (corner, result) in enumerate(results.items()):
+        table = result["pdlevels"]
+        below = table[0, 0] - table[:, 0]
+        width = 1.6 if corner == TYPICAL else 0.9
+        axes.semilogy(below, np.maximum(table[:, 1], 1e-4), color=f"C{index}", linewidth=width, marker=".", label=corner)
+
+    axes.axvline(0.2, color="black", linestyle=":", linewidth=0.8)
+    axes.axhline(10, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlim(0, 1.0)
+    axes.set_ylim(1e-3, 1e5)
+    axes.set_xlabel("PD level under VDD (V), PD high is at most 0.2 V under")
+    axes.set_ylabel("VDD pin current (uA)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5), frameon=False)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    print(f"curves: wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m fairload.curves",
@@ -326,6 +378,7 @@ def main(argv=None):
     os.makedirs(args.out, exist_ok=True)
     draw_sparams(results, os.path.join(args.out, "sparams.png"))
     draw_wakeup(results, os.path.join(args.out, "wakeup.png"))
+    draw_pdlevels(results, os.path.join(args.out, "pdlevel.png"))
 
 
 if __name__ == "__main__":

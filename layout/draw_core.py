@@ -98,6 +98,8 @@ SNUBBER_STRIPS = 3
 SNUBBER_W = 5.73
 SNUBBER_L = 0.51
 CSN_W = 10.0
+MCM_W = 1.0                 # xmcm, holds mid at ground in power-down
+MCM_L = 0.5
 CSN_L = 10.0
 
 # Size the bias generator as in circuits/bias_gen.sp
@@ -126,7 +128,8 @@ CLAMP_L = 0.15
 CLAMP_FINGERS = 2
 C1_W = 4.0
 C2_W = 10.0
-C3_W = 8.0
+C3_W = 2.0                  # xmc3, one long finger, weak so that VCAS falls after G2
+C3_L = 3.0
 C4_W = 4.0
 RTOP_W = 1.41
 RTOP_L = 5.35
@@ -136,6 +139,8 @@ RB_COUNT = 8
 RHI_W = 0.35                # xrh1 and xrh2
 RH1_L = 175.0
 RH2_L = 25.0
+RPARK_L = 15.0              # xrpark, across the header
+RPARK_STRIPS = 5
 CNSINK_W = 10.0
 
 # Cut the header divider into equal strips, short enough to sit no taller than xrb*
@@ -683,6 +688,18 @@ def draw_output_stage(layout, columns=OUTPUT_CONTACT_COLUMNS):
     box(cell, "via4", middle - 0.4, left_feed[1] + 0.4, middle + 0.4, left_feed[1] + 1.2)
     box(cell, "m5", middle - 0.8, left_feed[1], vcas_stack[2], left_feed[3])
 
+    print("output_stage: drawing the mid clamp")
+    # Place xmcm outside the guard ring on the substrate, sources onto the ring, drain up to mid
+    mcm = nfet_array(cell, snap(guard_right + 0.45), snap(m2_y + half - MCM_W / 2), 1, MCM_W, MCM_L)
+    _, _, mcm_low, mcm_high = mcm.strip()
+    ring_m1 = snap(guard_right - TAP_W / 2)
+    box(cell, "m1", ring_m1 - 0.115, mcm_low, mcm.sd(0) + 0.13, mcm_high)
+    mcm_pad = (snap(mcm.sd(1) - 0.3), snap(mcm_high + 0.5), snap(mcm.sd(1) + 0.3), snap(mcm_high + 1.1))
+    box(cell, "m1", mcm.sd(1) - 0.13, mcm_high - 0.1, mcm.sd(1) + 0.13, mcm_pad[3])
+    assert min(stack(cell, *mcm_pad, "m1", "m3").values()) > 0, "xmcm's drain misses mid"
+    pd_head = gate_contact(cell, mcm, 0, 1, "bottom")
+    pd_pad = box(cell, "m1", pd_head[0], snap(pd_head[1] - 0.4), pd_head[2], pd_head[3])
+
     print("output_stage: drawing the VSS, mid and DRN planes")
     plane_x1 = snap(max(main.sd(main.fingers), m3_row.sd(m3_row.fingers)) + main.band_reach)
     planes = {
@@ -748,7 +765,11 @@ def draw_output_stage(layout, columns=OUTPUT_CONTACT_COLUMNS):
     upper = snubber[0][1]
     box(cell, "m4", upper[0], upper[1], csn_top[0] + 1.0, upper[3])
 
+    # Run mid over to xmcm's drain in metal3
+    box(cell, "m3", planes["mid"][2] - 1.0, mcm_pad[1], mcm_pad[2], mcm_pad[3])
+
     print("output_stage: labelling the ports")
+    label(cell, "m1", (pd_pad[0] + pd_pad[2]) / 2, (pd_pad[1] + pd_pad[3]) / 2, "pd")
     label(cell, "m4", (vss_plane[0] + vss_plane[2]) / 2, vss_plane[1] + 1.0, "vss")
     label(cell, "m4", (planes["drn"][0] + planes["drn"][2]) / 2, planes["drn"][3] - 0.5, "drn")
     label(cell, "m4", (ccas_top[0] + ccas_top[2]) / 2, (ccas_top[1] + ccas_top[3]) / 2, "vcas")
@@ -843,7 +864,7 @@ def draw_bias_gen(layout):
     stack(cell, pd_joint[0], pd_joint[1], pd_joint[2], pd_joint[3], "m1", "m4")
 
     print("bias_gen: drawing the NMOS row")
-    c3 = nfet_array(cell, 2.6, yn, CLAMP_FINGERS, C3_W / CLAMP_FINGERS, CLAMP_L)
+    c3 = nfet_array(cell, 0.8, yn, 1, C3_W, C3_L)
     c2 = nfet_array(cell, 4.8, yn, CLAMP_FINGERS, C2_W / CLAMP_FINGERS, CLAMP_L)
     ref = nfet_array(cell, 7.0, yn, 2, REF_W, REF_L)
     sink = nfet_array(cell, 12.57, yn, 2, REF_W, REF_L)
@@ -854,6 +875,9 @@ def draw_bias_gen(layout):
     c1 = nfet_array(cell, 47.2, yn, CLAMP_FINGERS, C1_W / CLAMP_FINGERS, CLAMP_L)
     c4 = nfet_array(cell, snap(57.0 + shift), yn, CLAMP_FINGERS, C4_W / CLAMP_FINGERS, CLAMP_L)
 
+    # Close the nsdm gap between xmc3 and xmc2, which is narrower than the implant spacing
+    box(cell, "nsdm", c3.right, yn - IMPLANT, c2.x, c3.top + IMPLANT)
+
     # Tie sources and dummies down to the VSS rails, which stop short of the MIM
     rails = [box(cell, "m1", left, yn - 1.05, 24.0, yn - 0.6),
              box(cell, "m1", min(41.6, r1_x - 0.5), yn - 1.05, right, yn - 0.6)]
@@ -863,7 +887,7 @@ def draw_bias_gen(layout):
     r1_last = R1_FINGERS + 2
     r1_vss = [0] + list(range(1, r1_last, 2)) + ([r1_last] if R1_FINGERS % 2 == 0 else [])
     r1_vb1 = [i for i in range(2, r1_last + 1) if i not in r1_vss]
-    for row, strips in ((c3, [0, 2]), (c2, [0, 2]), (ref, [0, 1]), (sink, [0, 1]), (spare, [0, 1]),
+    for row, strips in ((c3, [0]), (c2, [0, 2]), (ref, [0, 1]), (sink, [0, 1]), (spare, [0, 1]),
                         (r1, r1_vss), (c1, [0, 2]), (c4, [0, 2])):
         rail = rails[row.x > 30]
         for i in strips:
@@ -906,9 +930,10 @@ def draw_bias_gen(layout):
     cuts(cell, "via2", vcas_x - 0.2, yn + 1.0, vcas_x + 0.2, yn + 1.6)
 
     # Join the clamp gates on the gc track
-    box(cell, "m2", c3.sd(1) - 0.3, gc_track[0], c4.sd(1) + 0.3, gc_track[1])
+    c3_bar = gate_contact(cell, c3, 0, 1, "top")
+    box(cell, "m2", c3_bar[0] - 0.1, gc_track[0], c4.sd(1) + 0.3, gc_track[1])
     for row in (c3, c2, c1, c4):
-        bar = gate_contact(cell, row, 0, CLAMP_FINGERS, "top")
+        bar = c3_bar if row is c3 else gate_contact(cell, row, 0, CLAMP_FINGERS, "top")
         box(cell, "m1", bar[0], bar[1], bar[2], gc_track[1])
         via_on_bar(cell, bar, *gc_track)
     cuts(cell, "via2", gmid_x - 0.2, gc_track[0], gmid_x + 0.2, gc_track[1])
@@ -968,6 +993,15 @@ def draw_bias_gen(layout):
     box(cell, "m1", vdd_ring[0], y2 + 2.65, vdd_ring[0] + 0.45, high)
     cuts(cell, "via1", vdd_ring[0], y2 + 2.65, vdd_ring[0] + 0.45, high)
     stack(cell, hgate_x - 0.2, h1_bar[1], hgate_x + 0.2, h1_bar[3], "m1", "m3")
+
+    # Hang xrpark between TOP's band and the header's source band, inside the vdd well
+    park = res_chain(cell, 17.8, snap(well_bottom + 1.05), RHI_W, RPARK_L / RPARK_STRIPS, RPARK_STRIPS)
+    top_end, vdd_end = park[0], park[-1]
+    assert vdd_end[1] > top_end[3], "xrpark's last end must be its top head"
+    top_pad = box(cell, "m1", top_end[0] - 0.1, top_end[1], top_end[2] + 0.1, y2 + 0.95)
+    park_vdd = box(cell, "m1", vdd_end[0] - 0.1, vdd_end[1], vdd_end[2] + 0.1, vdd_end[3])
+    assert cuts(cell, "via1", top_pad[0], y2 + 0.25, top_pad[2], y2 + 0.95) > 0, "xrpark misses TOP"
+    assert cuts(cell, "via1", park_vdd[0], park_vdd[1], park_vdd[2], min(park_vdd[3], high)) > 0, "xrpark misses VDD"
 
     # Join the copy switches' gates and drop them onto the pd column
     p3_x = snap(47.17 - P3_FINGERS * (SWITCH_L + SD) - SD)

@@ -30,6 +30,16 @@ def write_wakeup_raw(path, stop=800e-9):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_pdlevel_log(path, vdd=1.9, rising=False):
+    # PD falls by 0.1 V a step and the supply current doubles, as the deck prints them
+    lines = ["Doing analysis at TEMP = 85.000000 and TNOM = 27.000000"]
+    for step in range(curves.PDLEVEL_STEPS):
+        level = vdd - 0.1 * step if not rising else 0.1 * step
+        lines.append(f"vpd_avg             =  {level:.6e} from=  1.5e-07 to=  1.99e-07")
+        lines += [f"pd_v_{step} = {level:.4g}", f"ivdd_ua_{step} = {1.5 * 2 ** step:.6g}", f"ipd_ua_{step} = {-0.48 * step:.6g}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def make_runs(root, corners):
     # One run folder a bench and corner, as signoff sim leaves them
     for corner in corners:
@@ -40,6 +50,9 @@ def make_runs(root, corners):
         shutil.copy(CASES / "sparam_curve.txt", sparam / curves.SPARAM_FILE)
         shutil.copy(CASES / "run.log", wakeup / "run.log")
         write_wakeup_raw(wakeup / curves.WAKEUP_FILE)
+        pdlevel = root / "spec" / curves.PDLEVEL_BENCH / corner
+        pdlevel.mkdir(parents=True)
+        write_pdlevel_log(pdlevel / "run.log")
     return root
 
 
@@ -129,6 +142,22 @@ def test_wakeup_raw_is_read_and_checked(tmp_path):
         curves.read_wakeup(tmp_path / "short.raw")
 
 
+def test_pdlevel_steps_are_read_in_order(tmp_path):
+    write_pdlevel_log(tmp_path / "run.log")
+    table = curves.read_pdlevels(tmp_path / "run.log")
+    assert table.shape == (curves.PDLEVEL_STEPS, 3)
+    assert table[2] == pytest.approx([1.7, 6.0, -0.96])
+
+
+def test_pdlevel_steps_that_do_not_fall_fail(tmp_path):
+    write_pdlevel_log(tmp_path / "run.log", rising=True)
+    with pytest.raises(MeasureError, match="do not fall"):
+        curves.read_pdlevels(tmp_path / "run.log")
+    (tmp_path / "short.log").write_text("pd_v_0 = 1.9\nivdd_ua_0 = 1.5\nipd_ua_0 = 0\n")
+    with pytest.raises(MeasureError, match="pd_v_1 was not printed"):
+        curves.read_pdlevels(tmp_path / "short.log")
+
+
 def test_missing_corner_run_fails(tmp_path):
     runs = make_runs(tmp_path / "runs", ["tt"])
     with pytest.raises(MeasureError, match="no sparam_curve run at corner ss_cold"):
@@ -154,7 +183,13 @@ def test_whole_run_writes_tables_and_plots(tmp_path, monkeypatch):
     assert float(summary[1]["s21_db"]) == pytest.approx(20.88)
     assert float(summary[1]["k_min"]) == pytest.approx(2.5)
 
-    for name in ("sparams.png", "wakeup.png"):
+    with open(tmp_path / "tables" / "pdlevel.csv") as handle:
+        levels = list(csv.DictReader(handle))
+    assert len(levels) == 3 * curves.PDLEVEL_STEPS
+    assert float(levels[2]["below_vdd_v"]) == pytest.approx(0.2)
+    assert float(levels[2]["pins_ua"]) == pytest.approx(6.96)
+
+    for name in ("sparams.png", "wakeup.png", "pdlevel.png"):
         picture = tmp_path / "doc" / name
         assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert picture.stat().st_size < 100_000

@@ -52,3 +52,19 @@ def test_window_with_too_few_points_fails():
         post.window(spiked_record(), 500e-9, 600e-9)
     with pytest.raises(KeyError):
         post.window({"v(d)": np.zeros(3)}, 0, 1)
+
+
+def test_sequence_reads_vcas_where_g2_has_fallen(capsys):
+    post = load_post()
+    time = np.linspace(0, 100e-9, 101)
+    g2 = np.where(time < 49.5e-9, 0.8, 0.05)
+    vcas = 1.7 - 0.01 * time * 1e9
+    post.sequence({"time": time, "v(xdut.g2)": g2, "v(xdut.vcas)": vcas})
+    assert "G2 under 0.1 V 12.0 ns after PD, VCAS then 1.200 V" in capsys.readouterr().out
+
+
+def test_node_that_never_falls_fails():
+    post = load_post()
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError, match="never falls under 0.1 V"):
+        post.crossing({"time": time, "v(xdut.g2)": np.full_like(time, 0.8)}, "v(xdut.g2)", 0.1, 38e-9)
