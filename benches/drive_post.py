@@ -8,6 +8,7 @@ from fairload import measure
 
 F0 = 2.44e9
 CYCLES = 10
+HARMONICS = 5
 R_LOAD = 50.0
 
 
@@ -19,7 +20,7 @@ def main():
 
     # Fit the output over the last whole cycles
     t = vectors["time"]
-    fit = measure.fit_harmonics(t, vectors["v(rfout)"], F0, cycles=CYCLES, harmonics=3)
+    fit = measure.fit_harmonics(t, vectors["v(rfout)"], F0, cycles=CYCLES, harmonics=HARMONICS)
     pout = measure.power_dbm(fit.phasors[1], R_LOAD)
     gain = measure.gain_db(pout, pavs_dbm)
 
@@ -37,8 +38,8 @@ def main():
     print(f"gain_db = {gain:.4f}")
     print(f"compression_db = {measure.compression_db(s21_db, gain):.4f}")
     print(f"pae_pct = {measure.pae_pct(pout, pavs_dbm, pdc):.4f}")
-    print(f"h2_dbc = {measure.harmonic_dbc(fit, 2):.4f}")
-    print(f"h3_dbc = {measure.harmonic_dbc(fit, 3):.4f}")
+    for k in range(2, HARMONICS + 1):
+        print(f"h{k}_dbc = {measure.harmonic_dbc(fit, k):.4f}")
 
 
 if __name__ == "__main__":
