@@ -2,19 +2,24 @@
 
 .subckt output_match drn rfout vdd vss
 
-* Drain choke, resonates the drain and trap capacitance at f0
+* Drain choke
 xlch vdd drn ind_q10 l=2.3n
 
-* Series L-C trap at 4.88 GHz
+* Series L-C trap at 4.74 GHz, below 2f0. The MIM corner moves it from 4.47 to
+* 5.05 GHz, and H2 is worst at the low MIM corner, so the trap is centred low.
 xltrap drn ntrap ind_q10 l=1n
-xctrap ntrap vss sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
+xctrap ntrap vss sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
 
-* Series L, shunt C and series C from about 26 ohm to 50 ohm.
-* The series C, also the DC block, raises the load as the MIM corner rises while the
-* shunt C lowers it, so the drain sees about 26 ohm at every MIM corner.
-xl1 drn n1 ind_q10 l=2.5n
-xcsh n1 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xcblk n1 rfout sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* Low-pass T from 26.2 - j1.2 ohm at the drain to 50 ohm, from `make sizing`.
+* The two MIMs hold the T's resistance to second order over the MIM corner.
+* First inductor, takes up the reactance left at the drain
+xl1 drn n1 ind_q10 l=1.7n
+* Shunt MIM, sets the step from about 50 ohm down to the drain load
+xcsh n1 vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
+* Second inductor, filters H2 to H5 at about 0.3 dB of loss
+xl2 n1 n2 ind_q10 l=3.1n
+* Series MIM and DC block, resonates the second inductor near f0
+xcblk n2 rfout sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45
 
 * Output shunt inductor, 15 nH.
 * Terminates RFOUT below the band, where the small block alone leaves the port

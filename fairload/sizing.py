@@ -20,6 +20,33 @@ POPT_DBM = 10.5
 L_CHOKE_NOMINAL = 2.3e-9
 L_OUT_NOMINAL = 15e-9
 
+# Drain load of the output network, above the 22.3 ohm load line. A lower load
+# loses PAE at 1.9 V and 85 C with high passives, and a higher one breaks M3's
+# stress limit at ss and -40 C with low passives.
+R_DRAIN = 26.2
+
+# Keep the drain slightly capacitive, because at the low MIM corner an inductive
+# drain raises M3's peak Vds at full drive
+X_DRAIN = -1.2
+
+# Tune the trap below 2f0, because the low MIM corner lifts it to 5.05 GHz and
+# leaves H2 worst there
+F_TRAP = 4.73e9
+
+# Second inductor of the T, which filters H2 to H5 at the cost of its own
+# loss (0.33 dB at 3.1 nH)
+L_SECOND_NOMINAL = 3.1e-9
+
+# Estimated wire loads at the drain (circuits/fairload.sp) and at the T's shunt MIM
+C_WIRE_DRAIN = 60e-15
+C_WIRE_TAP = 20e-15
+
+# Newton solve of the T
+NEWTON_STEPS = 60
+NEWTON_HALVINGS = 30
+NEWTON_DELTA = 1e-6
+NEWTON_TOLERANCE = 1e-12
+
 # Device figures are hand estimates for first sizing only. Replace them with
 # the values from the operating-point and AC runs once those are in.
 
@@ -127,81 +154,200 @@ def ropt(vdd, vknee, rchoke, idc, popt_w):
     return swing ** 2 / (2.0 * popt_w)
 
 
-def trap_equivalent_capacitance(l_trap, c_trap, f0):
-    """Capacitance that a series L-C trap resonant above f0 looks like at f0."""
-    omega = 2.0 * math.pi * f0
-    reactance = omega * l_trap - 1.0 / (omega * c_trap)
-    if reactance >= 0.0:
-        raise SizingError("trap must be capacitive at f0")
-    return -1.0 / (omega * reactance)
+def _inductor(l, omega, q):
+    # Series loss of ind_q10, fixed by its Q at f0
+    return complex(omega * l / q, omega * l)
 
 
-def output_network(r_opt, c_drain, f0, r_load=50.0, l_trap=1e-9,
-                   l_out=L_OUT_NOMINAL):
-    """Drain choke, second-harmonic trap and series-L, shunt-C, series-C match.
+def _capacitor(c, omega):
+    return complex(0.0, -1.0 / (omega * c))
 
-    The load is r_load in parallel with l_out. The series C and the shunt C
-    form a tapped capacitor across l_out, and the series L cancels the
-    reactance left at the tap. One of the three elements is free. It is
-    chosen so that the drain resistance does not move to first order when
-    both capacitors scale together, as they do over the MIM corners.
 
-    Let x be the load's Q (r_load / (w*l_out)), qa the Q of the load and
-    series C in series (capacitive taken as positive) and qn the Q of the
-    series L at the drain (w*l_series / r_opt). Setting the derivative of the
-    drain resistance with respect to the common scale to zero gives
+def _parallel(a, b):
+    return a * b / (a + b)
 
-        atan(qn) = atan(x) + atan(qa)
 
-    and with the match itself, for m = sqrt(r_opt / r_load),
+class _Section:
+    """Shunt MIM, second inductor and series MIM ahead of the load."""
 
-        c_series = 1 / (w^2 * l_out * (1 - m))
-        c_shunt = 1 / (w^2 * l_out * m)
-        l_series = m * (1 - m) * l_out
+    def __init__(self, l_second, load, c_wire, omega, q):
+        self.l_second = l_second
+        self.load = load
+        self.c_wire = c_wire
+        self.omega = omega
+        self.q = q
 
-    The two capacitors in series resonate l_out at f0 and divide in the ratio
-    m, which sets the transformation. A common scale leaves the ratio alone and
-    only detunes the tank, which moves the resistance at second order.
+    def node(self, c_shunt, c_series, scale=1.0):
+        """Impedance at the shunt MIM and its derivative over a common MIM scale."""
+        omega = self.omega
+        arm = (_inductor(self.l_second, omega, self.q)
+               + _capacitor(scale * c_series, omega) + self.load)
+        admittance = 1j * omega * (scale * c_shunt + self.c_wire) + 1.0 / arm
+        node = 1.0 / admittance
+        slope = 1j * omega * c_shunt + 1.0 / (1j * omega * scale ** 2 * c_series * arm ** 2)
+        return node, -node ** 2 * slope
 
-    Returns element values in H, F and ohm, with the tap fraction m and the
-    series L's Q at the drain.
+    def residuals(self, c_shunt, c_series, z_match):
+        # Take the first inductor from the reactance left over, then match the
+        # resistance with its loss and hold the resistance over the MIM scale
+        node, slope = self.node(c_shunt, c_series)
+        x_first = z_match.imag - node.imag
+        mismatch = node.real + x_first / self.q - z_match.real
+        return mismatch / z_match.real, slope.real / z_match.real
+
+
+def _residuals_at(section, logs, z_match):
+    # A step that leaves the float range counts as no better
+    try:
+        return section.residuals(math.exp(logs[0]), math.exp(logs[1]), z_match)
+    except (ZeroDivisionError, OverflowError):
+        return math.inf, math.inf
+
+
+def _solve_section(section, z_match, c_shunt, c_series):
+    """Newton on the log of both MIMs, halving any step that does not help."""
+    guess = [math.log(c_shunt), math.log(c_series)]
+    residual = _residuals_at(section, guess, z_match)
+    for _ in range(NEWTON_STEPS):
+        size = math.hypot(*residual)
+        if size < NEWTON_TOLERANCE:
+            return math.exp(guess[0]), math.exp(guess[1])
+
+        # Take the Jacobian from central differences
+        columns = []
+        for k in range(2):
+            up, down = list(guess), list(guess)
+            up[k] += NEWTON_DELTA
+            down[k] -= NEWTON_DELTA
+            high = _residuals_at(section, up, z_match)
+            low = _residuals_at(section, down, z_match)
+            columns.append([(h - l) / (2.0 * NEWTON_DELTA) for h, l in zip(high, low)])
+        (a, c), (b, d) = columns
+        det = a * d - b * c
+        if det == 0.0 or not math.isfinite(det):
+            break
+        step = [(d * residual[0] - b * residual[1]) / det,
+                (a * residual[1] - c * residual[0]) / det]
+
+        # Halve the step until the residual falls
+        factor = 1.0
+        for _ in range(NEWTON_HALVINGS):
+            trial = [g - factor * s for g, s in zip(guess, step)]
+            trial_residual = _residuals_at(section, trial, z_match)
+            if math.hypot(*trial_residual) < size:
+                guess, residual = trial, trial_residual
+                break
+            factor /= 2.0
+        else:
+            break
+    raise SizingError(
+        f"the T found no shunt and series MIM that present {z_match:.4g} ohm "
+        f"with a null over the MIM corner")
+
+
+def _network_loss_db(z_first, node, arm, load, z_drain, r_load):
+    # Power into r_load against power into the drain, for 1 V at the drain
+    v_node = node / (z_first + node)
+    v_out = v_node * load / arm
+    p_load = abs(v_out) ** 2 / r_load
+    p_drain = (1.0 / z_drain).real
+    return -10.0 * math.log10(p_load / p_drain)
+
+
+def output_network(r_drain, c_drain, f0, x_drain=0.0, r_load=50.0,
+                   l_choke=L_CHOKE_NOMINAL, l_trap=1e-9, f_trap=None,
+                   l_second=L_SECOND_NOMINAL, l_out=L_OUT_NOMINAL, c_wire=0.0,
+                   q=INDUCTOR_Q):
+    """Drain choke, second-harmonic trap and low-pass T into the load.
+
+    The T is a series L from the drain, a shunt MIM, a second series L and a
+    series MIM that is also the DC block. The load is r_load in parallel with
+    l_out, and every inductor has the series loss of a Q = q part at f0, as
+    ind_q10 has. c_wire is the estimated wire load at the shunt MIM.
+
+    The drain sees the choke, the trap (tuned to f_trap, 2*f0 by default),
+    c_drain and the T, and the function sizes the first inductor, the shunt
+    MIM and the series MIM so that all of them together present
+    r_drain + j*x_drain. The third condition holds the T's own resistance to
+    second order when both of its MIMs scale together, as they do over the
+    MIM corners. l_second is free: it sets the filtering of the harmonics
+    against its loss.
+
+    Returns element values in H, F and ohm, with the trap frequency in Hz, the
+    impedance that the T presents and the loss of the whole network, choke and
+    trap included, from the drain to r_load in dB.
     """
-    r_opt = _positive("r_opt", r_opt)
+    r_drain = _positive("r_drain", r_drain)
     c_drain = _positive("c_drain", c_drain)
     f0 = _positive("f0", f0)
+    x_drain = _finite("x_drain", x_drain)
     r_load = _positive("r_load", r_load)
+    l_choke = _positive("l_choke", l_choke)
     l_trap = _positive("l_trap", l_trap)
+    f_trap = 2.0 * f0 if f_trap is None else _positive("f_trap", f_trap)
+    l_second = _positive("l_second", l_second)
     l_out = _positive("l_out", l_out)
-    if r_opt >= r_load:
+    c_wire = _finite("c_wire", c_wire)
+    if c_wire < 0.0:
+        raise SizingError(f"c_wire must not be negative, got {c_wire!r}")
+    q = _positive("q", q)
+    if r_drain >= r_load:
         raise SizingError(
-            f"r_opt {r_opt:g} ohm is not below r_load {r_load:g} ohm, so the "
-            f"tapped capacitor cannot reach it")
+            f"r_drain {r_drain:g} ohm is not below r_load {r_load:g} ohm, so the "
+            f"low-pass T cannot reach it")
+    if f_trap <= f0:
+        raise SizingError(f"f_trap {f_trap:g} Hz must lie above f0 {f0:g} Hz")
     omega = 2.0 * math.pi * f0
 
-    # Tune the trap to 2*f0 and resonate the drain with the choke
-    c_trap = 1.0 / ((2.0 * omega) ** 2 * l_trap)
-    c_trap_eq = trap_equivalent_capacitance(l_trap, c_trap, f0)
-    l_choke = 1.0 / (omega ** 2 * (c_drain + c_trap_eq))
+    # Tune the trap
+    c_trap = 1.0 / ((2.0 * math.pi * f_trap) ** 2 * l_trap)
 
-    # Split the tank capacitance in the ratio of the tap
-    tap = math.sqrt(r_opt / r_load)
-    c_series = 1.0 / (omega ** 2 * l_out * (1.0 - tap))
-    c_shunt = 1.0 / (omega ** 2 * l_out * tap)
+    # Take the choke, trap and drain capacitance off the drain target
+    trap = _inductor(l_trap, omega, q) + _capacitor(c_trap, omega)
+    shunt = 1j * omega * c_drain + 1.0 / _inductor(l_choke, omega, q) + 1.0 / trap
+    z_drain = complex(r_drain, x_drain)
+    y_match = 1.0 / z_drain - shunt
+    if y_match.real <= 0.0:
+        raise SizingError(
+            f"the choke and trap losses alone load the drain below {r_drain:g} ohm")
+    z_match = 1.0 / y_match
 
-    # Cancel the reactance left at the tap
-    l_series = tap * (1.0 - tap) * l_out
-    q_series = omega * l_series / r_opt
+    # Start from a resonant second arm and an L-match into it
+    load = _parallel(complex(r_load, 0.0), _inductor(l_out, omega, q))
+    x_arm = omega * l_second + load.imag
+    r_arm = load.real + omega * l_second / q
+    if x_arm <= 0.0 or r_arm <= z_match.real:
+        raise SizingError(
+            f"the T cannot step {r_arm:.4g} ohm down to {z_match.real:.4g} ohm "
+            f"through l_second {l_second:g} H")
+    q_match = math.sqrt(r_arm / z_match.real - 1.0)
+    section = _Section(l_second, load, c_wire, omega, q)
+    c_shunt, c_series = _solve_section(
+        section, z_match, q_match / (omega * r_arm), 1.0 / (omega * x_arm))
+
+    # Take the first inductor from what is left
+    node, _ = section.node(c_shunt, c_series)
+    l_series = (z_match.imag - node.imag) / omega
+    if l_series <= 0.0:
+        raise SizingError(
+            f"the T needs a first inductor of {l_series:g} H at this drain target")
+    arm = (_inductor(l_second, omega, q) + _capacitor(c_series, omega) + load)
+    loss_db = _network_loss_db(_inductor(l_series, omega, q), node, arm, load,
+                               z_drain, r_load)
 
     return {
         "l_choke": l_choke,
         "l_trap": l_trap,
         "c_trap": c_trap,
+        "f_trap": f_trap,
         "l_series": l_series,
         "c_shunt": c_shunt,
+        "l_second": l_second,
         "c_series": c_series,
         "l_out": l_out,
-        "tap_fraction": tap,
-        "q_series": q_series,
+        "r_match": z_match.real,
+        "x_match": z_match.imag,
+        "loss_db": loss_db,
     }
 
 
@@ -297,7 +443,9 @@ def size_all(f0=F0, vdd=VDD_MIN, vknee=VKNEE_SS_85C, l_choke=L_CHOKE_NOMINAL,
     r_opt_cold = ropt(vdd, VKNEE_SS_M40C, rchoke, idc, popt_w)
 
     report("sizing output network")
-    output = output_network(r_opt, C_DRAIN_OUT, f0)
+    output = output_network(R_DRAIN, C_DRAIN_OUT + C_WIRE_DRAIN, f0, x_drain=X_DRAIN,
+                            l_choke=l_choke, f_trap=F_TRAP, l_second=L_SECOND_NOMINAL,
+                            c_wire=C_WIRE_TAP)
 
     report("sizing interstage T")
     interstage = interstage_t(R_DRIVER_LOAD, R_GATE_OUT, C_GATE_OUT, f0)
@@ -322,11 +470,13 @@ def _unit(name):
     if name.startswith("q") or name.endswith("_fraction"):
         return 1.0, ""
     prefix = name[0]
+    if prefix == "f":
+        return 1e9, "GHz"
     if prefix == "l":
         return 1e-9, "nH"
     if prefix == "c":
         return 1e-12, "pF"
-    if prefix == "r":
+    if prefix in "rx":
         return 1.0, "ohm"
     raise KeyError(f"no unit for {name}")
 

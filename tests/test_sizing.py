@@ -1,6 +1,9 @@
 # Sizing checks
 
 import math
+import os
+import pathlib
+import re
 
 import pytest
 
@@ -67,79 +70,43 @@ def test_choke_drop_changes_ropt_by_expected_amount():
     assert without_drop / with_drop == rel(1.181474)
 
 
-# Output network, Ropt 24.5 ohm, RL 50 ohm, Lout 10 nH, w0 = 1e10, Cd = 1 pF
+# Output network, drain 24.5 ohm, RL 50 ohm, Lout 10 nH, w0 = 1e10, Cd = 1 pF
+
+Q = 10.0
+
+
+def lossy(l, omega):
+    # Series loss of ind_q10, omega * l / Q at f0
+    return complex(omega * l / Q, omega * l)
+
 
 def output_round():
-    return sizing.output_network(24.5, 1e-12, F_ROUND, r_load=50.0,
-                                 l_trap=1e-9, l_out=10e-9)
+    return sizing.output_network(24.5, 1e-12, F_ROUND, r_load=50.0, l_choke=2.3e-9,
+                                 l_trap=1e-9, l_second=3e-9, l_out=10e-9)
 
 
-def test_output_network_elements():
-    # m = sqrt(24.5 / 50) = 0.7, w^2 * Lout = 1e20 * 10e-9 = 1e12
-    # Cseries = 1 / (1e12 * 0.3) = 3.333333 pF, reactance -30 ohm
-    # Cshunt = 1 / (1e12 * 0.7) = 1.4285714 pF, reactance -70 ohm
-    # Lseries = 0.7 * 0.3 * 10 nH = 2.1 nH, reactance 21 ohm, Q = 21 / 24.5
-    # 50 || j100 = j5000 / (50 + j100) = 40 + j20, then Cseries gives 40 - j10
-    # -j70 || (40 - j10) = (-700 - j2800) / (40 - j80) = 24.5 - j21
-    net = output_round()
-    assert net["tap_fraction"] == rel(0.7)
-    assert net["c_series"] == rel(3.3333333e-12)
-    assert net["c_shunt"] == rel(1.4285714e-12)
-    assert net["l_series"] == rel(2.1e-9)
-    assert net["q_series"] == rel(0.8571429)
-    assert net["l_out"] == 10e-9
+def output_default():
+    return sizing.size_all()["output"]
 
 
-def test_output_network_meets_insensitivity_condition():
-    # x = 50 / 100 = 0.5, qa = 10 / 40 = 0.25
-    # tan(atan 0.5 + atan 0.25) = 0.75 / (1 - 0.125) = 0.8571429 = Q
-    net = output_round()
-    load = parallel(50.0, inductor(10e-9, OMEGA))
-    arm = load + capacitor(net["c_series"], OMEGA)
-    x = load.imag / load.real
-    qa = -arm.imag / arm.real
-    assert x == rel(0.5)
-    assert qa == rel(0.25)
-    assert math.atan(net["q_series"]) == rel(math.atan(x) + math.atan(qa))
+def match_impedance(net, r_load, l_out, omega, scale=1.0, c_wire=0.0):
+    load = parallel(r_load, lossy(l_out, omega))
+    arm = lossy(net["l_second"], omega) + capacitor(scale * net["c_series"], omega) + load
+    node = parallel(capacitor(scale * net["c_shunt"] + c_wire, omega), arm)
+    return lossy(net["l_series"], omega) + node
 
 
-def test_output_trap_and_choke():
-    # Ct = 1 / ((2e10)^2 * 1e-9) = 2.5 pF
-    # Xt = 1e10 * 1e-9 - 1 / (1e10 * 2.5e-12) = 10 - 40 = -30 ohm
-    # Ceq = -1 / (1e10 * -30) = 3.333333 pF
-    # Lchoke = 1 / (1e20 * (1 + 3.333333) pF) = 2.3076923 nH
-    net = output_round()
-    assert net["l_trap"] == 1e-9
-    assert net["c_trap"] == rel(2.5e-12)
-    f_trap = 1.0 / (2.0 * math.pi * math.sqrt(net["l_trap"] * net["c_trap"]))
-    assert f_trap == rel(2.0 * F_ROUND)
-    assert net["l_choke"] == rel(2.3076923e-9)
+def drain_impedance(net, c_drain, r_load, l_out, omega, c_wire=0.0):
+    trap = lossy(net["l_trap"], omega) + capacitor(net["c_trap"], omega)
+    return parallel(capacitor(c_drain, omega), lossy(net["l_choke"], omega), trap,
+                    match_impedance(net, r_load, l_out, omega, c_wire=c_wire))
 
 
-def test_output_choke_cancels_drain_susceptance():
-    net = output_round()
-    trap = inductor(net["l_trap"], OMEGA) + capacitor(net["c_trap"], OMEGA)
-    admittance = (1j * OMEGA * 1e-12
-                  + 1.0 / inductor(net["l_choke"], OMEGA)
-                  + 1.0 / trap)
-    # Compare with the drain capacitor's own susceptance of 0.01 S
-    assert abs(admittance.imag) < 1e-9 * 0.01
+DEFAULT_CASE = (sizing.C_DRAIN_OUT + sizing.C_WIRE_DRAIN, 50.0, 15e-9,
+                2.0 * math.pi * 2.44e9, sizing.C_WIRE_TAP)
 
 
-def match_impedance(net, r_load, l_out, omega, scale=1.0):
-    load = parallel(r_load, inductor(l_out, omega))
-    arm = capacitor(scale * net["c_series"], omega) + load
-    tap = parallel(capacitor(scale * net["c_shunt"], omega), arm)
-    return inductor(net["l_series"], omega) + tap
-
-
-def drain_impedance(net, c_drain, r_load, l_out, omega):
-    trap = inductor(net["l_trap"], omega) + capacitor(net["c_trap"], omega)
-    return parallel(capacitor(c_drain, omega), inductor(net["l_choke"], omega),
-                    trap, match_impedance(net, r_load, l_out, omega))
-
-
-def test_output_network_presents_ropt():
+def test_output_network_presents_drain_target():
     print("checking drain impedance of the round case")
     z = drain_impedance(output_round(), 1e-12, 50.0, 10e-9, OMEGA)
     assert z.real == rel(24.5)
@@ -147,34 +114,81 @@ def test_output_network_presents_ropt():
 
 
 def test_output_network_default_case():
-    print("checking drain impedance with the default 15 nH output inductor")
-    omega = 2.0 * math.pi * 2.44e9
-    net = sizing.output_network(22.3, 0.35e-12, 2.44e9)
-    # m = sqrt(22.3 / 50) = 0.6678323, Lseries = m * (1 - m) * 15 nH
-    assert net["tap_fraction"] == rel(0.6678323)
-    assert net["l_series"] == rel(3.3275422e-9)
-    z = drain_impedance(net, 0.35e-12, 50.0, 15e-9, omega)
-    assert z.real == rel(22.3)
-    assert abs(z.imag) < 1e-6 * 22.3
+    print("checking drain impedance of the default case, Q = 10 inductors")
+    z = drain_impedance(output_default(), *DEFAULT_CASE)
+    assert z.real == rel(sizing.R_DRAIN)
+    assert z.imag == pytest.approx(sizing.X_DRAIN, abs=1e-6 * sizing.R_DRAIN)
 
 
-# Both MIMs scaled by 1.1 and 0.9, as between the MIM corners. The match moves
-# at second order only (24.439 ohm either way), while the old low-pass T of
-# Ropt 25 ohm through Rv 60 ohm (L1 2.9580399 nH, C 2.7173826 pF,
-# L2 2.7360680 nH, block 20 pF) moves to 21.41 and 29.19 ohm.
-MIM_SHIFT_BOUND = 0.1
+def test_output_network_counts_inductor_loss():
+    # The T sized for lossless inductors gives 22.3 ohm, not 24.5 ohm, once the
+    # inductors have their Q = 10 loss
+    print("checking that the Q = 10 loss changes the sized T")
+    lossless = sizing.output_network(24.5, 1e-12, F_ROUND, l_choke=2.3e-9,
+                                     l_second=3e-9, l_out=10e-9, q=1e9)
+    z = drain_impedance(lossless, 1e-12, 50.0, 10e-9, OMEGA)
+    assert abs(z.real - 24.5) > 0.05 * 24.5
+
+
+def test_output_trap():
+    # Ct = 1 / ((2e10)^2 * 1e-9) = 2.5 pF
+    net = output_round()
+    assert net["l_trap"] == 1e-9
+    assert net["f_trap"] == rel(2.0 * F_ROUND)
+    assert net["c_trap"] == rel(2.5e-12)
+
+    net = output_default()
+    f_trap = 1.0 / (2.0 * math.pi * math.sqrt(net["l_trap"] * net["c_trap"]))
+    assert f_trap == rel(sizing.F_TRAP)
+
+
+def test_output_network_reports_its_match_and_loss():
+    print("checking the T's own impedance and its loss")
+    c_drain, r_load, l_out, omega, c_wire = DEFAULT_CASE
+    net = output_default()
+    z = match_impedance(net, r_load, l_out, omega, c_wire=c_wire)
+    assert z.real == rel(net["r_match"])
+    assert z.imag == pytest.approx(net["x_match"], abs=1e-6 * net["r_match"])
+
+    # Follow 1 V at the drain to the load
+    load = parallel(r_load, lossy(l_out, omega))
+    arm = lossy(net["l_second"], omega) + capacitor(net["c_series"], omega) + load
+    node = parallel(capacitor(net["c_shunt"] + c_wire, omega), arm)
+    v_out = node / z * load / arm
+    z_drain = drain_impedance(net, *DEFAULT_CASE)
+    loss = (abs(v_out) ** 2 / r_load) / (1.0 / z_drain).real
+    assert net["loss_db"] == rel(-10.0 * math.log10(loss))
+
+
+# Both MIMs of the T scaled by 1.1 and 0.9, as between the MIM corners. The T
+# moves at second order only (1.1 % to 1.2 % down either way), while the old
+# low-pass T of Ropt 25 ohm through Rv 60 ohm (L1 2.9580399 nH, C 2.7173826 pF,
+# L2 2.7360680 nH, block 20 pF), lossless, moves to 21.41 and 29.19 ohm.
+MIM_SHIFT_BOUND = 0.015
 
 
 @pytest.mark.parametrize("scale", [0.9, 1.1])
 def test_output_network_holds_over_mim_scale(scale):
-    print(f"checking match resistance with both MIMs scaled by {scale:g}")
-    z = match_impedance(output_round(), 50.0, 10e-9, OMEGA, scale)
-    assert abs(z.real - 24.5) < MIM_SHIFT_BOUND
+    print(f"checking the T's resistance with both MIMs scaled by {scale:g}")
+    net = output_round()
+    nominal = match_impedance(net, 50.0, 10e-9, OMEGA).real
+    z = match_impedance(net, 50.0, 10e-9, OMEGA, scale)
+    assert abs(z.real / nominal - 1.0) < MIM_SHIFT_BOUND
 
-    omega = 2.0 * math.pi * 2.44e9
-    net = sizing.output_network(22.3, 0.35e-12, 2.44e9)
-    z = match_impedance(net, 50.0, 15e-9, omega, scale)
-    assert abs(z.real - 22.3) < MIM_SHIFT_BOUND
+    c_drain, r_load, l_out, omega, c_wire = DEFAULT_CASE
+    net = output_default()
+    z = match_impedance(net, r_load, l_out, omega, scale, c_wire)
+    assert abs(z.real / net["r_match"] - 1.0) < MIM_SHIFT_BOUND
+
+
+def test_output_network_null_over_mim_scale():
+    print("checking the first-order change of the T's resistance")
+    c_drain, r_load, l_out, omega, c_wire = DEFAULT_CASE
+    net = output_default()
+    step = 1e-4
+    up = match_impedance(net, r_load, l_out, omega, 1.0 + step, c_wire).real
+    down = match_impedance(net, r_load, l_out, omega, 1.0 - step, c_wire).real
+    assert abs((up - down) / (2.0 * step)) < 1e-6 * net["r_match"]
 
 
 @pytest.mark.parametrize("scale", [0.9, 1.1])
@@ -184,7 +198,122 @@ def test_old_output_t_follows_mim_scale(scale):
             + 50.0)
     node = parallel(capacitor(scale * 2.7173826e-12, OMEGA), arm2)
     z = inductor(2.9580399e-9, OMEGA) + node
-    assert abs(z.real - 25.0) > 30 * MIM_SHIFT_BOUND
+    assert abs(z.real / 25.0 - 1.0) > 5 * MIM_SHIFT_BOUND
+
+
+# Drawn output network against the sizing script
+
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+KIT_NGSPICE = KIT / "libs.tech/ngspice"
+NETLIST = pathlib.Path(__file__).resolve().parent.parent / "circuits/output_match.sp"
+DRAWN_TOLERANCE = 0.05
+
+# Instances of output_match and the sizing values that they draw
+DRAWN_NAMES = {
+    "xlch": "l_choke",
+    "xltrap": "l_trap",
+    "xctrap": "c_trap",
+    "xl1": "l_series",
+    "xcsh": "c_shunt",
+    "xl2": "l_second",
+    "xcblk": "c_series",
+    "xlout": "l_out",
+    "cw_n1": "c_wire",
+}
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+               "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def kit_parameters(path, names):
+    """Values of .param names in one kit file, in the file's own units."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\+?\s*(\w+)\s*=\s*([^\s;]+)", line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = spice_number(match.group(2))
+    missing = set(names) - set(found)
+    if missing:
+        raise AssertionError(f"{path} has no {sorted(missing)}")
+    return found
+
+
+def mim_formula():
+    """The kit's typical MIM capacitance, in F, as a function of w and l in um."""
+    # Follow the capacitor library to the model of cap_mim_m3_1
+    library = KIT_NGSPICE / "capacitors/sky130_fd_pr__model__cap_mim.model.spice"
+    included = re.search(r'\.include\s+"([^"]*sky130_fd_pr__cap_mim_m3_1\.model\.spice)"',
+                         library.read_text())
+    assert included, f"{library} does not include the cap_mim_m3_1 model"
+    model = " ".join((library.parent / included.group(1)).resolve().read_text().split())
+
+    # Check the area and perimeter terms that the conversion below assumes
+    for term in ("wc = 'w+m3_dw*1e6+tol_m3*1e6'", "lc = 'l+m3_dw*1e6+tol_m3*1e6'",
+                 "carea = 'camimc*(wc)*(lc)'", "cperim = 'cpmimc*((wc)+(lc))*2'",
+                 "czero = 'carea + cperim+MC_MM_SWITCH"):
+        assert term in model, f"the cap_mim_m3_1 model no longer has {term}"
+
+    # Read the typical corner's coefficients
+    caps = kit_parameters(KIT_NGSPICE / "r+c/res_typical__cap_typical__lin.spice",
+                          ["camimc", "cpmimc"])
+    widths = kit_parameters(KIT_NGSPICE / "sky130_fd_pr__model__r+c.model.spice", ["m3_dw"])
+    tolerance = kit_parameters(KIT_NGSPICE / "r+c/res_typical__cap_typical.spice", ["tol_m3"])
+    shrink = (widths["m3_dw"] + tolerance["tol_m3"]) * 1e6
+
+    def capacitance(w, l):
+        wc, lc = w + shrink, l + shrink
+        return caps["camimc"] * wc * lc + caps["cpmimc"] * (wc + lc) * 2.0
+    return capacitance
+
+
+def drawn_values():
+    """Element values of output_match as drawn, MIMs converted to F."""
+    capacitance = mim_formula()
+    lines = NETLIST.read_text().splitlines()
+    begin = lines.index(".subckt output_match drn rfout vdd vss")
+    end = lines.index(".ends output_match")
+    values = {}
+    for line in lines[begin + 1:end]:
+        words = line.split("*", 1)[0].split()
+        if not words:
+            continue
+        name = words[0].lower()
+        assert name in DRAWN_NAMES, f"output_match has an unknown element: {line}"
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if words[3] == "ind_q10" and set(params) == {"l"}:
+            value = spice_number(params["l"])
+        elif words[3] == "sky130_fd_pr__cap_mim_m3_1" and set(params) == {"w", "l"}:
+            value = capacitance(spice_number(params["w"]), spice_number(params["l"]))
+        elif name.startswith("c") and len(words) == 4:
+            value = spice_number(words[3])
+        else:
+            raise AssertionError(f"output_match has an unparsed line: {line}")
+        assert DRAWN_NAMES[name] not in values, f"output_match draws {name} twice"
+        values[DRAWN_NAMES[name]] = value
+    missing = set(DRAWN_NAMES.values()) - set(values)
+    assert not missing, f"output_match draws no {sorted(missing)}"
+    return values
+
+
+def test_mim_formula_against_hand_values():
+    # 25 um square: wc = 24.975 um, 2 fF/um2 * 623.75 + 0.19 fF/um * 99.9 = 1.266482 pF
+    capacitance = mim_formula()
+    assert capacitance(25.0, 25.0) == rel(1.26648225e-12)
+
+
+def test_drawn_output_network_matches_sizing():
+    drawn = drawn_values()
+    sized = dict(output_default(), c_wire=sizing.C_WIRE_TAP)
+    for key, value in sorted(drawn.items()):
+        print(f"checking {key}: drawn {value:.4g}, sized {sized[key]:.4g}")
+        assert value == pytest.approx(sized[key], rel=DRAWN_TOLERANCE), key
 
 
 # Interstage T, Rs 100 ohm, gate 25 ohm + 1 pF, Rv 125 ohm, w0 = 1e10
@@ -279,7 +408,9 @@ def test_main_prints_every_value(capsys):
     assert values["ropt"].endswith(" ohm")
     assert values["output.l_choke"].endswith(" nH")
     assert values["output.c_series"].endswith(" pF")
-    assert values["output.tap_fraction"] == "0.6678"
+    assert values["output.f_trap"] == "4.73 GHz"
+    assert values["output.l_second"].endswith(" nH")
+    assert values["output.loss_db"].endswith(" dB")
     assert values["input.loss_db"].endswith(" dB")
     assert "interstage.c_shunt" in values
 
@@ -379,3 +510,17 @@ def test_rejects_virtual_resistance_below_an_end(call):
 def test_output_network_rejects_ropt_at_or_above_load(call):
     with pytest.raises(SizingError, match="r_load"):
         call()
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"f_trap": 0.9 * F_ROUND}, "f_trap"),
+    ({"x_drain": -30.0}, "first inductor"),
+    ({"r_drain": 45.0}, "cannot step"),
+    ({"q": 1.0}, "found no"),
+], ids=["trap below f0", "negative first inductor", "no step down", "no solution"])
+def test_output_network_rejects_unreachable_targets(kwargs, message):
+    args = {"r_drain": 24.5, "c_drain": 1e-12, "f0": F_ROUND, "l_choke": 2.3e-9,
+            "l_second": 3e-9, "l_out": 10e-9}
+    args.update(kwargs)
+    with pytest.raises(SizingError, match=message):
+        sizing.output_network(**args)
