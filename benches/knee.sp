@@ -14,13 +14,15 @@ Output stack knee at ss, VDD 1.7 V
 
 * Supplies
 vd d 0 {vdd}
-vcas cas 0 {0.90*vdd}
+vcas cas 0 {0.915*vdd}
 vg g2 0 1.0
 
-* M2-M3 stack as in output_stage, 100 fingers of 4 um, M3 body on its source
+* M2-M3 stack as in output_stage, 100 fingers of 4 um, 28 of M3's low-Vt, M3 body on its source
 rdrn d dbus {rdrn}
-xm3 dbus cas mid3 mid3 sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
-+ ad=58 as=59.16 pd=429 ps=437.58
+xm3 dbus cas mid3 mid3 sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=72
++ ad=41.76 as=42.92 pd=308.88 ps=317.46
+xm3lvt dbus cas mid3 mid3 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=112 nf=28
++ ad=16.24 as=17.4 pd=120.12 ps=128.7
 rmid mid3 mid {rmid}
 xm2 mid g2 sbus 0 sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
 + ad=58 as=59.16 pd=429 ps=437.58
@@ -44,24 +46,24 @@ foreach pass 0 1 2
     if $pass = 1
       if $temp_c = -40
         alterparam rvss = 0.0803
-        alterparam rmid = 0.1692
-        alterparam rdrn = 0.0930
+        alterparam rmid = 0.1676
+        alterparam rdrn = 0.0928
       else
         alterparam rvss = 0.1011
-        alterparam rmid = 0.2084
-        alterparam rdrn = 0.1140
+        alterparam rmid = 0.2066
+        alterparam rdrn = 0.1138
       end
       reset
     end
     if $pass = 2
       if $temp_c = -40
         alterparam rvss = 0.4054
-        alterparam rmid = 0.8871
-        alterparam rdrn = 0.4571
+        alterparam rmid = 0.8755
+        alterparam rdrn = 0.4569
       else
         alterparam rvss = 0.4412
-        alterparam rmid = 0.9584
-        alterparam rdrn = 0.4943
+        alterparam rmid = 0.9464
+        alterparam rdrn = 0.4941
       end
       reset
     end

@@ -53,8 +53,9 @@ xmr1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=3
 * Header, fully on with its gate at 0.125 VDD
 xmh1 top hgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8
 + ad=5.8 as=7.25 pd=42.32 ps=52.9
-* 1.49 kohm, sets 0.90 VDD together with both switches
-xrtop top hsrc vss sky130_fd_pr__res_high_po w=1.41 l=5.35
+* 1.28 kohm, sets 0.915 VDD together with both switches. VCAS is set this high, near
+* the vcas_level row's 0.92, because mid follows it and M3's peak Vds falls with it.
+xrtop top hsrc vss sky130_fd_pr__res_high_po w=1.41 l=4.35
 * Second switch, wide, with bulk on source, so it never limits the charge of the
 * 5 pF bypass. Its gate follows the header's. On PD, its fast fall coupled HSRC and
 * TOP below ground at release while the header was still off (2.2 V on XMH1).
@@ -95,7 +96,9 @@ xmc4 vb2 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 * Holds VCAS at ground once it is down, and is weak on purpose.
 * VCAS must fall after G2, so that M3 stays on while M2's current dies, and the
 * bypass drains mainly through the divider's 15 kohm (75 ns with 5 pF).
-xmc3 vcas pd vss vss sky130_fd_pr__nfet_01v8 l=3 w=2 nf=1
+* Its drain is on rb1, not on VCAS, because VCAS carries the RF ripple that M3's
+* gate-drain capacitance couples onto it, and at 1.9 V its peak was within 40 mV of 1.8 V.
+xmc3 rb1 pd vss vss sky130_fd_pr__nfet_01v8 l=3 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends bias_gen

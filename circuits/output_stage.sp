@@ -20,11 +20,17 @@ xrg6 g2 g2i vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xm2 mid g2i vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
 + ad=58 as=59.16 pd=429 ps=437.58
 
-* M3 cascode, same array, keeps M2's drain near 0.7 V and splits the drain swing.
+* M3 cascode, 100 fingers of M2's geometry, keeps M2's drain near 0.7 V and splits the drain swing.
 * Its body is tied to its source in a deep n-well, so with M2 cut off the source
 * follows VCAS - Vth without body effect and M3 stays under 1.8 V at 1.9 V.
-xm3 drn vcas mid mid sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
-+ ad=58 as=59.16 pd=429 ps=437.58
+xm3 drn vcas mid mid sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=72
++ ad=41.76 as=42.92 pd=308.88 ps=317.46
+* 28 of M3's fingers are low-Vt. With M2 cut off they pull mid about 50 mV higher,
+* which takes 60 mV off M3's peak Vds at ss, -40 C with low passives. More of them
+* raise the knee and cost PAE at ff_hot_phigh (0.33 points with all 100 low-Vt).
+* They add 0.1 uA of off-state leakage at ff, 85 C and 1.9 V.
+xm3lvt drn vcas mid mid sky130_fd_pr__nfet_01v8_lvt l=0.15 w=112 nf=28
++ ad=16.24 as=17.4 pd=120.12 ps=128.7
 
 * Drain snubber, 34 ohm in series with 0.2 pF.
 * The drawn cascode has about 90 fF from drain to source, and with the trap inductor

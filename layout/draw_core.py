@@ -16,7 +16,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
     "m4": (71, 20), "via4": (71, 44), "m5": (72, 20), "capm": (89, 44),
-    "boundary": (235, 4),
+    "lvtn": (125, 44), "boundary": (235, 4),
 }
 LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
@@ -74,6 +74,9 @@ MIM_CLEAR = 1.5             # unrelated metal3 to capm (1.34 is the rule)
 # Size the output stage as in circuits/output_stage.sp
 M2_FINGERS = 100
 M3_FINGERS = 100
+# Draw M3's low-Vt fingers at the row's left end, then one slot with no gate, so that
+# the lvtn edge clears the next gate by the 0.18 um rule (an S/D strip is 0.29 um)
+M3_LVT_FINGERS = 28
 FINGER_W = 4.0
 FINGER_L = 0.15
 REPLICA_FINGERS = 6
@@ -132,7 +135,7 @@ C3_W = 2.0                  # xmc3, one long finger, weak so that VCAS falls aft
 C3_L = 3.0
 C4_W = 4.0
 RTOP_W = 1.41
-RTOP_L = 5.35
+RTOP_L = 4.35
 RB_W = 1.41
 RB_L = 7.0
 RB_COUNT = 8
@@ -261,9 +264,10 @@ class Row:
         return count, first, snap(first - 0.08), snap(first + span + 0.08)
 
 
-def mos_array(cell, kind, x, y, fingers, width, length, metal=None, columns=1):
+def mos_array(cell, kind, x, y, fingers, width, length, metal=None, columns=1, skip=()):
     """MOS fingers on one shared diffusion. metal is (metal1 width, li width, bottom, top) of
-    the S/D strips, for a pick-up other than the default 0.26/0.17 um over the licons."""
+    the S/D strips, for a pick-up other than the default 0.26/0.17 um over the licons.
+    Slots listed in skip get no gate, which joins the strips on either side."""
     row = Row(kind, x, y, fingers, width, length, metal, columns)
     m1_half, li_half = (0.13, 0.085) if metal is None else (metal[0] / 2, metal[1] / 2)
     box(cell, "diff", row.x, row.y, row.right, row.top)
@@ -271,6 +275,8 @@ def mos_array(cell, kind, x, y, fingers, width, length, metal=None, columns=1):
     if kind == "p":
         box(cell, "nwell", row.x - 0.18, row.y - 0.18, row.right + 0.18, row.top + 0.18)
     for k in range(fingers):
+        if k in skip:
+            continue
         left, right = row.gate(k)
         box(cell, "poly", left, row.y - row.reach, right, row.top + row.reach)
 
@@ -501,6 +507,7 @@ def strip_cuts(row, bands):
 
 def draw_output_stage(layout, columns=OUTPUT_CONTACT_COLUMNS):
     assert sum(M2_SEGMENTS) == M2_FINGERS and M3_FINGERS % 2 == 0, "M2's segments must add up to M2"
+    assert M3_LVT_FINGERS % 2 == 0, "the low-Vt fingers must end on a mid strip, beside the empty slot"
     assert all(count % 2 == 0 for count in M2_SEGMENTS), "every M2 segment must end on sources"
     assert (len(M2_SEGMENTS) - 1) * REPLICA_GROUP == REPLICA_FINGERS
     assert M2_SEGMENTS == M2_SEGMENTS[::-1], "the replica groups must sit symmetric about M2's centre"
@@ -527,7 +534,8 @@ def draw_output_stage(layout, columns=OUTPUT_CONTACT_COLUMNS):
         segments.append((slot, count))
         slot += count
     slots = slot + DUMMIES
-    m3_slots = M3_FINGERS + 2 * DUMMIES
+    m3_gap = DUMMIES + M3_LVT_FINGERS if M3_LVT_FINGERS else None
+    m3_slots = M3_FINGERS + 2 * DUMMIES + (m3_gap is not None)
 
     # Plan the rows bottom up from M2's diffusion
     m2_y = 0.0
@@ -543,13 +551,13 @@ def draw_output_stage(layout, columns=OUTPUT_CONTACT_COLUMNS):
     mid_tap_top = m3_y + FINGER_W + 1.2
     deep_top = mid_tap_top + 0.25 + NWELL_IN
 
-    # Plan the columns, M3 centred over M2
+    # Plan the columns, M3 centred over M2 but for its empty slot, which adds to the right
     feed_x = 1.6
     m2_x = snap(feed_x + RFEED_W + 1.2)
     guard_left = feed_x - 1.0
     m2_end = snap(m2_x + slots * pitch + sd_width)
     guard_right = m2_end + 1.25
-    m3_x = snap(m2_x + (slots - m3_slots) // 2 * pitch)
+    m3_x = snap(m2_x + (slots - M3_FINGERS - 2 * DUMMIES) // 2 * pitch)
     m3_end = snap(m3_x + m3_slots * pitch + sd_width)
     deep_left = m3_x - 0.76 - NWELL_IN
     deep_right = m3_end + 0.76 + NWELL_IN
@@ -602,11 +610,18 @@ def draw_output_stage(layout, columns=OUTPUT_CONTACT_COLUMNS):
     m2_vss_strips = sorted({i for first, count in segments for i in range(first, first + count + 1) if nets[i] == "vss"})
 
     print("output_stage: drawing M3 in its deep n-well")
-    m3_row = mos_array(cell, "n", m3_x, m3_y, m3_slots, FINGER_W, FINGER_L, strip_metal, columns)
-    for first in (0, DUMMIES + M3_FINGERS):
+    m3_row = mos_array(cell, "n", m3_x, m3_y, m3_slots, FINGER_W, FINGER_L, strip_metal, columns,
+                       skip=() if m3_gap is None else (m3_gap,))
+    m3_span = m3_slots - 2 * DUMMIES
+    for first in (0, DUMMIES + m3_span):
         tie_dummies(m3_row, first)
-    m3_bottom = gate_contact(cell, m3_row, DUMMIES, M3_FINGERS, "bottom", BAR_METAL)
-    m3_top = gate_contact(cell, m3_row, DUMMIES, M3_FINGERS, "top", BAR_METAL)
+    m3_bottom = gate_contact(cell, m3_row, DUMMIES, m3_span, "bottom", BAR_METAL)
+    m3_top = gate_contact(cell, m3_row, DUMMIES, m3_span, "top", BAR_METAL)
+
+    # Cover the left dummies and the low-Vt fingers in lvtn up to the middle of the empty slot
+    if m3_gap is not None:
+        gap_left, gap_right = m3_row.gate(m3_gap)
+        box(cell, "lvtn", m3_x - 0.2, m3_y - 0.3, snap((gap_left + gap_right) / 2), m3_row.top + 0.3)
 
     # Strap both gate bars in metal2 and jump them at both ends
     straps = {"bottom": strap(cell, m3_bottom, "bottom"), "top": strap(cell, m3_top, "top")}
@@ -616,12 +631,13 @@ def draw_output_stage(layout, columns=OUTPUT_CONTACT_COLUMNS):
 
     # Pick up M3's sources low and its drains high
     m3_nets = ["mid"] * (m3_slots + 1)
-    for k in range(M3_FINGERS):
-        m3_nets[DUMMIES + k + 1] = "drn" if k % 2 == 0 else "mid"
+    active = [slot for slot in range(DUMMIES, DUMMIES + m3_span) if slot != m3_gap]
+    for k, slot in enumerate(active):
+        m3_nets[slot + 1] = "drn" if k % 2 == 0 else "mid"
     _, _, m3_strip_low, m3_strip_high = m3_row.strip()
     m3_low = (m3_strip_low, snap(m3_y + half - M2_GAP / 2), (0.085, 0.055))
     m3_high = (snap(m3_y + half + M2_GAP / 2), m3_strip_high, (0.055, 0.085))
-    m3_source_strips = [i for i, net in enumerate(m3_nets) if net == "mid" and DUMMIES <= i <= DUMMIES + M3_FINGERS]
+    m3_source_strips = [i for i, net in enumerate(m3_nets) if net == "mid" and DUMMIES <= i <= DUMMIES + m3_span]
     m3_source_band, _ = sd_band(cell, m3_row, [i for i, net in enumerate(m3_nets) if net == "mid"], *m3_low[:2], ends=m3_low[2])
     drn_strips = [i for i, net in enumerate(m3_nets) if net == "drn"]
     drn_band, _ = sd_band(cell, m3_row, drn_strips, *m3_high[:2], ends=m3_high[2])
@@ -923,11 +939,15 @@ def draw_bias_gen(layout):
     sd_band(cell, c1, [1], yn + 0.3, yn + 0.9, x0=vb1_x - 0.2)
     cuts(cell, "via2", vb1_x - 0.2, yn + 0.3, vb1_x + 0.2, yn + 0.9)
 
-    # Land vb2 and vcas on their clamps
+    # Land vb2 on its clamp
     sd_band(cell, c4, [1], yn + 0.2, yn + 0.9, x0=vb2_x - 0.25, x1=vb2_x + 0.25)
     cuts(cell, "via2", vb2_x - 0.2, yn + 0.2, vb2_x + 0.2, yn + 0.9)
-    sd_band(cell, c3, [1], yn + 1.0, yn + 1.6, x0=vcas_x - 0.2)
-    cuts(cell, "via2", vcas_x - 0.2, yn + 1.0, vcas_x + 0.2, yn + 1.6)
+
+    # Drop xmc3's drain in metal2 onto rb1, the joint below xrb1
+    drop = (snap(c3.sd(1) - 0.2), rb[1][1], snap(c3.sd(1) + 0.2), yn + 0.9)
+    sd_band(cell, c3, [1], yn + 0.2, drop[3], x0=drop[0], x1=drop[2])
+    box(cell, "m2", *drop)
+    cuts(cell, "via1", drop[0], rb[1][1], drop[2], rb[1][3])
 
     # Join the clamp gates on the gc track
     c3_bar = gate_contact(cell, c3, 0, 1, "top")
