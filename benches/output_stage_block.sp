@@ -10,9 +10,9 @@ vbsup vbsup 0 {vdd}
 ivb2 vbsup vb2 337.5u
 rvb2 vbsup vb2 50k
 
-* VCAS from a 1.4 kohm Thevenin source at 0.90 VDD, as the divider gives
-vcasin vcasin 0 {0.90*vdd}
-rcas vcasin vcas 1.4k
+* VCAS from a 1.35 kohm Thevenin source at 0.915 VDD, as the divider gives
+vcasin vcasin 0 {0.915*vdd}
+rcas vcasin vcas 1.35k
 
 * G2 driven from 50 ohm through a DC block in place of the interstage
 vg2 g2src 0 dc 0 ac 1

@@ -25,10 +25,12 @@ xm2 mid g2i vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=100
 * follows VCAS - Vth without body effect and M3 stays under 1.8 V at 1.9 V.
 xm3 drn vcas mid mid sky130_fd_pr__nfet_01v8 l=0.15 w=288 nf=72
 + ad=41.76 as=42.92 pd=308.88 ps=317.46
-* 28 of M3's fingers are low-Vt. With M2 cut off they pull mid about 50 mV higher,
-* which takes 60 mV off M3's peak Vds at ss, -40 C with low passives. More of them
-* raise the knee and cost PAE at ff_hot_phigh (0.33 points with all 100 low-Vt).
-* They add 0.1 uA of off-state leakage at ff, 85 C and 1.9 V.
+* 28 of M3's 100 fingers are low-Vt, at the left end of its row under lvtn.
+* With M2 cut off, mid charges up to VCAS less the lowest threshold, so they lift
+* mid by 35 mV and take as much off M3's peak Vds at ss, -40 C with low passives.
+* They carry little of the on-current, so the knee and PAE hardly move. All 100
+* low-Vt would win 100 mV but cost 0.4 points of PAE at ff_hot_phigh. They add
+* about 0.1 uA of leakage at ff, 85 C and 1.9 V with mid held at 0 V.
 xm3lvt drn vcas mid mid sky130_fd_pr__nfet_01v8_lvt l=0.15 w=112 nf=28
 + ad=16.24 as=17.4 pd=120.12 ps=128.7
 

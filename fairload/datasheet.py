@@ -18,6 +18,8 @@ ROWS = (
     ("PAE at the spot drive", "drive", "", "post.log", "pae_pct", "%", 2),
     ("Second harmonic at the spot drive", "drive", "", "post.log", "h2_dbc", "dBc", 1),
     ("Third harmonic at the spot drive", "drive", "", "post.log", "h3_dbc", "dBc", 1),
+    ("Fourth harmonic at the spot drive", "drive", "", "post.log", "h4_dbc", "dBc", 1),
+    ("Fifth harmonic at the spot drive", "drive", "", "post.log", "h5_dbc", "dBc", 1),
     ("Lowest Rollett K, 0.1 to 10 GHz", "sparam", "", "run.log", "k_min", "", 1),
     ("Highest abs(delta), 0.1 to 10 GHz", "sparam", "", "run.log", "delta_max", "", 3),
     ("Peak device voltage at 1.9 V, 3 dB above the spot drive", "stress", "_vdd_1.9", "post.log", "peak_v", "V", 3),
@@ -25,10 +27,10 @@ ROWS = (
     ("Output-stage idle current", "wakeup", "", "run.log", "iout_ma", "mA", 2),
     ("Driver idle current", "wakeup", "", "run.log", "idrv_ma", "mA", 2),
     ("Wake-up time to 5 % of the final output-stage current", "wakeup", "", "run.log", "settle_ns", "ns", 1),
-    ("Supply current, PD high", "wakeup", "", "run.log", "ipd_ua", "uA", 3),
-    ("PD pin current, PD high", "wakeup", "", "run.log", "pdpin_pd_ua", "uA", 3),
-    ("Supply and PD pin currents together, PD high", "wakeup", "", "run.log", "ipins_ua", "uA", 3),
-    ("Peak device voltage at 1.9 V, PD high and through its release", "pdstress", "_vdd_1.9", "post.log", "peak_v", "V", 3),
+    ("Supply current, PD high at VDD - 0.2 V", "wakeup", "", "run.log", "ipd_ua", "uA", 3),
+    ("PD pin current, PD high at VDD - 0.2 V", "wakeup", "", "run.log", "pdpin_pd_ua", "uA", 3),
+    ("Supply and PD pin currents by magnitude, PD high at VDD - 0.2 V", "wakeup", "", "run.log", "ipins_ua", "uA", 3),
+    ("Peak device voltage at 1.9 V, PD asserted from the running state, parked and released", "pdstress", "_vdd_1.9", "post.log", "peak_v", "V", 3),
     ("Model gain error at the spot drive", "model", "", "command.log", "gain_error_db", "dB", 3),
 )
 

@@ -9,9 +9,9 @@ INDUCTOR_Q = 10.0
 # Knee of the M2-M3 stack at ss and VDD 1.7 V, where the 50 mA peak falls to
 # 97 %, from `make knee` (benches/knee.sp, ngspice 45 with ngbehavior=hsa). The hot
 # corner gives the larger knee, not the cold one, so the load line is drawn at 85 C.
-VKNEE_SS_M40C = 0.734274
-VKNEE_SS_27C = 0.837328
-VKNEE_SS_85C = 0.929164
+VKNEE_SS_M40C = 0.697241
+VKNEE_SS_27C = 0.775145
+VKNEE_SS_85C = 0.848842
 
 # Operating point at the spot drive
 VDD_MIN = 1.7
