@@ -2,8 +2,8 @@
 
 .subckt output_stage g2 drn vb2 vcas pd vdd vss
 
-* vdd only biases M3's deep n-well. With PD high VCAS falls to 0 V while mid floats
-* up to 0.95 V, so a well on VCAS would forward-bias the isolated p-well junction.
+* vdd only biases M3's deep n-well. With PD high VCAS falls to 0 V, so a well on
+* VCAS would forward-bias the isolated p-well junction whenever mid sits above it.
 
 * Gate resistor Rg2, six 101 ohm strips in parallel (about 17 ohm).
 * Each strip is 0.51 um long because Magic trims 0.08 um from both ends of a drawn body.

@@ -11,81 +11,93 @@
      - Unit
      - From
    * - Small-signal gain S21 at 2.44 GHz
-     - 20.87
-     - 24.69
-     - 29.30
+     - 20.45
+     - 24.55
+     - 29.02
      - dB
      - extracted core
    * - Highest S11, 2.40 to 2.48 GHz
-     - -19.13
-     - -19.13
+     - -19.32
+     - -19.32
      - -10.58
      - dB
      - extracted core
    * - Output power at the spot drive
-     - 7.50
-     - 8.14
-     - 8.60
+     - 7.37
+     - 8.09
+     - 8.73
      - dBm
      - extracted core
    * - Gain at the spot drive
-     - 20.55
-     - 24.83
-     - 28.94
+     - 20.06
+     - 24.64
+     - 28.73
      - dB
      - extracted core
    * - Gain compression at the spot drive
-     - -0.60
-     - -0.14
-     - 0.50
+     - -0.73
+     - -0.09
+     - 0.63
      - dB
      - extracted core
    * - PAE at the spot drive
-     - 13.06
-     - 15.65
-     - 18.22
+     - 12.23
+     - 15.24
+     - 18.09
      - %
      - extracted core
    * - Second harmonic at the spot drive
-     - -40.1
-     - -40.1
-     - -30.3
+     - -35.1
+     - -35.1
+     - -30.7
      - dBc
      - extracted core
    * - Third harmonic at the spot drive
+     - -57.9
+     - -55.8
      - -50.0
-     - -47.8
-     - -42.0
+     - dBc
+     - extracted core
+   * - Fourth harmonic at the spot drive
+     - -47.6
+     - -44.9
+     - -41.1
+     - dBc
+     - extracted core
+   * - Fifth harmonic at the spot drive
+     - -67.8
+     - -65.3
+     - -61.2
      - dBc
      - extracted core
    * - Lowest Rollett K, 0.1 to 10 GHz
-     - 13.5
-     - 22.9
-     - 36.3
+     - 15.4
+     - 27.8
+     - 48.9
      - 
      - extracted core
    * - Highest abs(delta), 0.1 to 10 GHz
-     - 0.818
-     - 0.830
-     - 0.844
+     - 0.759
+     - 0.769
+     - 0.786
      - 
      - extracted core
    * - Peak device voltage at 1.9 V, 3 dB above the spot drive
-     - 1.757
-     - 1.763
-     - 1.790
+     - 1.692
+     - 1.697
+     - 1.754
      - V
      - extracted core
    * - DC power, no drive, IREF included
-     - 14.86
-     - 18.34
-     - 22.32
+     - 15.12
+     - 18.70
+     - 22.89
      - mW
      - extracted core
    * - Output-stage idle current
-     - 4.46
-     - 5.55
-     - 6.86
+     - 4.61
+     - 5.75
+     - 7.16
      - mA
      - extracted core
    * - Driver idle current
@@ -100,33 +112,33 @@
      - 113.3
      - ns
      - extracted core
-   * - Supply current, PD high
-     - 0.000
-     - 0.000
-     - 0.036
+   * - Supply current, PD high at VDD - 0.2 V
+     - 0.811
+     - 1.010
+     - 6.055
      - uA
      - extracted core
-   * - PD pin current, PD high
-     - -0.000
-     - 0.000
-     - 0.000
+   * - PD pin current, PD high at VDD - 0.2 V
+     - -1.078
+     - -0.870
+     - -0.718
      - uA
      - extracted core
-   * - Supply and PD pin currents together, PD high
-     - 0.000
-     - 0.000
-     - 0.036
+   * - Supply and PD pin currents by magnitude, PD high at VDD - 0.2 V
+     - 1.621
+     - 1.880
+     - 7.011
      - uA
      - extracted core
-   * - Peak device voltage at 1.9 V, PD high and through its release
+   * - Peak device voltage at 1.9 V, PD asserted from the running state, parked and released
      - 1.906
-     - 1.908
+     - 1.907
      - 1.909
      - V
      - extracted core
    * - Model gain error at the spot drive
-     - 0.002
-     - 0.048
-     - 0.106
+     - 0.009
+     - 0.056
+     - 0.110
      - dB
      - model

@@ -3,7 +3,7 @@ fairload datasheet
 
 fairload is a 2.44 GHz two-stage class-AB power amplifier driver for SKY130, delivered as a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio. You feed it a constant-envelope carrier of about -16 dBm from 50 ohm, and it delivers about 8 dBm into 50 ohm with under 1 dB of gain compression. It runs from one 1.7 to 1.9 V supply and takes a 50 uA reference current from your bias block. A power-down pin parks it between bursts and it is ready within 115 ns after you release that pin.
 
-The output stage is a cascode whose load line follows Cripps' method as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4). The 22 ohm load takes the output power from current rather than swing, so no device sees more than 1.8 V at 1.9 V and full drive.
+The output stage is a cascode whose load line follows Cripps' method as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4). The 26 ohm load at the drain, a little under the load line's 28 ohm, takes the output power from current rather than swing, so no device sees more than 1.8 V at 1.9 V and full drive.
 
 Block diagram
 -------------
@@ -12,8 +12,8 @@ Block diagram
 
              +-------------+   +----------+   +------------+   +--------------+   +--------------+
     RFIN --->| input_match |-->|  driver  |-->| interstage |-->| output_stage |-->| output_match |---> RFOUT
-             | series C,   | G1| Rg1, M1, |D1 | 1.5 pF,    | G2| Rg2, M2, M3, |DRN| choke, 2f0   |
-             | shunt L     |   | Ld, Rd   |   | low-pass T |   | replica,     |   | trap, L-C-C, |
+             | series C,   | G1| Rg1, M1, |D1 | 1.5 pF,    | G2| Rg2, M2, M3, |DRN| choke, trap, |
+             | shunt L     |   | Ld, Rd   |   | low-pass T |   | replica,     |   | low-pass T,  |
              |             |   |          |   |            |   | snubber      |   | block        |
              +-------------+   +----------+   +------------+   +--------------+   +--------------+
                     ^ VB1                                          ^ VB2  ^ VCAS
@@ -48,7 +48,7 @@ Ports
      - substrate and signal ground
    * - PD
      - input
-     - power-down, a CMOS level on VDD. High parks the amplifier, low runs it.
+     - power-down, a CMOS level on VDD. High, at least VDD - 0.2 V, parks the amplifier. Low runs it.
    * - IREF
      - input
      - 50 uA reference current, sourced into the pin by your bias block
@@ -76,15 +76,52 @@ The pin currents below come from ``make curves`` (bench ``wakeup_curve``, extrac
      - 0.98 to 1.06
      - V
    * - VDD
-     - 0.0001 to 0.036
-     - 8.7 to 11.7
+     - 0.0002 to 1.61
+     - 8.8 to 12.0
      - uA (high), mA (low)
    * - VDD and PD together
-     - 0.0001 to 0.036
+     - 0.0002 to 1.61
      - 
      - uA
 
-With PD low, current flows out of the PD pin through the header's 200 kohm divider, so your PD driver must sink up to 9.6 uA. With PD high the PD pin is a gate load only. If you drive PD high to less than VDD, the divider draws the difference over 200 kohm (0.5 uA for each 0.1 V). With PD high the IREF current is steered to VSS and the pin sits near ground. The amplifier needs the reference only from PD release onwards, so you must gate IREF off in power-down to keep the total under the specification's 10 uA. If you leave it flowing, your bias block supplies another 52 uA. The IREF figures include the 1 Mohm of the test source.
+These figures hold PD at VDD in the parked state. With PD low, current flows out of the PD pin through the header's 200 kohm divider, so your PD driver must sink up to 9.6 uA. With PD high the PD pin is a gate load only. With PD high the IREF current is steered to VSS and the pin sits near ground. The amplifier needs the reference only from PD release onwards, so you must gate IREF off in power-down to keep the total under the specification's 10 uA. If you leave it flowing, your bias block supplies another 52 uA. The IREF figures include the 1 Mohm of the test source.
+
+You must drive PD high to at least VDD - 0.2 V. Below VDD, the header divider draws the difference over 200 kohm out of the PD pin, and the header of the cascode bias starts to conduct into the VCAS clamp. At ff, 85 C and 1.9 V, the worst corner, ``make curves`` (bench ``pdlevel_curve``, extracted core) gives these pin currents, positive into the pin:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - PD level
+     - VDD pin (uA)
+     - PD pin (uA)
+     - both by magnitude (uA)
+   * - VDD
+     - 1.61
+     - under 0.001
+     - 1.61
+   * - VDD - 0.1 V
+     - 3.52
+     - -0.48
+     - 4.00
+   * - VDD - 0.2 V, the lowest PD high level
+     - 6.07
+     - -0.96
+     - 7.02
+   * - VDD - 0.3 V
+     - 9.30
+     - -1.43
+     - 10.74
+   * - VDD - 0.5 V
+     - 21.1
+     - -2.39
+     - 23.5
+
+.. figure:: pdlevel.png
+
+   Supply current against how far PD sits under VDD, PD stepped down from VDD by 0.1 V every 200 ns, every corner. Made by ``make curves`` (bench ``pdlevel_curve``, extracted core).
+
+At the other corners the two pins draw 1.6 to 5.8 uA together at VDD - 0.2 V. The power-down rows of the sign-off run are judged at that level.
 
 Operating conditions
 --------------------
@@ -165,11 +202,13 @@ The first five are the specification's. The other four are crossings of its rang
 Electrical characteristics
 --------------------------
 
-The spot drive is an available input power of 8 dBm less the small-signal S21 of the corner, about -16.4 dBm at tt. Min and max are taken over the nine corners, and typ is the tt corner at 1.8 V and 27 C. The stress row runs at 1.9 V. Every figure marked "extracted core" comes from the last whole sign-off run (``make signoff`` on commit c872a03), which simulates output_stage and bias_gen from their extracted layouts and the other blocks from their schematics. The model row comes from the same run.
+The spot drive is an available input power of 8 dBm less the small-signal S21 of the corner, about -16.4 dBm at tt. Min and max are taken over the nine corners, and typ is the tt corner at 1.8 V and 27 C. The stress row runs at 1.9 V. Every figure marked "extracted core" comes from the last whole sign-off run (``make signoff`` on commit 8517954), which simulates output_stage and bias_gen from their extracted layouts and the other blocks from their schematics. The model row comes from the same run.
 
 .. include:: characteristics.rst
 
-Over 30 fixed-seed mismatch samples, the same run gives S21 of at least 24.07 dB at tt, DC power of at most 19.18 mW at tt, compression of at most 0.61 dB, PAE of at least 12.83 % and output power of at least 7.39 dBm at ff_hot_phigh, and a wake-up time of at most 115.3 ns at ss_cold. The output-stage idle current spreads by 3.2 % (sigma over mean) and the driver's by 4.3 % at tt, above the project's 3 % aim for the driver.
+Over 30 fixed-seed mismatch samples, the same run gives S21 of at least 24.13 dB at tt, DC power of at most 19.68 mW at tt, compression of at most 0.77 dB, PAE of at least 12.02 % and output power of at least 7.23 dBm at ff_hot_phigh, a peak device voltage of at most 1.776 V at 1.9 V and full drive at ss, -40 C with low passives, and a wake-up time of at most 115.3 ns at ss_cold. The output-stage idle current spreads by 3.2 % (sigma over mean) and the driver's by 4.6 % at tt, above the project's 3 % aim for the driver.
+
+The output network's low-pass T holds every harmonic from H2 to H5 at least 30 dB under the carrier at every corner (H2 at -30.7 dBc at worst, at ss, -40 C). If your regulatory limits are lower than that, you need an external harmonic filter.
 
 Typical curves
 --------------
@@ -181,7 +220,7 @@ S-parameters
 
    S11, S21 and S22 from 0.1 to 10 GHz, tt bold and the other eight corners thin. Made by ``make curves`` (bench ``sparam_curve``, extracted core).
 
-The amplifier is unconditionally stable from 0.1 to 10 GHz at every corner (K of at least 13.5) and from 10 to 30 GHz (K of at least 5.8e5).
+The amplifier is unconditionally stable from 0.1 to 10 GHz at every corner (K of at least 15.4) and from 10 to 30 GHz (K of at least 3.7e6).
 
 Output power, gain, PAE and AM-PM
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -302,21 +341,13 @@ Both cells have zero DRC errors (Magic full rules and the kit's KLayout deck) an
 Power-down
 ----------
 
-With PD high the amplifier draws at most 0.036 uA from VDD and nothing measurable from PD (ff, 85 C, 1.9 V), against the specification's 10 uA, with IREF gated off (see Ports). The gates of M1 and M3 are pulled to ground while their drains stay at VDD, and the bias generator's clamps and copy switches take PD on their gates, so at 1.9 V these devices hold the whole supply across their gate oxide with no current through them. The ``pdstress`` bench (wake-up deck at 1.9 V, extracted core, every corner, in the last whole sign-off run) gives these peaks:
+With PD at VDD the amplifier draws at most 1.61 uA from VDD and nothing measurable from PD (ff, 85 C, 1.9 V), and at the lowest PD high level, VDD - 0.2 V, at most 7.01 uA from both pins, against the specification's 10 uA, with IREF gated off (see Ports). Most of it is the leakage of the cascode bias switch and of the output cascode, which hold the supply in power-down.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 25 55
+When you assert PD, the bias generator parks the amplifier in order. VB1 and VB2 are clamped at once, and G2 drains to ground through its 2.2 kohm feed within 14 to 24 ns. VCAS, the cascode gate, falls more slowly, through its divider and a weak clamp, and is still above 1 V when G2 is down, so the output cascode stays on while the output stage's current dies. The cascode's source is then clamped to ground for the rest of the park. The gates of M1 and M3 sit at ground while their drains stay at VDD, and the bias generator's clamps and copy switches take PD on their gates, so at 1.9 V these devices hold the whole supply across their gate oxide with no current through them.
 
-   * - State
-     - Peak device voltage
-     - Devices
-   * - PD high
-     - 1.900 V at every corner
-     - M1 from drain to source and from gate to drain, M3 from gate to drain, the four clamps and the two copy switches of the bias generator
-   * - At release
-     - 1.906 to 1.910 V
-     - M1 from drain to source, while VB1 rises and M1's drain rings through its inductor
+The ``pdstress`` bench (extracted core, every corner, in the last whole sign-off run) starts with the amplifier running, asserts PD with and without the carrier at the spot drive, parks for 600 ns and releases, all at 1.9 V. The highest device voltage is 1.907 V while PD is asserted, 1.902 V in the park and 1.909 V after the release, where M1's drain rings through its inductor as VB1 rises.
+
+Stop the carrier no later than PD's rising edge, which the bench does. A carrier held through power-down lands on M1's grounded gate while its drain sits at VDD. In a scratch run of the bench at tt and 1.9 V, M1 held 2.05 V from gate to drain with the spot drive (-17.4 dBm) held on, and 1.93 V at -32.4 dBm.
 
 These voltages are outside the full-drive stress row, which holds 1.8 V at 1.9 V and 3 dB above the spot drive. The project holds them under 1.93 V at every corner in CI. If your reliability rules hold 1.8 V in power-down too, keep VDD at or below 1.8 V while PD is high.
 
@@ -349,7 +380,7 @@ Each run of the bench writes ``model_params.json`` in its run folder, and ``make
 
 ``model.load`` fails with the file's name and the key at fault if a file is missing, garbled or holds a value that is not a finite number. The model is memoryless, so it holds for envelopes much slower than the bias network (tens of nanoseconds), which a 1 Mb/s burst is. It was fitted from 20 dB below to 8 dB above the spot drive and is not meant for use far outside that range.
 
-On the last sign-off run, the model's gain at the spot drive differs from the transistors by at most 0.106 dB (ff_hot_phigh). Each fitted curve lies within 0.10 dB (AM-AM) and 0.4 degrees (AM-PM) of its own block run. The bench spends about 4 CPU minutes a corner on its three transients.
+On the last sign-off run, the model's gain at the spot drive differs from the transistors by at most 0.110 dB (ff_hot_phigh). Each fitted curve lies within 0.10 dB (AM-AM) and 0.8 degrees (AM-PM) of its own block run. The bench spends about 4 CPU minutes a corner on its three transients.
 
 What was not simulated
 ----------------------
@@ -357,9 +388,9 @@ What was not simulated
 - Noise. ngspice devices are silent in transient, and no noise analysis was run, so the output noise floor and the far-out noise in the receive band are not known.
 - Load mismatch. Every figure is into 50 ohm. Output power, stress and stability into a mismatched antenna (VSWR) were not simulated.
 - ESD. The ports have no ESD protection in the drawn core and none was simulated. Your pad ring must provide it, and its capacitance will detune the input and output matches.
-- The top level and the inductors are not drawn. The inter-block wiring is an estimated capacitance and the inductors are lumped models with a Q of 10. The resistance of the drawn high-current buses is a hand budget of 0.197 ohm from the drawn widths and contacts, whose effect on the knee ``make knee`` shows. The junction of M3's isolated p-well to its deep n-well holds about 80 fF less in the extraction than in the kit's diode model.
+- The top level and the inductors are not drawn. The inter-block wiring is an estimated capacitance and the inductors are lumped models with a Q of 10. The resistance of the drawn high-current buses is a hand budget (see below), whose effect on the knee ``make knee`` shows. The junction of M3's isolated p-well to its deep n-well holds about 80 fF less in the extraction than in the kit's diode model.
 - Thermal effects beyond the ambient temperature of each corner, and ageing.
-- Wire and contact resistance of the drawn core. The extraction is capacitance only, so the output stage's buses and the share of their licons that the device model does not hold (0.84 ohm at tt, 1.89 ohm at the res high, 85 C corners) are a hand budget outside the figures above. Drive runs outside CI with that budget in series give 7.30 dBm, 0.70 dB of compression and 12.64 % PAE at ff, 1.9 V, 85 C with high passives, and 7.29 dBm, 0.71 dB and 14.19 % at ss_hot (design notes, Bus resistance).
+- Wire and contact resistance of the drawn core. The extraction is capacitance only, so the output stage's buses and the share of their licons that the device model does not hold (0.83 ohm at tt, 1.88 ohm at the res high, 85 C corners) are a hand budget outside the figures above. Drive runs outside CI with that budget in series give 7.16 dBm, 0.84 dB of compression and 11.84 % PAE at ff, 1.9 V, 85 C with high passives, which is under the specification's 12 % PAE, and 7.26 dBm, 0.74 dB and 13.51 % at ss_hot (design notes, Bus resistance). The figures above therefore overstate PAE at that corner by about 0.4 points.
 
 How the figures were made
 -------------------------

@@ -6,7 +6,7 @@ These notes keep the operating points that set the design and each design failur
 Load line and sizing
 --------------------
 
-``make knee`` (``benches/knee.sp``, run with the benches' ``ngbehavior=hsa``) holds the M2 gate at the voltage that gives a 50 mA peak at 1.7 V and sweeps the M3 drain. Vknee is where the stack current falls to 97 % of its value at 1.7 V, the edge of the region where the class-AB gain still holds.
+``make knee`` (``benches/knee.sp``, run with the benches' ``ngbehavior=hsa``) holds the M2 gate at the voltage that gives a 50 mA peak at 1.7 V and sweeps the M3 drain, with VCAS at 0.915 VDD and 28 of M3's 100 fingers low-Vt as drawn. Vknee is where the stack current falls to 97 % of its value at 1.7 V, the edge of the region where the class-AB gain still holds.
 
 .. list-table::
    :header-rows: 1
@@ -16,48 +16,55 @@ Load line and sizing
      - 27 C
      - 85 C
    * - M2 gate for 50 mA
-     - 1.185 V
-     - 1.196 V
-     - 1.208 V
+     - 1.178 V
+     - 1.188 V
+     - 1.197 V
    * - Vknee (97 %)
-     - 0.734 V
-     - 0.837 V
-     - 0.929 V
+     - 0.697 V
+     - 0.775 V
+     - 0.849 V
    * - 90 % point
-     - 0.428 V
-     - 0.495 V
-     - 0.552 V
+     - 0.431 V
+     - 0.492 V
+     - 0.547 V
 
-The hot corner gives the larger knee, not the cold one, so ``make sizing`` draws the load line at 85 C. With the 2.3 nH choke (3.53 ohm), 18 mA and Popt of 10.5 dBm at the drain it gives Ropt = 22.3 ohm. The 90 % point would give about 64 ohm, whose swing breaks the 1.8 V stress limit at 1.9 V.
+The hot corner gives the larger knee, not the cold one, so ``make sizing`` draws the load line at 85 C. With the 2.3 nH choke (3.53 ohm), 18 mA and Popt of 10.5 dBm at the drain it gives Ropt = 27.7 ohm. Before M3's low-Vt fingers and the higher VCAS the knee was 0.929 V and Ropt 22.3 ohm. The 90 % point would give about 64 ohm, whose swing breaks the 1.8 V stress limit at 1.9 V.
 
-The output network in ``circuits/output_match.sp`` is a series inductor from the drain followed by a tapped capacitor. The shunt MIM and the series MIM together resonate the 15 nH output inductor, and the load is tapped between them. The ratio of the two capacitors sets the resistance that the drain sees, so a common shift of both MIMs only detunes the tank and moves the resistance at second order. ``make sizing`` chooses the free element so that the first-order change is exactly zero. For m = sqrt(Ropt/50 ohm), the series C is 1/(w^2 x 15 nH x (1-m)), the shunt C is 1/(w^2 x 15 nH x m) and the series L is m(1-m) x 15 nH. A resistive load alone has no such solution, so the 15 nH inductor serves this as well as terminating RFOUT below the band. The network replaced a low-pass T whose load followed the MIM corner (see Crossings).
+The output network in ``circuits/output_match.sp`` is the drain choke, the 2f0 trap and a low-pass T: a series inductor from the drain, a shunt MIM, a second series inductor and a series MIM that is also the DC block, with a 15 nH inductor from RFOUT to VSS. The T's drain resistance is held to second order over the MIM corner. When both of its MIMs scale together, the first-order change of the resistance is exactly zero, and ``make sizing`` finds the one shunt and series MIM pair that gives both that null and the target drain impedance. The second inductor is free. It filters H3 to H5 at the cost of its own loss, and 3.1 nH is the shortest that keeps H2 under -30 dBc at every corner (see Output network below). The 15 nH inductor terminates RFOUT below the band, where the small block alone leaves the port open and abs(delta) near 1 at 100 MHz.
+
+``fairload/sizing.py`` solves the network numerically with the Q of 10 loss of every inductor, the choke, the trap and the drain and wire capacitance, by Newton iteration on the two MIMs and the first inductor. ``tests/test_sizing.py`` reads ``circuits/output_match.sp``, converts each MIM with the kit's typical area and perimeter terms and compares every element with the script, within 5 %. The drain target is 26.2 - j1.2 ohm, below Ropt and slightly capacitive, because both lower M3's peak at the low MIM corner, where the load line rises:
 
 .. list-table::
    :header-rows: 1
 
    * - element
-     - sizing (22.3 ohm)
-     - used
+     - sizing
+     - drawn
    * - choke
-     - 2.41 nH
+     - 2.3 nH
      - 2.3 nH
    * - trap
-     - 1 nH, 1.06 pF
-     - 1 nH, 1.06 pF
-   * - series L
-     - 3.33 nH
-     - 2.5 nH
-   * - shunt C
-     - 0.42 pF
-     - 0.51 pF with its wire load
-   * - series C
-     - 0.85 pF
-     - 1.27 pF
+     - 1 nH, 1.13 pF (4.73 GHz)
+     - 1 nH, 23.6 um MIM
+   * - first series L
+     - 1.70 nH
+     - 1.7 nH
+   * - shunt MIM
+     - 1.30 pF
+     - 25.35 um
+   * - second series L
+     - 3.1 nH
+     - 3.1 nH
+   * - series MIM
+     - 1.21 pF
+     - 24.45 um
    * - output L
      - 15 nH
      - 15 nH
 
-The circuit uses the tap ratio for about 25 ohm (0.713), and both of its capacitors are 1.28 times the zero-slope values for that ratio, with the series inductor shortened to suit. It therefore keeps a small residual slope: in Python complex arithmetic with the Q of 10 losses and the drain capacitance, the drain sees 26.6, 26.0 and 26.0 ohm at low, nominal and high MIM. Scaling both capacitors by 10 % either way moves the sized network by 0.06 ohm and the old T by about 4 ohm (``tests/test_sizing.py``). The interstage and the input match were tuned in simulation from the sizing's first values, because the device impedances under drive differ from the first estimates in ``fairload/sizing.py``:
+The trap is tuned to 4.73 GHz, below 2f0, because the MIM corner moves it from 4.47 to 5.05 GHz and H2 is worst at the low MIM corner.
+
+The interstage and the input match were tuned in simulation from the sizing's first values, because the device impedances under drive differ from the first estimates in ``fairload/sizing.py``:
 
 .. list-table::
    :header-rows: 1
@@ -87,10 +94,122 @@ The circuit uses the tap ratio for about 25 ohm (0.713), and both of its capacit
      - 7.6 nH
      - centred over the seven corners for S11 (failures 8 and 18)
 
+Output network
+--------------
+
+The specification asks for a low-pass T that filters harmonics. The tapped network of the previous revision (series 2.5 nH, 15.5 um shunt MIM and 25 um series MIM across the 15 nH output inductor) held the drain near 26 ohm over the MIM corners but passed the harmonics above 2f0, so the T returned ahead of the series MIM. The drive post script fits five harmonics over the last ten cycles, and the project rows ``h4`` and ``h5`` hold H4 and H5 at or under -30 dBc at every corner. The worst corner of each figure, extracted core, for the tapped network (helper runs of ``signoff sim`` on the revision before the T, commit 60b5c13) and for the T (the whole run named in the README):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tapped network
+     - low-pass T
+   * - H2
+     - -30.26 dBc (ss_cold_plow)
+     - -30.67 dBc (ss_cold)
+   * - H3
+     - -42.05 dBc (ss_hot_plow)
+     - -49.98 dBc (ss_hot_plow)
+   * - H4
+     - -25.89 dBc (ss_hot_plow), over -30 dBc at six corners
+     - -41.13 dBc (ss_hot_plow)
+   * - H5
+     - -44.95 dBc (ff_cold)
+     - -61.22 dBc (ff_cold)
+   * - PAE
+     - 13.06 % (ff_hot_phigh)
+     - 12.23 % (ff_hot_phigh)
+   * - output power
+     - 7.50 dBm (ff_hot_phigh)
+     - 7.37 dBm (ff_hot_phigh)
+   * - compression
+     - 0.50 dB (ff_hot_phigh)
+     - 0.63 dB (ff_hot_phigh)
+   * - stress at 1.9 V
+     - 1.790 V (M3, ss_cold_plow)
+     - 1.754 V (M1, ss_hot_plow), 1.735 V on M3 at ss_cold_plow
+
+The T column includes M3's low-Vt fingers and the higher VCAS of Stress under mismatch. With the T alone, on the earlier bias, PAE was 12.29 % and M3 held 1.794 V at ss_cold_plow. The T's second inductor costs about 0.33 dB, which is the 0.8 PAE points that the T gives up at ff_hot_phigh against the tapped network. The tapped network fails ``h4``, so the T is kept. Attempts on the T, each on the extracted core before the stress change (scratch ``signoff sim`` runs, the first two at all nine corners, the other three at ff_hot_phigh, ss_cold_plow, ss_cold and ss_hot_plow only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - PAE, ff_hot_phigh
+     - M3 at ss_cold_plow
+     - worst H2
+     - worst H4
+   * - 3 nH second inductor, trap at 2f0 (the plan's hand model)
+     - not recorded
+     - 1.806 V
+     - -25.4 dBc (ss_cold_plow)
+     - -41 dBc
+   * - 3.1 nH, trap at 4.73 GHz (kept)
+     - 12.29 %
+     - 1.794 V
+     - -30.72 dBc (ss_cold)
+     - -40.3 dBc
+   * - 2.5 nH, trap at 4.73 GHz
+     - 12.46 %
+     - 1.777 V
+     - -28.2 dBc (ss_cold)
+     - -38.0 dBc
+   * - 2.0 nH, trap at 4.73 GHz
+     - 12.59 %
+     - 1.763 V
+     - -26.3 dBc (ss_cold)
+     - -35.6 dBc
+   * - 2.0 nH with the shunt MIM in series with 1.26 nH (an m-derived T with its zero at 2f0)
+     - 12.32 %
+     - 1.854 V
+     - -49.3 dBc
+     - -29.2 dBc
+
+A shorter second inductor wins PAE and lowers M3's peak, but it lets H2 above the -30 dBc stretch row at the high-MIM corners, and the trap cannot be moved to help both MIM corners at once. A zero at 2f0 in the shunt arm removes H2 but turns the shunt arm inductive above it, which passes H4 and puts a drain waveform with 1.854 V on M3. 3.1 nH is the shortest second inductor that holds H2 at every corner.
+
+Stress under mismatch
+---------------------
+
+M3's peak comes at the top of the drain swing, while M2 is cut off. mid then charges up to VCAS less M3's threshold, so the peak falls with anything that lifts mid at that instant, and it rises in mismatch samples with a high threshold or a low idle current. On the extracted core of the previous revision (tapped network), the stress row read 1.790 V at ss_cold_plow and 1.9 V, and the 30 fixed-seed samples there reached 1.842 V (sample 26, six of them over 1.8 V). The project row ``stress_mismatch`` now judges every device over those 30 samples. Each lever was run alone on the extracted core with the tapped network (helper runs of ``signoff sim``), stress at ss_cold_plow and PAE at ff_hot_phigh, and the worst of 30 samples where the cell says so:
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - stress, ss_cold_plow
+     - PAE, ff_hot_phigh
+   * - none
+     - 1.790 V, samples 1.842 V
+     - 13.06 %, samples 12.83 %
+   * - VCAS at 0.915 VDD
+     - 1.763 V
+     - 12.99 %, samples 12.76 %
+   * - VCAS bypass 10 pF instead of 5 pF
+     - 1.809 V
+     - 13.12 %
+   * - VCAS bypass 25 pF
+     - 1.757 V
+     - 12.95 %
+   * - 4, 10 and 28 of M3's fingers low-Vt
+     - 1.785, 1.778 and 1.756 V
+     - 13.06, 13.07 and 13.04 %, samples at 28 12.59 %
+   * - 40, 50 and 100 low-Vt
+     - 1.741, 1.729 and 1.709 V
+     - 12.97, 12.89 and 12.64 %
+   * - VCAS at 0.915 VDD and 25 pF bypass
+     - 1.731 V, samples 1.779 V
+     - 12.88 %, samples 12.66 %
+   * - VCAS at 0.915 VDD and 28 low-Vt (kept)
+     - 1.731 V, samples 1.792 V
+     - 12.97 %, samples 12.53 %
+
+The low-Vt fingers set mid's level in the off phase, because the subthreshold current of the lowest threshold wins, but they carry little of the on-current, so a quarter of M3 gives most of the lift at little PAE. The 25 pF bypass works as well but would need about 10,000 um2 more of MIM than the 50 um square of the 5 pF one. The VCAS clamp xmc3 moved from VCAS to rb1, the joint below the divider's first strip, because with VCAS at 0.915 VDD its drain, at VCAS plus the RF ripple that M3's gate-drain capacitance couples onto it, would have come within a few mV of 1.8 V. The kept change, together with the low-pass T, gives 1.735 V on M3 at ss_cold_plow in the whole run named in the README, 55 mV under the previous revision, and at most 1.776 V over the 30 samples there. The PAE samples at ff_hot_phigh move by up to 0.3 points with the extracted device order alone (the same netlist with another seed moved the worst sample by 0.06 points), so the sample figures above carry that much noise.
+
 Operating point of the output stack
 -----------------------------------
 
-VCAS is 0.90 VDD. The idle operating point, extracted core, from the wakeup bench at 750 to 800 ns (scratch ``signoff sim`` of the wakeup bench with three more ``meas`` lines):
+The idle operating point below was taken with VCAS at 0.90 VDD, before M3's low-Vt fingers, and was not repeated at this revision's 0.915 VDD. It comes from the wakeup bench at 750 to 800 ns, extracted core (scratch ``signoff sim`` of the wakeup bench with three more ``meas`` lines):
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +392,7 @@ The M1 replica was first three 2 um fingers at L 0.45 um fed with 75 uA. That re
      - 12.74 %
      - 13.68 %
 
-The spread falls as about 10 % over the square root of the finger count, so the 3 % row needs about eleven fingers and 550 uA of copy. The copy cannot be bought more cheaply at another density. The replica's gate is M1's gate through the input match, so its density is M1's. At a given copy current, a lower density gives more gate area but a larger gm/I, and in strong inversion the two cancel, so the spread follows the copy current alone. Eleven fingers break the 700 uA ``bias_current`` row of bias_gen. Three fingers are the most that row allows, and the 150 uA copy also speeds the VB1 charge. The driver's spread is therefore 4.32 % against the 3 % row in the whole run named in the README (7.1 % in the scan, whose drawing had another extracted device order), and the row stands in ``signoff/pending`` with the four scan points as its ``out_of_reach`` records (``doc/records/``). The larger spread costs the drive rows little. Over the 30 samples at ff_hot_phigh the whole run gives compression of at most 0.61 dB, PAE of at least 12.83 % and output power of at least 7.39 dBm, and S21 over 30 samples at tt keeps more than 12 dB to its 12 dB limit. The 30-sample spread moved between 5.6 % and 7.1 % on two drawings of the same circuit, with the extracted device order alone.
+The spread falls as about 10 % over the square root of the finger count, so the 3 % row needs about eleven fingers and 550 uA of copy. The copy cannot be bought more cheaply at another density. The replica's gate is M1's gate through the input match, so its density is M1's. At a given copy current, a lower density gives more gate area but a larger gm/I, and in strong inversion the two cancel, so the spread follows the copy current alone. Eleven fingers break the 700 uA ``bias_current`` row of bias_gen. Three fingers are the most that row allows, and the 150 uA copy also speeds the VB1 charge. The driver's spread is therefore 4.60 % against the 3 % row in the whole run named in the README (4.32 % in the previous revision's run and 7.1 % in the scan, whose drawings had other extracted device orders), and the row stands in ``signoff/pending`` with the four scan points as its ``out_of_reach`` records (``doc/records/``). The larger spread costs the drive rows little. Over the 30 samples at ff_hot_phigh the whole run gives compression of at most 0.77 dB, PAE of at least 12.02 % and output power of at least 7.23 dBm, and S21 over 30 samples at tt keeps more than 12 dB to its 12 dB limit. The 30-sample spread moved between 5.6 % and 7.1 % on two drawings of the same circuit, with the extracted device order alone.
 
 Power-down input
 ^^^^^^^^^^^^^^^^
@@ -318,10 +437,42 @@ PD pin current from the wakeup bench (PD high) and the bias_gen block bench (PD 
 
 The clamps then release as fast as PD falls, and the wake-up settles in 83 to 113 ns where it took up to 150 ns. The 150 uA driver copy charges VB1's 4 pF twice as fast too, and which of the two gives most of the gain was not separated.
 
+PD high is specified as at least VDD - 0.2 V. Under it the header divider sets hgate less than VDD, the header starts to conduct into the VCAS clamp, and the divider itself draws the difference over 200 kohm out of the PD pin. The wakeup bench parks at VDD - 0.2 V, so the locked ``powerdown_current`` row and the project rows ``powerdown_pins`` and ``powerdown_current_ff_hot`` are judged at the lowest legal level, and ``powerdown_pins`` adds the VDD and PD pin currents by magnitude, so that a current leaving the PD pin never cancels one entering VDD. The bench ``pdlevel_curve`` of ``make curves`` steps PD down from VDD by 0.1 V every 200 ns and averages the pin currents over the last 50 ns of each step (``build/curves/pdlevel.csv`` and ``doc/pdlevel.png``). At ff_hot, the worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - PD
+     - VDD pin
+     - PD pin
+     - both by magnitude
+   * - VDD
+     - 1.61 uA
+     - under 0.001 uA
+     - 1.61 uA
+   * - VDD - 0.1 V
+     - 3.52 uA
+     - -0.48 uA
+     - 4.00 uA
+   * - VDD - 0.2 V
+     - 6.07 uA
+     - -0.96 uA
+     - 7.02 uA
+   * - VDD - 0.3 V
+     - 9.30 uA
+     - -1.43 uA
+     - 10.74 uA
+   * - VDD - 0.5 V
+     - 21.1 uA
+     - -2.39 uA
+     - 23.5 uA
+
+At the other corners the sum at VDD - 0.2 V is 1.6 to 5.8 uA. The 1.61 uA at VDD is the leakage of xmh2 and M3 that the power-down repairs brought (see Power-down from the running state).
+
 Design aims
 -----------
 
-Before drawing, the schematic was brought to these aims at every corner and under mismatch, so that the drawn core's wiring would not take the rows past their limits. The schematic column is the signoff run at the resizing of the bias path (five corners), the first extracted column the whole run of the first drawn core (seven corners), and the last column the whole run recorded in the README (nine corners). Each cell gives the worst corner and, after the slash, the worst of the 30 mismatch samples of the drive bench (at ss_hot in the first two columns and at ff_hot_phigh, now the worst corner for all three, in the last) or of the wake-up at ss_cold:
+Before drawing, the schematic was brought to these aims at every corner and under mismatch, so that the drawn core's wiring would not take the rows past their limits. The schematic column is the signoff run at the resizing of the bias path (five corners), the first extracted column the whole run of the first drawn core (seven corners), and the last two columns the whole runs of the previous revision and of this one, recorded in the README (nine corners). Each cell gives the worst corner and, after the slash, the worst of the 30 mismatch samples of the drive bench (at ss_hot in the first two columns and at ff_hot_phigh, now the worst corner for all three, in the last) or of the wake-up at ss_cold:
 
 .. list-table::
    :header-rows: 1
@@ -329,29 +480,35 @@ Before drawing, the schematic was brought to these aims at every corner and unde
    * - aim
      - schematic
      - first drawn core
+     - previous revision
      - this revision
    * - compression at most 0.85 dB
      - 0.56 / 0.77 dB
      - 0.60 / 0.78 dB
      - 0.50 / 0.61 dB
+     - 0.63 / 0.77 dB
    * - PAE at least 12.8 %
      - 13.32 / 12.97 %
      - 13.01 / **12.73** %
      - 13.06 / 12.83 %
+     - **12.23** / **12.02** %
    * - output power at least 7.15 dBm
      - 7.44 / 7.23 dBm
      - 7.40 / 7.22 dBm
      - 7.50 / 7.39 dBm
+     - 7.37 / 7.23 dBm
    * - stress at most 1.76 V
      - 1.757 V
      - **1.778 V** (1.764 V at the locked corners)
      - **1.790 V** (1.767 V at the locked corners)
+     - 1.754 V (1.737 V at the locked corners), samples at ss_cold_plow 1.776 V
    * - wake-up at most 180 ns
      - 142.7 / 144.2 ns
      - 149.9 / 152.2 ns
      - 113.3 / 115.3 ns
+     - 113.3 / 115.3 ns
 
-On this revision one aim is missed and every limit holds. The stress figure is M3 at ss, -40 C with low passives, where the low MIM raises the load line (see Crossings), and it rose by 12 mV with the drawn core's repairs, which put more capacitance on g2i and mid. At the locked corners it is the VCAS clamp in bias_gen, whose drain sees VCAS plus its RF ripple at ff_hot and 1.9 V. On the first drawn core a scratch run with VCAS at 0.89 VDD brought the clamp to 1.749 V but took the worst PAE sample to 12.66 %, so it was dropped. The PAE aim, missed on the first drawn core by the two-sigma tail of the idle current at ss_hot, is met since the output network was changed (see Crossings). Lower idle current would win PAE at the cost of M3's stress, which rose from 1.727 V to 1.819 V at ff_cold in scratch runs on the schematic when the idle current fell by a fifth.
+The previous revision is the whole run on commit c872a03 with the tapped output network. On this revision the PAE aim is missed and every limit holds. The low-pass T's second inductor costs about 0.8 PAE points at ff_hot_phigh (see Output network), which leaves 0.23 points of margin on nominal devices and 0.02 points on the worst of the 30 samples there. The stress figure is now M1 at ss, 85 C with low passives (1.754 V), and M3 at ss, -40 C with low passives holds 1.735 V, 55 mV under the previous revision, after M3's low-Vt fingers and the higher VCAS (see Stress under mismatch). At the locked corners it is M1 at ff_hot (1.737 V). Lower idle current would win PAE at the cost of M3's stress, which rose from 1.727 V to 1.819 V at ff_cold in scratch runs on the schematic when the idle current fell by a fifth.
 
 Drawn core
 ----------
@@ -397,7 +554,7 @@ The gate positions below are read back from the GDS that ``make layout`` writes.
 Deep n-well of M3
 ^^^^^^^^^^^^^^^^^
 
-M3 sits in an isolated p-well, which is its body and source net mid. The deep n-well and its n-well ring are tied to VDD through the output stage's ``vdd`` port, and the ring is contacted in metal1 on all four sides. VDD always sits above mid and VSS, so both junctions stay reverse-biased in both states. The well was first tied to VCAS, which the clamp pulls to 0 V in power-down while mid floats, and that forward-biased the p-well junction by up to 0.85 V. Holding mid at VSS in power-down would have needed a clamp driven from PD inside output_stage and a PD port, so the well was moved to VDD instead.
+M3 sits in an isolated p-well, which is its body and source net mid. The deep n-well and its n-well ring are tied to VDD through the output stage's ``vdd`` port, and the ring is contacted in metal1 on all four sides. VDD always sits above mid and VSS, so both junctions stay reverse-biased in both states. The well was first tied to VCAS, which the clamp pulls to 0 V in power-down while mid floats, and that forward-biased the p-well junction by up to 0.85 V. Holding mid at VSS in power-down would have needed a clamp driven from PD inside output_stage and a PD port, so the well was moved to VDD instead. The power-down sequence has since given output_stage that port and clamp (xmcm, see Power-down from the running state), and the well stays on VDD, where it is reverse-biased in every state.
 
 .. list-table::
    :header-rows: 1
@@ -466,7 +623,7 @@ The extraction is capacitance only. The VSS, mid and DRN buses of output_stage c
 
 The kit's nfet_01v8 holds part of the licons. Its source and drain resistance is ``rsh`` times ``nrd`` (or ``nrs``) on each side, outside the I-V equations. Magic writes no ``nrd`` or ``nrs``, so the subcircuit's defaults apply: ``nrd = 0.14/w`` and ``rsh = 89.1 nf/w + 443.5`` ohm per square, which give 16.3 ohm on each side of every extracted 4 um finger. The model card gives ``rsh`` no corner term, and BSIM4 gives it no temperature coefficient, so the budget holds the model's share fixed. A scratch ngspice run of one 4 um finger at tt, 0.1 V across it and 1.8 V on its gate, confirms it: 0.487 mA with the defaults and 0.573 mA with ``nrd`` and ``nrs`` at 0. The 16.3 ohm are the eleven licons of a strip that serves one finger (182 ohm each at res typical, 16.5 ohm together). In the drawn arrays every inner strip serves two fingers, so the model holds half of its licons at res typical and 30 % at res high and 85 C (296 ohm each). The rest is in the budget as "licon left". The earlier budget left every licon out on the belief that ``rdsw`` held them, but ``rdsw`` is the channel's own series resistance, and that budget was short by 0.64 ohm at tt.
 
-At each corner, in mohm, as the script prints it (drawn metal and cuts, then licon left):
+At each corner, in mohm, as the script prints it for the drawing of this revision (drawn metal and cuts, then licon left):
 
 .. list-table::
    :header-rows: 1
@@ -480,37 +637,37 @@ At each corner, in mohm, as the script prints it (drawn metal and cuts, then lic
    * - tt
      - typical, 27 C
      - 48.8 + 143.2
-     - 96.8 + 328.8
-     - 51.8 + 167.7
-     - 197.4 + 639.7 = 837.0
+     - 95.9 + 322.6
+     - 51.7 + 167.7
+     - 196.4 + 633.4 = 829.8
    * - ss_cold
      - high, -40 C
      - 80.3 + 325.1
-     - 169.2 + 717.9
-     - 93.0 + 364.1
-     - 342.5 + 1407.1 = 1749.5
+     - 167.6 + 707.9
+     - 92.8 + 364.1
+     - 340.8 + 1397.1 = 1737.9
    * - ss_hot, ff_hot_phigh, ss_hot_19
      - high, 85 C
      - 101.1 + 340.1
-     - 208.4 + 750.0
-     - 114.0 + 380.3
-     - 423.6 + 1470.4 = 1894.0
+     - 206.6 + 739.8
+     - 113.8 + 380.3
+     - 421.5 + 1460.2 = 1881.6
    * - ff_cold, ss_cold_plow
      - low, -40 C
      - 24.0 + 7.8
-     - 46.8 + 39.2
+     - 46.4 + 35.7
      - 24.3 + 21.4
-     - 95.1 + 68.4 = 163.5
+     - 94.7 + 64.9 = 159.6
    * - ff_hot, ss_hot_plow
      - low, 85 C
      - 29.5 + 13.0
-     - 56.7 + 50.4
+     - 56.2 + 46.9
      - 29.7 + 27.1
-     - 115.9 + 90.5 = 206.5
+     - 115.4 + 87.0 = 202.3
 
-At tt the cuts make up 163 of the 197 mohm of drawn metal and cuts (mcon 67, via1 60, via2 29 and via3 7 mohm). Mid counts twice, because its current leaves M2's drains and enters M3's sources through two sets of strips. The 0.2 ohm aim holds only at the res low, -40 C corners.
+M3's row is one slot longer than before, for the gap beside its low-Vt fingers, which moved the budget by about 1 %. At tt the cuts make up most of the 196 mohm of drawn metal and cuts (mcon 67, via1 59, via2 29 and via3 7 mohm). Mid counts twice, because its current leaves M2's drains and enters M3's sources through two sets of strips. The 0.2 ohm aim holds only at the res low, -40 C corners.
 
-``make knee`` runs the stack alone, then with the drawn metal and cuts, then with the licon left as well, at the two res high corners:
+``make knee`` runs the stack alone, then with the drawn metal and cuts, then with the licon left as well, at the two res high corners, with VCAS at 0.915 VDD and M3's low-Vt fingers:
 
 .. list-table::
    :header-rows: 1
@@ -519,16 +676,16 @@ At tt the cuts make up 163 of the 197 mohm of drawn metal and cuts (mcon 67, via
      - -40 C (ss_cold buses)
      - 85 C (ss_hot buses)
    * - Vknee, stack alone
-     - 0.734 V
-     - 0.929 V
+     - 0.697 V
+     - 0.849 V
    * - Vknee, drawn metal and cuts
-     - 0.752 V
-     - 0.966 V
+     - 0.708 V
+     - 0.873 V
    * - Vknee, with the licon left
-     - 0.854 V
-     - 1.105 V
+     - 0.765 V
+     - 0.980 V
 
-At ss_hot the whole budget takes 175 mV of the 0.77 V between the knee and VDD. The drive bench was rerun outside CI on copies of its own run folders, under the same ``.spiceinit``, with each corner's three bus totals in series with M2's sources, M2's drains and M3's drains of the extracted output stage. With 1 uohm in their place the copies give the CI figures to the last digit.
+The low-Vt fingers and the higher VCAS lowered the knee by 80 to 125 mV at 85 C against the previous revision (0.929, 0.966 and 1.105 V). At ss_hot the whole budget takes 131 mV of the 0.85 V between the knee and VDD. The drive bench was rerun outside CI on copies of its own run folders from the whole run named in the README, under the same ``.spiceinit``, with each corner's three bus totals in series with M2's sources, M2's drains and M3's drains of the extracted output stage (a scratch script that renames those terminals in a copy of ``cells.spice``). With 1 uohm in their place the copy gives the CI figures to the last digit.
 
 .. list-table::
    :header-rows: 1
@@ -538,35 +695,23 @@ At ss_hot the whole budget takes 175 mV of the 0.77 V between the knee and VDD. 
      - compression
      - PAE
    * - ss_hot, as in CI
-     - 7.68 dBm
-     - 0.32 dB
-     - 15.17 %
-   * - ss_hot, with 1.894 ohm
-     - 7.29 dBm
-     - 0.71 dB
-     - 14.19 %
+     - 7.61 dBm
+     - 0.39 dB
+     - 14.36 %
+   * - ss_hot, with 1.882 ohm
+     - 7.26 dBm
+     - 0.74 dB
+     - 13.51 %
    * - ff_hot_phigh, as in CI
-     - 7.50 dBm
-     - 0.50 dB
-     - 13.06 %
-   * - ff_hot_phigh, with the drawn 0.424 ohm only
-     - 7.46 dBm
-     - 0.54 dB
-     - 12.96 %
-   * - ff_hot_phigh, with 1.894 ohm
-     - 7.30 dBm
-     - 0.70 dB
-     - 12.64 %
-   * - tt, as in CI
-     - 8.14 dBm
-     - -0.14 dB
-     - 15.65 %
-   * - tt, with 0.837 ohm
-     - 8.04 dBm
-     - -0.04 dB
-     - 15.39 %
+     - 7.37 dBm
+     - 0.63 dB
+     - 12.23 %
+   * - ff_hot_phigh, with 1.882 ohm
+     - 7.16 dBm
+     - 0.84 dB
+     - **11.84 %**
 
-Each run sets its own spot drive from its own S21, as the bench does. Every locked row still holds with the whole budget in place. The margins shrink: compression at ff_hot_phigh keeps 0.30 dB where CI sees 0.50 dB, and PAE keeps 0.64 points where CI sees 1.06. These runs stay outside CI, because the extraction holds no resistance.
+Each run sets its own spot drive from its own S21, as the bench does. With the whole budget in place, PAE at ff_hot_phigh falls under the 12 % of the locked ``pae`` row (failure 38). With the tapped network of the previous revision the same runs gave 12.64 % there, and the T's second inductor took the margin that the buses used. These runs stay outside CI, because the extraction holds no resistance, so CI's 12.23 % does not show the miss. The tt row of the previous revision was not rerun.
 
 The cuts cannot grow along a strip, because each strip already holds a licon, mcon and via1 row from end to end. They can only grow across it, with more contact columns in a wider diffusion between the gates. ``layout/draw_core.py --columns N`` draws the output stage's two rows with N columns of licon, mcon and via1 a strip (0.29 + 0.34 (N - 1) um of diffusion between gates), and widens li, metal1, the metal2 bands and Rg2's spread to suit. The three attempts, each DRC and LVS clean in ``signoff run signoff/output_stage.toml``, with the drive bench on the extracted core at two corners and the same bus insertion as above:
 
@@ -614,7 +759,7 @@ The cuts cannot grow along a strip, because each strip already holds a licon, mc
      - 28.02 dB, 19.53 dB
      - 26.87 dB, 18.30 dB
 
-Three columns come within 3 mohm of the 0.2 ohm aim at ss_hot, but every figure at the worst corners is lower than with one column, with or without the bus resistance. The wider rows add junction and wiring capacitance on mid and DRN and lengthen the gate bars, and that costs more gain and PAE than the lower resistance wins back. Two columns trade almost evenly with one. With more than one column the drawn licons at res low come to less than the 16.3 ohm a finger side that the model holds, so the budget's licon share turns negative there and the extracted netlist already carries more than the layout. The drawing therefore keeps one column, the 0.2 ohm aim is missed at the res high corners, and ``bus_budget_ss_hot`` stands in ``signoff/pending``. The knee and drive figures above, not the 0.2 ohm, are what the rows feel. The attempts' figures come from scratch runs on this revision (two corners, nominal devices), not from the whole run.
+Three columns come within 3 mohm of the 0.2 ohm aim at ss_hot, but every figure at the worst corners is lower than with one column, with or without the bus resistance. The wider rows add junction and wiring capacitance on mid and DRN and lengthen the gate bars, and that costs more gain and PAE than the lower resistance wins back. Two columns trade almost evenly with one. With more than one column the drawn licons at res low come to less than the 16.3 ohm a finger side that the model holds, so the budget's licon share turns negative there and the extracted netlist already carries more than the layout. The drawing therefore keeps one column, the 0.2 ohm aim is missed at the res high corners, and ``bus_budget_ss_hot`` stands in ``signoff/pending``. The knee and drive figures above, not the 0.2 ohm, are what the rows feel. The attempts' figures come from scratch runs on the previous revision, with the tapped output network (two corners, nominal devices), not from the whole run, and were not repeated with the T.
 
 Crossings
 ---------
@@ -1033,25 +1178,333 @@ Every load line of the T that mended the PAE broke the stress limit at the oppos
 
 Less driver current compresses the driver before it saves enough DC power, and less output-stage current lowers M3's source in the off phase, so both bias levers lose on one row. The copies draw about 0.46 mA in all, and removing them entirely would win at most 0.2 PAE points. The output network now is a series 2.5 nH, a 15.5 um shunt MIM and a 25 um series MIM that is also the DC block. The series MIM raises the load as the MIM corner rises while the shunt MIM lowers it, so the drain sees about 26 ohm at every MIM corner. The small block leaves RFOUT open below the band, where the first cut without an output inductor reached abs(delta) of 0.999 at 100 MHz, and a 15 nH inductor from RFOUT to VSS terminates the port there (0.845). The second harmonic passes with less filtering than through the T, so H2 at ss, -40 C with low passives is about -30.3 dBc where it was -32.9 dBc. H2 is a stretch row and the margin to watch.
 
-Power-down device voltages
---------------------------
+Power-down from the running state
+---------------------------------
 
-The ``pdstress`` bench (``benches/pdstress.sp`` with ``benches/pdstress_post.py``) runs the wake-up deck at 1.9 V with every node kept, and reports each device's peak Vds, Vgd and Vgs with PD high (100 to 299 ns) and in the 300 ns after the release. The project row ``powerdown_voltage`` judges the higher of the two at every corner in CI, at most 1.93 V. ``make pdstress`` runs the same bench alone. From the whole run recorded in the README (extracted core):
+A part enters power-down from the running state at the end of every burst. The ``pdstress`` bench (``benches/pdstress.sp`` with ``benches/pdstress_post.py``) runs at 1.9 V with every node kept, and starts with PD low and the amplifier running from its operating point. It asserts PD at 38 ns with the bench's 1 ns edge through 200 ohm, parks for 600 ns and releases at 638 ns. It runs twice. The first run carries the spot drive of the corner from 2 ns and stops the carrier at its first zero crossing after the edge (38.9 ns), where a second source of opposite sign cancels it exactly, and it runs to 90 ns at the drive bench's 4 ps step. The second run has no carrier and runs to 1000 ns at 0.2 ns. The post script reports each device's peak Vds, Vgd and Vgs in the assertion with the carrier (36 to 90 ns), the assertion without it (36 to 150 ns), the park (150 to 636 ns) and the release (636 to 1000 ns), and the project row ``powerdown_voltage`` judges the highest at every corner, at most 1.93 V. It also prints when G2 has fallen under 0.1 V after the edge and where VCAS stands then.
+
+The previous bias generator clamped VCAS in about 3 ns while G2 drained through its 2.2 kohm feed for about 20 ns, so M3 was cut off first (failure 31). The assertion is now sequenced:
+
+- The VCAS clamp xmc3 is a weak device, one finger of 2 um by 3 um, with its drain on rb1 below the divider's first strip. Once the header is off, VCAS drains through the divider's 15 kohm and the clamp over some 60 ns, and M3 stays on while M2's current dies. The clamp then holds VCAS at ground in the park.
+- xmcm, a 1 um by 0.5 um NMOS from mid to VSS with its gate on PD, is a new port of output_stage. It gives mid a DC path in power-down and holds it within 10 mV of ground while VCAS's fall couples in. It is drawn outside the guard ring on the substrate, with its drain on a metal3 run from the mid plane.
+- xrpark, 15 kohm of res_high_po from VDD to TOP across the header, gives TOP and HSRC a DC path with both switches off (failure 32).
+- VB2 is clamped as before, so G2 drains through Rfeed while VCAS is still high.
+
+At every corner of the whole run named in the README, G2 is under 0.1 V 14 to 23 ns after the edge, while VCAS still stands at 1.06 to 1.19 V. The nodes through an assertion, a park and a release at ff_cold without the carrier, before (commit 60b5c13, the bench as it is now) and after (the whole run), in volts:
+
+Before:
 
 .. list-table::
    :header-rows: 1
 
-   * - state
-     - peak
-     - devices
-   * - PD high
-     - 1.900 V at every corner
-     - M1 from drain to source and from gate to drain, M3 from gate to drain, the four clamps from gate to source or drain, and the copy switches xmp3 and xmp5 from gate to drain
-   * - release
-     - 1.906 to 1.910 V
-     - M1 from drain to source, while VB1 rises and M1's drain rings through its inductor
+   * - ns
+     - PD
+     - hgate
+     - VCAS
+     - G2
+     - mid
+     - DRN
+     - HSRC
+   * - 37
+     - 0.002
+     - 0.239
+     - 1.711
+     - 0.758
+     - 0.952
+     - 1.877
+     - 1.718
+   * - 39
+     - 1.856
+     - 0.255
+     - 1.390
+     - 0.818
+     - 0.620
+     - 1.815
+     - 1.432
+   * - 40
+     - 1.889
+     - 0.672
+     - 0.496
+     - 0.723
+     - -0.006
+     - 1.920
+     - 1.499
+   * - 42
+     - 1.896
+     - 1.383
+     - 0.003
+     - 0.541
+     - -0.025
+     - 1.900
+     - 1.768
+   * - 46
+     - 1.900
+     - 1.849
+     - 0.000
+     - 0.281
+     - -0.064
+     - 1.900
+     - 1.968
+   * - 50
+     - 1.900
+     - 1.895
+     - 0.000
+     - 0.146
+     - -0.082
+     - 1.900
+     - 1.987
+   * - 60
+     - 1.900
+     - 1.900
+     - 0.000
+     - 0.029
+     - -0.098
+     - 1.900
+     - 1.989
+   * - 80
+     - 1.900
+     - 1.900
+     - 0.000
+     - 0.001
+     - -0.101
+     - 1.900
+     - 1.987
+   * - 150
+     - 1.900
+     - 1.900
+     - 0.000
+     - 0.000
+     - -0.101
+     - 1.900
+     - 1.983
+   * - 600
+     - 1.900
+     - 1.900
+     - 0.000
+     - 0.000
+     - -0.101
+     - 1.900
+     - 1.960
+   * - 639
+     - 0.032
+     - 1.485
+     - -0.003
+     - 0.004
+     - -0.102
+     - 1.900
+     - 1.774
+   * - 642
+     - 0.005
+     - 0.569
+     - 0.085
+     - 0.020
+     - -0.070
+     - 1.900
+     - 1.378
+   * - 650
+     - 0.002
+     - 0.272
+     - 0.784
+     - 0.035
+     - 0.259
+     - 1.900
+     - 1.248
+   * - 700
+     - 0.002
+     - 0.239
+     - 1.708
+     - 0.713
+     - 0.990
+     - 1.888
+     - 1.715
 
-With PD high the drains of M1 and M3 sit at VDD and their gates at ground, as the power-down requires, and the clamps and switches take PD on their gates. M3's source (mid) floats at 0.85 V at ss, -40 C and 0.14 V at ff, 85 C, under its deep n-well on VDD (see Deep n-well of M3). This state is outside the full-drive stress row and is stated in the datasheet.
+After:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ns
+     - PD
+     - hgate
+     - VCAS
+     - G2
+     - mid
+     - DRN
+     - HSRC
+   * - 37
+     - 0.002
+     - 0.239
+     - 1.735
+     - 0.758
+     - 1.009
+     - 1.876
+     - 1.742
+   * - 39
+     - 1.846
+     - 0.428
+     - 1.727
+     - 0.828
+     - 0.928
+     - 1.758
+     - 1.738
+   * - 40
+     - 1.891
+     - 0.755
+     - 1.715
+     - 0.757
+     - 0.988
+     - 1.864
+     - 1.754
+   * - 42
+     - 1.896
+     - 1.428
+     - 1.633
+     - 0.567
+     - 1.054
+     - 1.898
+     - 1.977
+   * - 46
+     - 1.899
+     - 1.796
+     - 1.431
+     - 0.296
+     - 0.880
+     - 1.899
+     - 1.947
+   * - 50
+     - 1.900
+     - 1.864
+     - 1.238
+     - 0.150
+     - 0.702
+     - 1.899
+     - 1.897
+   * - 60
+     - 1.900
+     - 1.893
+     - 0.837
+     - 0.023
+     - 0.343
+     - 1.899
+     - 1.879
+   * - 80
+     - 1.900
+     - 1.898
+     - 0.358
+     - -0.002
+     - 0.007
+     - 1.900
+     - 1.890
+   * - 150
+     - 1.900
+     - 1.900
+     - 0.016
+     - 0.000
+     - 0.000
+     - 1.900
+     - 1.900
+   * - 600
+     - 1.900
+     - 1.900
+     - 0.000
+     - 0.000
+     - 0.000
+     - 1.900
+     - 1.900
+   * - 639
+     - 0.036
+     - 1.505
+     - -0.007
+     - 0.003
+     - -0.005
+     - 1.900
+     - 1.745
+   * - 642
+     - 0.005
+     - 0.587
+     - 0.086
+     - 0.019
+     - 0.029
+     - 1.900
+     - 1.401
+   * - 650
+     - 0.002
+     - 0.276
+     - 0.873
+     - 0.037
+     - 0.421
+     - 1.900
+     - 1.274
+   * - 700
+     - 0.002
+     - 0.239
+     - 1.732
+     - 0.713
+     - 1.053
+     - 1.888
+     - 1.739
+
+Before, mid fell to -0.10 V and stayed there through the park, so M3 held 2.00 V, and HSRC rose to 1.99 V with both switches off. After, mid follows VCAS down and sits at ground, HSRC and TOP return to VDD within about 100 ns, and the highest device voltage in any window is 1.908 V at ff_cold. The peaks of the whole run, every device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - assertion with the carrier
+     - assertion
+     - park
+     - release
+   * - tt
+     - 1.903 V
+     - 1.903 V
+     - 1.902 V
+     - 1.907 V
+   * - ss_cold
+     - 1.903 V
+     - 1.905 V
+     - 1.901 V
+     - 1.909 V
+   * - ss_hot
+     - 1.903 V
+     - 1.903 V
+     - 1.902 V
+     - 1.908 V
+   * - ff_cold
+     - 1.904 V
+     - 1.904 V
+     - 1.901 V
+     - 1.908 V
+   * - ff_hot
+     - 1.903 V
+     - 1.903 V
+     - 1.900 V
+     - 1.906 V
+   * - ss_cold_plow
+     - 1.907 V
+     - 1.907 V
+     - 1.901 V
+     - 1.908 V
+   * - ss_hot_plow
+     - 1.903 V
+     - 1.904 V
+     - 1.902 V
+     - 1.908 V
+   * - ff_hot_phigh
+     - 1.902 V
+     - 1.902 V
+     - 1.900 V
+     - 1.907 V
+   * - ss_hot_19
+     - 1.903 V
+     - 1.903 V
+     - 1.902 V
+     - 1.908 V
+
+In the assertion the highest device is M3 from drain to source as its drain rings while mid is still high, or xmp3, the driver copy switch, from drain to source. In the park it is M3, xmp3 and M1, each with the supply across it. At release it is M1 from drain to source as its drain rings through its inductor, or M3 from gate to drain.
+
+With PD high the drains of M1 and M3 sit at VDD and their gates at ground, and the clamps and switches take PD on their gates, so these devices hold the whole supply across their gate oxide. The carrier run stops the carrier at the edge. A carrier held through the park is outside what the bench judges: in a scratch copy of the bench at tt and 1.9 V, M1 held 2.048 V from gate to drain with the spot drive (-17.4 dBm) held on, 1.947 V at -27.4 dBm, 1.926 V at -32.4 dBm and 1.915 V at -37.4 dBm. The datasheet therefore asks for the carrier to stop no later than PD's rising edge.
+
+The repairs cost power-down current. xmh2 now holds the whole supply from HSRC to VCAS and leaks through xrpark, and M3 leaks through xmcm instead of through M2 in series, so the supply current with PD at VDD is 1.61 uA at ff_hot (``make curves``) where it was 0.036 uA. At the lowest PD high level, VDD - 0.2 V, the wakeup bench gives 6.06 uA from VDD and 7.01 uA from both pins by magnitude (see Power-down input).
 
 Behavioural model
 -----------------
@@ -1131,7 +1584,7 @@ Results of ``make p1db`` on this revision (the same fit as CI, with the transist
 
 The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (20.868 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.1 dB there. The driver stage compresses first at ss_hot (k of 0.98), and its own k reaches the bound at ff_cold. The bench took 43.1 CPU minutes over the nine corners in the whole run recorded in the README, about 5 a corner, within the 8 minutes that the design review budgeted.
 
-With the fault planted, the fault check of the whole run on commit 0712458 gave a gain error of 0.59 to 1.66 dB at all nine corners (the largest at ff_cold), so the row fails at every corner. The fault now reruns only ``model_agreement_ff_cold``, a twin of the row at that corner, and the whole run recorded in the README gave 1.66 dB there in 4.2 CPU minutes, where the nine corners took 34.5. The output stage then idles from VB1 and its replica shares the driver replica's current. On the revision before the drawn core's repairs, the output stage idled at 1.27 mA and the driver at 0.58 mA at tt under the fault (wakeup bench on the patched copy, against 5.54 mA and 3.78 mA). The whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
+With the fault planted, the fault check of the whole run on commit 0712458 gave a gain error of 0.59 to 1.66 dB at all nine corners (the largest at ff_cold), so the row fails at every corner. The fault now reruns only ``model_agreement_ff_cold``, a twin of the row at that corner, and the whole run recorded in the README gave 1.69 dB there (1.66 dB in the previous revision's run, 4.2 CPU minutes, where the nine corners took 34.5). The output stage then idles from VB1 and its replica shares the driver replica's current. On the revision before the drawn core's repairs, the output stage idled at 1.27 mA and the driver at 0.58 mA at tt under the fault (wakeup bench on the patched copy, against 5.54 mA and 3.78 mA). The whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
 
 Design failures
 ---------------
@@ -1194,18 +1647,34 @@ Design failures
 
 27. **LVS mismatch on the first drawing of the three-finger M1 replica.** The wider psrc band of the twelve-finger driver copy crossed xmp5's source drop. Fix: xmp2's finger pairs keep clear of the row's last two fingers, and the VB2 clamp and switch are placed from the cell's right edge.
 
-28. **Driver spread of 7.1 % with the replica at M1's length.** See Driver replica budget. Not fixed: the 3 % row stands in ``signoff/pending`` with four recorded attempts, 4.32 % in the whole run.
+28. **Driver spread of 7.1 % with the replica at M1's length.** See Driver replica budget. Not fixed: the 3 % row stands in ``signoff/pending`` with four recorded attempts, 4.60 % in the whole run named in the README.
 
 29. **Licons left out of the bus budget.** The budget counted none of the diffusion contacts, on the belief that the model's ``rdsw`` held them, and it was written at typical resistances only. ``rdsw`` is the channel's own series resistance. The model holds the contacts through ``rsh`` times its default ``nrd``, 16.3 ohm a side of each 4 um finger, which is one strip's licons when the strip serves one finger. The drawn strips serve two. A scratch run of one finger with and without the default ``nrd`` showed the term. Fix: the budget now reads the kit's resistances at each corner and counts the licon share that the model does not hold, 0.837 ohm at tt and 1.894 ohm at ss_hot, against the 0.197 ohm it gave before. The drive bench with that budget in series still meets every locked row (see Bus resistance). The 0.2 ohm aim is not met and stands in ``signoff/pending``.
 
 30. **Scratch drive copies ran without signoff's .spiceinit.** The first copies of the drive folders with the bus budget in series ran plain ngspice, without the ``ngbehavior=hsa`` that signoff gives its decks, and gave PAE of 12.38 % at ff_hot_phigh where the consistent figure is 12.64 %. With 1 uohm in place of the buses they already differed from CI. Fix: each copy takes its run's ``.spiceinit``, and with 1 uohm it reproduces the CI figures to the last digit. Every figure in Bus resistance is from the fixed copies.
 
+31. **M3 at 1.98 to 2.00 V when PD was asserted from the running state.** The VCAS clamp discharged the 5 pF bypass in about 3 ns while G2 drained through its 2.2 kohm feed for about 20 ns, so M3 was cut off while M2 still drew current. M2 pulled the floating mid to ground and G2's fall coupled it to -0.10 V, where it stayed through the park. HSRC and TOP, with both divider switches off, were coupled to 1.99 V by the header's gate edge (pdstress bench from the running state, commit 60b5c13, ff_cold). Fix: see Power-down from the running state.
+
+32. **Header at 2.24 V at release with the DC path on VCAS.** The first DC path for HSRC was a 50 kohm res_high_po from HSRC to VCAS, as the plan had it. HSRC and TOP then sat at ground in the park, and the release edge of hgate coupled them to -0.37 V, which put 2.24 V across the header (schematic, ff_cold). Fix: the path runs across the header instead (xrpark, 15 kohm from VDD to TOP), so both nodes sit at VDD in the park, as they did before the repair, and the release edge pulls them down from there.
+
+33. **mid at -21 mV with the first mid clamp.** A 0.42 um by 1 um clamp let VCAS's fall couple mid below ground late in the assertion, which put 1.921 V on M3 at ss_cold_plow (schematic). Fix: 1 um by 0.5 um, which holds mid within 10 mV of ground.
+
+34. **DRC errors on the first drawing of the power-down repairs.** The long xmc3 left an nsdm gap of 0.17 um to xmc2 (nsdm.1), and xrpark's strips sat 0.36 um from the vdd well's tap (poly.9, rpm.3). Fix: the gap is filled with nsdm, and xrpark starts 1.05 um above the well's edge.
+
+35. **H2 of -25.4 dBc and 1.806 V with the plan's T.** A 3 nH second inductor with the trap at 2f0 and the drain target of the tapped network filtered H4 to -41 dBc, but the low MIM corner moved the trap to 5.2 GHz, where the T passes more 2f0 than the tapped network did, and the T's loss lowered S21 by 0.3 dB, so the stress bench drove 0.3 dB harder (ss_cold_plow, extracted core). Fix: the trap is tuned to 4.73 GHz and the drain target is 26.2 - j1.2 ohm, slightly capacitive, which took 17 mV off M3 for 0.09 PAE points.
+
+36. **PAE of 12.29 % at ff_hot_phigh with the T.** The second inductor's loss cost 0.77 PAE points against the tapped network, and the worst of the 30 samples fell to 12.08 %. A shorter second inductor wins PAE back but breaks H2 (Output network). Not fixed beyond the stress change, which the T's loss leaves with PAE of 12.23 % and a worst sample of 12.02 % in the whole run named in the README.
+
+37. **VCAS clamp near the stress limit with VCAS at 0.915 VDD.** With the clamp's drain on VCAS, the drain saw VCAS plus its RF ripple, 1.757 to 1.767 V at the nine corners at 0.90 VDD, and would have come within a few mV of 1.8 V at 0.915 VDD. Fix: the clamp's drain is on rb1.
+
+38. **PAE of 11.84 % at ff_hot_phigh with the bus budget in series.** The scratch drive copy with the output stage's whole bus budget in series (0.441, 0.946 and 0.494 ohm for the VSS, mid and DRN buses at res high and 85 C), which gave 12.64 % with the tapped network, gives 11.84 %, 7.16 dBm and 0.84 dB with the T and the stress change. The C-only extraction does not hold the buses, so CI does not see it. Not fixed: ``bus_budget_ss_hot`` stands in ``signoff/pending`` with this figure.
+
 Margins to watch
 ----------------
 
-On the extracted core the thinnest margins are stress at ss, -40 C with low passives (1.790 V against 1.8 V, on M3), H2 at the same corner (-30.26 dBc against the stretch row's -30 dBc), S11 at ss, 85 C with low passives (-10.58 dB against the stretch row's -10 dB) and the idle spread (3.2 % against the 4.5 % row, with about 0.8 points of movement from the netlist order alone, failure 23). The driver spread misses its row (4.3 % against 3 %, Driver replica budget). At ff_hot_phigh the worst of the 30 drive samples keeps 0.83 PAE points and 0.39 dB of compression to the limits, and the bus resistance that the extraction does not hold takes about 0.4 points of PAE and 0.2 dB of compression more there (Bus resistance). The model's P1dB sweep and burst spectrum add no new margin to watch: every transistor point lies within 0.15 dB of the model, and the burst clears the in-band emission limits by 19.5 dB.
+On the extracted core the thinnest margins are PAE at ff, 1.9 V, 85 C with high passives (12.23 % against 12 %, and 12.02 % on the worst of its 30 samples, which move by up to 0.3 points with the netlist order alone), H2 at ss, -40 C (-30.67 dBc against the stretch row's -30 dBc), S11 at ss, 85 C with low passives (-10.58 dB against the stretch row's -10 dB), VCAS at ff_hot_phigh (0.916 VDD against the 0.92 of ``vcas_level``) and the output stage's idle current at ff_hot in its block bench (7.67 mA against 8 mA). The worst stress sample at ss_cold_plow keeps 24 mV (1.776 V). The driver spread misses its row (4.60 % against 3 %, Driver replica budget). The bus resistance that the extraction does not hold takes PAE at ff_hot_phigh under 12 % (11.84 %, Bus resistance), so that corner is the one to watch once the core is drawn into a top level whose wiring is extracted with resistance. The power-down device voltages keep 21 mV to the 1.93 V of ``powerdown_voltage``, and the power-down pins 3 uA to the 10 uA limit at VDD - 0.2 V and ff_hot.
 
-The bias generator draws up to 0.67 mA from VDD (``bias_current`` in ``signoff/bias_gen.toml``, worst at ff_cold), above the 0.25 mA of the plan, because the six-finger M2 replica takes a 337.5 uA copy and the three-finger M1 replica 150 uA. DC power stays at most 19.18 mW over the 30 mismatch samples at tt in the whole run named in the README.
+The bias generator draws up to 0.67 mA from VDD (``bias_current`` in ``signoff/bias_gen.toml``, worst at ff_cold), above the 0.25 mA of the plan, because the six-finger M2 replica takes a 337.5 uA copy and the three-finger M1 replica 150 uA. DC power stays at most 19.68 mW over the 30 mismatch samples at tt in the whole run named in the README.
 
 Tests of the measurement and sizing code
 ----------------------------------------

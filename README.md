@@ -2,7 +2,7 @@
 
 fairload is a 2.44 GHz two-stage class-AB power amplifier driver on SKY130. It is a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio, with 50 ohm ports, one 1.7 to 1.9 V supply, a power-down pin and a 50 uA reference-current input. It delivers 8 dBm into 50 ohm at the spot drive with under 1 dB of gain compression.
 
-The output load follows Cripps' load line as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4), Ropt = (VDD - Vknee - Rchoke*Idc)^2 / (2*Popt). `make sizing` gives 22.3 ohm at ss, 1.7 V and 85 C, and the output network, a series inductor and a tapped capacitor across a 15 nH output inductor, holds the drain near 26 ohm at every MIM corner. The load is low, so the output power comes from current rather than swing and every device stays under 1.8 V at 1.9 V. Both stages carry a series gate resistor for stability, as in the same paper (section 3).
+The output load follows Cripps' load line as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4), Ropt = (VDD - Vknee - Rchoke*Idc)^2 / (2*Popt). `make sizing` gives 27.7 ohm at ss, 1.7 V and 85 C. The output network, a 2f0 trap and a low-pass T (series L, shunt MIM, series L and the series MIM that is also the DC block) ahead of a 15 nH output inductor, presents 26.2 - j1.2 ohm to the drain, just under Ropt, and holds its resistance to second order over the MIM corner. It keeps H2 to H5 under -30 dBc at every corner. The load is low, so the output power comes from current rather than swing and every device stays under 1.8 V at 1.9 V. Both stages carry a series gate resistor for stability, as in the same paper (section 3).
 
 The output stage and the bias generator form the drawn core. `layout/draw_core.py` draws them with klayout.db, `signoff` checks them with Magic DRC and netgen LVS, and every whole-amplifier bench simulates their extracted netlists. The other blocks (the matching networks, the driver and the lumped Q=10 inductors) stay schematic.
 
@@ -11,8 +11,8 @@ The output stage and the bias generator form the drawn core. `layout/draw_core.p
 ```
          +-------------+   +----------+   +------------+   +--------------+   +--------------+
 RFIN --->| input_match |-->|  driver  |-->| interstage |-->| output_stage |-->| output_match |---> RFOUT
-         | series C,   | G1| Rg1, M1, |D1 | 1.5 pF,    | G2| Rg2, M2, M3, |DRN| choke, 2f0   |
-         | shunt L     |   | Ld, Rd   |   | low-pass T |   | replica,     |   | trap, L-C-C, |
+         | series C,   | G1| Rg1, M1, |D1 | 1.5 pF,    | G2| Rg2, M2, M3, |DRN| choke, trap, |
+         | shunt L     |   | Ld, Rd   |   | low-pass T |   | replica,     |   | low-pass T,  |
          |             |   |          |   |            |   | snubber      |   | shunt L      |
          +-------------+   +----------+   +------------+   +--------------+   +--------------+
                 ^ VB1                                          ^ VB2  ^ VCAS
@@ -28,61 +28,66 @@ PD ----->|   reference pair, PMOS copies, M1 replica, VCAS divider, clamps   |
 | RFOUT | output | 50 ohm RF output, DC-blocked from the drain, at VSS through 15 nH |
 | VDD | supply | 1.7 to 1.9 V |
 | VSS | ground | substrate and signal ground |
-| PD | input | power-down, CMOS level on VDD, high parks the amplifier |
+| PD | input | power-down, CMOS level on VDD, high (at least VDD - 0.2 V) parks the amplifier |
 | IREF | input | 50 uA reference current sourced into the pin by the host |
 
 ## Results
 
-The tables give the worst value of every row and its corner from the last whole run, `make signoff` (signoff 1.6c, ngspice 45) on commit c872a03, whose circuits, benches, layout and configurations are those of this revision. It ran every check of `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. signoff's own table marks these rows "met on the schematic", and its note names the four blocks that stay schematic (input_match, driver, interstage, output_match). The corners are the five locked ones, ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`), and ff and ss at 1.9 V and 85 C with high passives (`ff_hot_phigh`, `ss_hot_19`). bias_gen and output_stage end SIGNOFF PASS. fairload ends SIGNOFF OPEN, because `driver_spread` is missed and stands in `signoff/pending` with four recorded attempts. Every planted fault is caught, each by a row of one corner: the IREF clamp left out (by powerdown_current_ff_hot, 50.5 uA at ff_hot), the VCAS clamp's via left out of the layout (by the LVS of bias_gen), and the output stage wired to VB1 in the top level (by model_agreement_ff_cold, 1.66 dB at ff_cold).
+The tables give the worst value of every row and its corner from the last whole run, `make signoff` (signoff 1.6c, ngspice 45) on commit 8517954, whose circuits, benches, layout and configurations are those of this revision. It ran every check of `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. signoff's own table marks these rows "met on the schematic", and its note names the four blocks that stay schematic (input_match, driver, interstage, output_match). The corners are the five locked ones, ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`), and ff and ss at 1.9 V and 85 C with high passives (`ff_hot_phigh`, `ss_hot_19`). bias_gen and output_stage end SIGNOFF PASS. fairload ends SIGNOFF OPEN, because `driver_spread` is missed and stands in `signoff/pending` with four recorded attempts. Every planted fault is caught, each by a row of one corner: the IREF clamp left out (by powerdown_current_ff_hot, 64.5 uA at ff_hot), the VCAS clamp's via left out of the layout (by the LVS of bias_gen), and the output stage wired to VB1 in the top level (by model_agreement_ff_cold, 1.69 dB at ff_cold).
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| function_typical (output power at the spot drive, tt) | at least 7 dBm | 8.14 dBm | tt | extracted |
-| function | at least 7 dBm | 7.50 dBm | ff_hot_phigh | extracted |
-| s21 | at least 12 dB | 20.87 dB | ss_hot | extracted |
-| s21_mismatch (30 samples) | at least 12 dB | 24.07 dB | tt sample 7 | extracted |
-| compression | at most 1 dB | 0.50 dB | ff_hot_phigh | extracted |
-| pae | at least 12 % | 13.06 % | ff_hot_phigh | extracted |
-| stability_k | above 1 | 13.5 | ff_cold | extracted |
-| stability_delta | below 1 | 0.844 | ss_hot_plow | extracted |
+| function_typical (output power at the spot drive, tt) | at least 7 dBm | 8.09 dBm | tt | extracted |
+| function | at least 7 dBm | 7.37 dBm | ff_hot_phigh | extracted |
+| s21 | at least 12 dB | 20.45 dB | ss_hot | extracted |
+| s21_mismatch (30 samples) | at least 12 dB | 24.13 dB | tt sample 8 | extracted |
+| compression | at most 1 dB | 0.63 dB | ff_hot_phigh | extracted |
+| pae | at least 12 % | 12.23 % | ff_hot_phigh | extracted |
+| stability_k | above 1 | 15.4 | ff_cold | extracted |
+| stability_delta | below 1 | 0.786 | ss_hot_plow | extracted |
 | wakeup_settling | at most 200 ns | 113.3 ns | ss_hot | extracted |
-| wakeup_overshoot | at most 10 % | 0.0018 % | ss_cold_plow | extracted |
-| powerdown_current | at most 10 uA | 0.036 uA | ff_hot | extracted |
-| dc_power (30 samples) | at most 40 mW | 19.18 mW | tt sample 24 | extracted |
-| stress (1.9 V, full drive) | at most 1.8 V | 1.790 V | ss_cold_plow | extracted |
-| model_agreement | at most 0.5 dB | 0.106 dB | ff_hot_phigh | model against extracted |
+| wakeup_overshoot | at most 10 % | 0.0001 % | ss_cold_plow | extracted |
+| powerdown_current (PD at VDD - 0.2 V) | at most 10 uA | 6.06 uA | ff_hot | extracted |
+| dc_power (30 samples) | at most 40 mW | 19.68 mW | tt sample 14 | extracted |
+| stress (1.9 V, full drive) | at most 1.8 V | 1.754 V | ss_hot_plow (M1) | extracted |
+| model_agreement | at most 0.5 dB | 0.110 dB | ff_hot_phigh | model against extracted |
 | s11 (stretch) | at most -10 dB | -10.58 dB | ss_hot_plow | extracted |
-| h2 (stretch) | at most -30 dBc | -30.26 dBc | ss_cold_plow | extracted |
-| h3 (stretch) | at most -30 dBc | -42.0 dBc | ss_hot_plow | extracted |
+| h2 (stretch) | at most -30 dBc | -30.67 dBc | ss_cold | extracted |
+| h3 (stretch) | at most -30 dBc | -50.0 dBc | ss_hot_plow | extracted |
 
 Project rows of `signoff/fairload.toml`:
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| pae_met_corners (the seven corners before the last two) | at least 12 % | 13.71 % | ff_hot | extracted |
-| powerdown_pins (VDD and PD pins, PD high) | at most 10 uA | 0.036 uA | ff_hot | extracted |
-| powerdown_voltage (1.9 V, PD high and release) | at most 1.93 V | 1.910 V | ss_cold | extracted |
+| pae_met_corners (the seven corners before the last two) | at least 12 % | 13.35 % | ff_hot | extracted |
+| h4 | at most -30 dBc | -41.1 dBc | ss_hot_plow | extracted |
+| h5 | at most -30 dBc | -61.2 dBc | ff_cold | extracted |
+| powerdown_pins (VDD and PD pins by magnitude, PD at VDD - 0.2 V) | at most 10 uA | 7.01 uA | ff_hot | extracted |
+| powerdown_voltage (1.9 V, PD asserted from the running state, parked and released) | at most 1.93 V | 1.909 V | ss_cold | extracted |
 | wakeup_vb2_charge | at most 120 ns | 47.6 ns | ss_hot | extracted |
-| stability_k_wide (10 to 30 GHz) | above 1 | 5.8e+05 | ss_hot_plow | extracted |
-| idle_spread (30 samples at tt) | at most 4.5 % | 3.21 % | tt | extracted |
-| driver_spread (30 samples at tt) | at most 3 % | **4.32 %, missed** | tt | extracted |
-| compression_mismatch (30 samples at ff_hot_phigh) | at most 1 dB | 0.61 dB | ff_hot_phigh sample 11 | extracted |
-| pae_mismatch (30 samples at ff_hot_phigh) | at least 12 % | 12.83 % | ff_hot_phigh sample 11 | extracted |
-| function_mismatch (30 samples at ff_hot_phigh) | at least 7 dBm | 7.39 dBm | ff_hot_phigh sample 11 | extracted |
-| wakeup_mismatch (30 samples at ss_cold) | at most 200 ns | 115.3 ns | ss_cold sample 9 | extracted |
-| powerdown_current_ff_hot (target of the IREF clamp fault) | at most 10 uA | 0.036 uA | ff_hot | extracted |
-| model_agreement_ff_cold (target of the wiring fault) | at most 0.5 dB | 0.048 dB | ff_cold | model against extracted |
+| stability_k_wide (10 to 30 GHz) | above 1 | 3.7e+06 | ss_hot_plow | extracted |
+| idle_spread (30 samples at tt) | at most 4.5 % | 3.22 % | tt | extracted |
+| driver_spread (30 samples at tt) | at most 3 % | **4.60 %, missed** | tt | extracted |
+| compression_mismatch (30 samples at ff_hot_phigh) | at most 1 dB | 0.77 dB | ff_hot_phigh sample 19 | extracted |
+| pae_mismatch (30 samples at ff_hot_phigh) | at least 12 % | 12.02 % | ff_hot_phigh sample 19 | extracted |
+| function_mismatch (30 samples at ff_hot_phigh) | at least 7 dBm | 7.23 dBm | ff_hot_phigh sample 19 | extracted |
+| stress_mismatch (30 samples at ss_cold_plow, 1.9 V) | at most 1.8 V | 1.776 V | ss_cold_plow sample 7 | extracted |
+| wakeup_mismatch (30 samples at ss_cold) | at most 200 ns | 115.3 ns | ss_cold sample 14 | extracted |
+| powerdown_current_ff_hot (target of the IREF clamp fault) | at most 10 uA | 6.06 uA | ff_hot | extracted |
+| model_agreement_ff_cold (target of the wiring fault) | at most 0.5 dB | 0.041 dB | ff_cold | model against extracted |
 
 The drawn cells, from the same run:
 
 | cell | area_um2 | wiring_fF | DRC | LVS | verdict |
 |---|---|---|---|---|---|
-| output_stage | 5385 | 838 | 0 errors | match | SIGNOFF PASS |
-| bias_gen | 2687 | 331 | 0 errors | match | SIGNOFF PASS |
+| output_stage | 5407 | 842 | 0 errors | match | SIGNOFF PASS |
+| bias_gen | 2687 | 336 | 0 errors | match | SIGNOFF PASS |
+
+The power-down rows are judged with PD at VDD - 0.2 V, the lowest PD high level, and the pdstress bench asserts PD from the running state, with and without the carrier, parks for 600 ns and releases. The low-pass T of the output network holds H2 to H5 at least 30 dB under the carrier but costs about 0.8 PAE points at ff_hot_phigh against the tapped network it replaced, so the PAE rows there keep 0.23 points of margin on nominal devices and 0.02 points on the worst of their 30 samples. The PAE samples move by up to 0.3 points with the extracted device order alone (design notes, Stress under mismatch), so that margin is thinner than the sampling noise. 28 of M3's fingers are low-Vt and VCAS sits at 0.915 VDD, which took M3's peak at ss_cold_plow from 1.790 to 1.735 V and the worst of its 30 samples from 1.842 to 1.776 V.
 
 `driver_spread` is missed because the M1 replica now has M1's own length. Three fingers of 2 um by 0.15 um at M1's density take 150 uA of copy, the most that the 700 uA `bias_current` row of bias_gen allows, and the spread falls only with the copy current, so 3 % would need about 550 uA. The scan of finger counts is in the design notes (Driver replica budget), and its four points are the row's `out_of_reach` records in `doc/records/`.
 
-The output stage's bus resistance is not held by the C-only extraction, so `layout/draw_core.py` budgets it at each corner's own kit resistances. It also counts the licons that the device model does not hold, because the model's default `nrd` and `nrs` carry one finger's own contact strip while the drawn strips each serve two fingers. The budget is 0.837 ohm at tt and 1.894 ohm at ss_hot and the other res high corners, against a 0.2 ohm aim, and `bus_budget_ss_hot` stands in `signoff/pending`. Drive runs outside CI with the whole budget in series still meet every locked row, with PAE of 12.64 % and compression of 0.70 dB at ff_hot_phigh. Two and three contact columns a strip were drawn and lowered the drive figures at the worst corners, so one column stays (design notes, Bus resistance).
+The output stage's bus resistance is not held by the C-only extraction, so `layout/draw_core.py` budgets it at each corner's own kit resistances. It also counts the licons that the device model does not hold, because the model's default `nrd` and `nrs` carry one finger's own contact strip while the drawn strips each serve two fingers. The budget is 0.830 ohm at tt and 1.882 ohm at ss_hot and the other res high corners, against a 0.2 ohm aim, and `bus_budget_ss_hot` stands in `signoff/pending`. A drive run outside CI with the whole budget in series gives PAE of 11.84 % at ff_hot_phigh, under the 12 % of the `pae` row, where the same run gave 12.64 % with the tapped output network of the previous revision. CI's 12.23 % does not show it, because the extraction holds no resistance (design notes, Bus resistance). Two and three contact columns a strip were drawn on the previous revision and lowered the drive figures at the worst corners, so one column stays.
 
 The model's sweep and burst run outside CI. `make p1db` (run on commit 0712458) gives P1dB of 11.79 dBm out at tt, 9.00 dBm at ss_hot and 13.04 dBm at ff_cold, and every one of its 45 whole-amplifier transistor points lies within 0.149 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.5 dB to spare. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
 
@@ -126,10 +131,10 @@ While designing, `make sim BENCH=drive CORNER=ss_hot` runs one bench at one corn
 | `make layout` | draws output_stage and bias_gen into `build/gds` |
 | `make layout-plots` | draws `doc/output_stage.png` and `doc/bias_gen.png` from the GDS |
 | `make crossings` | every bench at the 14 crossings of `benches/crossings.toml`, outside CI |
-| `make pdstress` | peak device voltages with PD high and after its release, at 1.9 V and every corner (the `pdstress` bench alone) |
+| `make pdstress` | peak device voltages as PD is asserted from the running state, parked and released, at 1.9 V and every corner (the `pdstress` bench alone) |
 | `make p1db` | the model bench at every corner with five transistor points each, then the model's P1dB sweep into `doc/p1db.png`, `doc/p1db.csv` and `doc/p1db_points.csv` |
 | `make burst` | an LE 1 Mb/s burst through the model of every corner, into `doc/burst.png` and `doc/burst.csv` |
-| `make curves` | S-parameters from 0.1 to 10 GHz and the wake-up currents into `doc/sparams.png` and `doc/wakeup.png`, and the pin currents |
+| `make curves` | S-parameters from 0.1 to 10 GHz, the wake-up currents and the supply current against the PD level into `doc/sparams.png`, `doc/wakeup.png` and `doc/pdlevel.png`, and the pin currents |
 | `make datasheet-tables` | the characteristics table of the datasheet (`doc/characteristics.rst`) from the last `make signoff` |
 | `make datasheet` | every curve and table of the datasheet, after `make signoff` |
 
