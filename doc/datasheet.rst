@@ -229,7 +229,7 @@ Output power, gain, PAE and AM-PM
 
    Output power, gain, PAE and AM-PM against available input power, from 25 dB below P1dB to 3 dB past it. The lines are the model and the dots are whole-amplifier transistor runs at five drive levels. Made by ``make p1db``.
 
-``make p1db`` prints P1dB from the model at each corner and compares five whole-amplifier transistor points with it (the spot drive, 10 dB below it, and 2, 4 and 6 dB above it). No point differs from the model by more than 0.5 dB. The worst gain difference is 0.149 dB (10 dB below the spot drive at ss, -40 C with low passives) and the worst PAE difference 0.59 points.
+``make p1db`` prints P1dB from the model at each corner and compares five whole-amplifier transistor points with it (the spot drive, 10 dB below it, and 2, 4 and 6 dB above it). No point differs from the model by more than 0.5 dB. The worst gain difference is 0.136 dB (10 dB below the spot drive at ss, -40 C with low passives) and the worst PAE difference 0.60 points.
 
 .. list-table::
    :header-rows: 1
@@ -241,52 +241,52 @@ Output power, gain, PAE and AM-PM
      - Small-signal gain (dB)
      - Worst point, model against transistors (dB)
    * - tt
-     - -11.89
-     - 11.79
-     - 24.69
-     - 0.048
+     - -11.70
+     - 11.85
+     - 24.55
+     - 0.056
    * - ss_cold
-     - -11.37
-     - 11.17
-     - 23.54
-     - 0.059
-   * - ss_hot
-     - -10.87
-     - 9.00
-     - 20.87
-     - 0.028
-   * - ff_cold
-     - -15.26
-     - 13.04
-     - 29.30
-     - 0.065
-   * - ff_hot
-     - -12.95
-     - 11.62
-     - 25.57
-     - 0.095
-   * - ss_cold_plow
-     - -12.85
+     - -11.00
      - 11.16
-     - 25.01
-     - 0.149
+     - 23.16
+     - 0.093
+   * - ss_hot
+     - -10.50
+     - 8.94
+     - 20.45
+     - 0.024
+   * - ff_cold
+     - -14.91
+     - 13.11
+     - 29.02
+     - 0.078
+   * - ff_hot
+     - -12.79
+     - 11.64
+     - 25.43
+     - 0.086
+   * - ss_cold_plow
+     - -12.23
+     - 11.62
+     - 24.84
+     - 0.136
    * - ss_hot_plow
-     - -12.30
-     - 9.08
-     - 22.38
-     - 0.135
+     - -11.65
+     - 9.53
+     - 22.17
+     - 0.126
    * - ff_hot_phigh
-     - -12.02
-     - 10.98
-     - 24.01
-     - 0.124
+     - -12.46
+     - 10.16
+     - 23.63
+     - 0.128
    * - ss_hot_19
-     - -10.90
-     - 10.51
-     - 22.41
-     - 0.075
+     - -10.83
+     - 10.13
+     - 21.97
+     - 0.069
 
-At the slow corners the gain rises before it compresses (0.43 dB at the spot drive at ss, -40 C, and 0.60 dB with low passives), because the class-AB stages conduct for longer as the drive grows. AM-PM at P1dB is 6.8 to 15.7 degrees. The sweep itself is in ``p1db.csv`` and the points in ``p1db_points.csv``.
+At the slow corners the gain rises before it compresses (0.32 dB at the spot drive at ss, -40 C, and 0.73 dB with low passives), because the class-AB stages conduct for longer as the drive grows. AM-PM at P1dB is 6.8 to 15.5 degrees. The sweep itself is in ``p1db.csv`` and the points in ``p1db_points.csv``.
 
 Wake-up
 ^^^^^^^
@@ -315,15 +315,15 @@ The burst is GFSK with a bandwidth-time product of 0.5 and a modulation index of
      - 2 MHz, max hold (dBm)
      - 3 MHz and beyond, max hold (dBm)
    * - tt
-     - 7.97
-     - -41.75
-     - -49.75
+     - 7.93
+     - -41.79
+     - -49.79
    * - ss_cold_plow (worst)
-     - 8.31
-     - -41.48
-     - -49.48
+     - 8.46
+     - -41.37
+     - -49.31
 
-Both limits hold at every corner, with at least 19.5 dB to spare. The envelope is constant except during the ramps, so the amplifier's AM-AM and AM-PM act only there, and the spectrum is set by the GFSK itself. ``burst.csv`` holds every corner, with the average spectrum's band powers as well.
+Both limits hold at every corner, with at least 19.3 dB to spare. The envelope is constant except during the ramps, so the amplifier's AM-AM and AM-PM act only there, and the spectrum is set by the GFSK itself. ``burst.csv`` holds every corner, with the average spectrum's band powers as well.
 
 Drawn core
 ^^^^^^^^^^

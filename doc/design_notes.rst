@@ -531,7 +531,7 @@ Drawn core
      - 2687 um2
      - 331 fF
 
-M2 is one row of shared diffusion at 0.44 um finger pitch, every finger 4 um by 0.15 um in one orientation: two dummies, then 24, 26, 26 and 24 M2 fingers with a two-finger replica group between each pair, then two dummies. Each group runs source, vb2 drain, source and shares its outer sources with M2, so every group sits between M2 drains and no group ends a diffusion. Every dummy has gate, drain and source on VSS. M3 is a second row of 100 fingers with two dummies on mid at each end. Rg2 and Rfeed sit under M2's gate contacts, Ccas beside M3's gates, the snubber on M3's drain band and Cvb2 above the array. M3's two gate bars are strapped in metal2 along their whole length (135 via1 each, 6.3 ohm end to end for metal1 and metal2 together) and fed from VCAS at both ends. In bias_gen the PMOS mirror is one interdigitated row of 3 um by 1 um fingers with dummies at both ends, the reference pair and the M1 replica have a dummy on each side, and every NMOS is inside one p+ ring on VSS.
+M2 is one row of shared diffusion at 0.44 um finger pitch, every finger 4 um by 0.15 um in one orientation: two dummies, then 24, 26, 26 and 24 M2 fingers with a two-finger replica group between each pair, then two dummies. Each group runs source, vb2 drain, source and shares its outer sources with M2, so every group sits between M2 drains and no group ends a diffusion. Every dummy has gate, drain and source on VSS. M3 is a second row of 100 fingers with two dummies on mid at each end. Its 28 left-hand fingers are low-Vt under lvtn, followed by one slot with no gate (failure 39). Rg2 and Rfeed sit under M2's gate contacts, Ccas beside M3's gates, the snubber on M3's drain band and Cvb2 above the array. M3's two gate bars are strapped in metal2 along their whole length (135 via1 each, 6.3 ohm end to end for metal1 and metal2 together) and fed from VCAS at both ends. In bias_gen the PMOS mirror is one interdigitated row of 3 um by 1 um fingers with dummies at both ends, the reference pair and the M1 replica have a dummy on each side, and every NMOS is inside one p+ ring on VSS.
 
 The gate positions below are read back from the GDS that ``make layout`` writes. The replica's centroid and M2's coincide, and both outer groups are 11.7 um from the diffusion ends, against the kit's 1.04 um stress distance (saref):
 
@@ -1526,7 +1526,7 @@ Behavioural model
 
 The block decks wire the blocks themselves, with the top level's wire loads, and scale their staircases from their own AC runs. A wiring slip in the top level therefore moves the spot run and not the fit, which is what the planted fault ``output_stage_on_vb1`` relies on. Each level is held 25 ns (the first 35 ns) and fitted over its last ten cycles. After a step the G2 bias recovers with a time constant of about 10 ns, because the gate network rectifies and recharges through Rfeed, and at 15 ns the output was still 2 % low. The bench first held 30 ns with one more level a stage (-12 dB). Going to 25 ns and dropping that level moved the spot-drive gain error by at most 0.01 dB at any corner and cut the bench by a quarter.
 
-Results of ``make p1db`` on this revision (the same fit as CI, with the transistor points added):
+Results of ``make p1db`` on this revision (the same fit as CI, with the transistor points added), with the gain error from the whole run named in the README:
 
 .. list-table::
    :header-rows: 1
@@ -1537,52 +1537,52 @@ Results of ``make p1db`` on this revision (the same fit as CI, with the transist
      - worst AM-PM fit (degrees)
      - worst of five transistor points (dB)
    * - tt
-     - 0.048
+     - 0.056
+     - 0.068
+     - 0.22
+     - 0.056
+   * - ss_cold
+     - 0.009
+     - 0.086
+     - 0.18
+     - 0.093
+   * - ss_hot
+     - 0.019
      - 0.072
      - 0.22
-     - 0.048
-   * - ss_cold
-     - 0.002
-     - 0.081
-     - 0.19
-     - 0.059
-   * - ss_hot
-     - 0.005
-     - 0.076
-     - 0.19
-     - 0.028
+     - 0.024
    * - ff_cold
-     - 0.048
-     - 0.101
-     - 0.36
-     - 0.065
+     - 0.041
+     - 0.095
+     - 0.29
+     - 0.078
    * - ff_hot
-     - 0.095
-     - 0.051
-     - 0.22
-     - 0.095
-   * - ss_cold_plow
-     - 0.068
-     - 0.094
-     - 0.31
-     - 0.149
-   * - ss_hot_plow
-     - 0.047
      - 0.086
-     - 0.28
-     - 0.135
+     - 0.044
+     - 0.22
+     - 0.086
+   * - ss_cold_plow
+     - 0.048
+     - 0.097
+     - 0.80
+     - 0.136
+   * - ss_hot_plow
+     - 0.032
+     - 0.079
+     - 0.80
+     - 0.126
    * - ff_hot_phigh
-     - 0.106
-     - 0.053
+     - 0.110
+     - 0.043
      - 0.26
-     - 0.124
+     - 0.128
    * - ss_hot_19
-     - 0.075
-     - 0.068
+     - 0.069
+     - 0.078
      - 0.21
-     - 0.075
+     - 0.069
 
-The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (20.868 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.1 dB there. The driver stage compresses first at ss_hot (k of 0.98), and its own k reaches the bound at ff_cold. The bench took 43.1 CPU minutes over the nine corners in the whole run recorded in the README, about 5 a corner, within the 8 minutes that the design review budgeted.
+The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (20.447 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.1 dB there. The driver stage compresses first at ss_hot (k of 0.90), and its own k reaches the bound at ff_cold. The bench took 43.1 CPU minutes over the nine corners in the whole run recorded in the README, about 5 a corner, within the 8 minutes that the design review budgeted.
 
 With the fault planted, the fault check of the whole run on commit 0712458 gave a gain error of 0.59 to 1.66 dB at all nine corners (the largest at ff_cold), so the row fails at every corner. The fault now reruns only ``model_agreement_ff_cold``, a twin of the row at that corner, and the whole run recorded in the README gave 1.69 dB there (1.66 dB in the previous revision's run, 4.2 CPU minutes, where the nine corners took 34.5). The output stage then idles from VB1 and its replica shares the driver replica's current. On the revision before the drawn core's repairs, the output stage idled at 1.27 mA and the driver at 0.58 mA at tt under the fault (wakeup bench on the patched copy, against 5.54 mA and 3.78 mA). The whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
 
@@ -1668,6 +1668,12 @@ Design failures
 37. **VCAS clamp near the stress limit with VCAS at 0.915 VDD.** With the clamp's drain on VCAS, the drain saw VCAS plus its RF ripple, 1.757 to 1.767 V at the nine corners at 0.90 VDD, and would have come within a few mV of 1.8 V at 0.915 VDD. Fix: the clamp's drain is on rb1.
 
 38. **PAE of 11.84 % at ff_hot_phigh with the bus budget in series.** The scratch drive copy with the output stage's whole bus budget in series (0.441, 0.946 and 0.494 ohm for the VSS, mid and DRN buses at res high and 85 C), which gave 12.64 % with the tapped network, gives 11.84 %, 7.16 dBm and 0.84 dB with the T and the stress change. The C-only extraction does not hold the buses, so CI does not see it. Not fixed: ``bus_budget_ss_hot`` stands in ``signoff/pending`` with this figure.
+
+39. **Low-Vt fingers too close to the regular gates.** A low-Vt block inside one row needs 0.36 um from the low-Vt gates to the next regular gate (lvtn.4b with lvtn.3a), but an S/D strip is 0.29 um. Fix: one slot beside the low-Vt fingers has no gate, and lvtn ends in its middle.
+
+40. **VCAS feed too close to the vb2 riser.** Re-centring the longer M3 row moved it 0.44 um left, and M3's left VCAS feed in metal4 came within 0.3 um of the vb2 riser (m4.2). Fix: the row keeps its left end and grows to the right.
+
+41. **Mismatch samples re-dealt.** The low-Vt instances and the mid clamp change the extracted device list, so each fixed-seed sample draws other values for every later device, the driver included. The samples are a new set of 30: idle spread read 4.41 % on one intermediate drawing and 3.22 % in the whole run named in the README, and the driver spread 5.00 % and 4.60 %. Not a circuit fault, and nothing was tuned to a draw.
 
 Margins to watch
 ----------------

@@ -66,7 +66,7 @@ The plan was reviewed before design work, a second set of cases was taken from a
      - A Rapp AM-AM curve cannot show gain expansion. The transistors expand by 0.31 dB at ss_cold, so a Rapp fit either misses the agreement row or overstates the low-level gain.
      - moderate
      - Each stage's AM-AM curve is Rapp's limiter applied after a gain term that moves from the small-signal gain g, taken from the stage's own AC run, to k times g (``fairload/model.py``). k above 1 is expansion. The lowest fitted level lies 20 dB below the spot drive, and k is bounded so that a wrong g cannot be absorbed.
-     - ``model_agreement`` (``model.gain_error_db``) at most 0.110 dB (ff_hot_phigh) over the nine corners in the last sign-off run. At ss_cold the transistors' spot-drive gain is 0.39 dB above S21 (23.479 against 23.088 dB) and the model gives 23.488 dB. ``make p1db``: five transistor points a corner, worst 0.149 dB. ``tests/test_model.py`` recovers curves with expansion and with compression within 0.03 dB.
+     - ``model_agreement`` (``model.gain_error_db``) at most 0.110 dB (ff_hot_phigh) over the nine corners in the last sign-off run. At ss_cold the transistors' spot-drive gain is 0.39 dB above S21 (23.479 against 23.088 dB) and the model gives 23.488 dB. ``make p1db``: five transistor points a corner, worst 0.136 dB. ``tests/test_model.py`` recovers curves with expansion and with compression within 0.03 dB.
    * - R10
      - One-finger replicas set both idle currents, so over 30 samples at tt the DC power spread by 9.5 % and the idle currents by about 11 %, more than the margins at ss_hot could take.
      - serious

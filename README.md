@@ -89,7 +89,7 @@ The power-down rows are judged with PD at VDD - 0.2 V, the lowest PD high level,
 
 The output stage's bus resistance is not held by the C-only extraction, so `layout/draw_core.py` budgets it at each corner's own kit resistances. It also counts the licons that the device model does not hold, because the model's default `nrd` and `nrs` carry one finger's own contact strip while the drawn strips each serve two fingers. The budget is 0.830 ohm at tt and 1.882 ohm at ss_hot and the other res high corners, against a 0.2 ohm aim, and `bus_budget_ss_hot` stands in `signoff/pending`. A drive run outside CI with the whole budget in series gives PAE of 11.84 % at ff_hot_phigh, under the 12 % of the `pae` row, where the same run gave 12.64 % with the tapped output network of the previous revision. CI's 12.23 % does not show it, because the extraction holds no resistance (design notes, Bus resistance). Two and three contact columns a strip were drawn on the previous revision and lowered the drive figures at the worst corners, so one column stays.
 
-The model's sweep and burst run outside CI. `make p1db` (run on commit 0712458) gives P1dB of 11.79 dBm out at tt, 9.00 dBm at ss_hot and 13.04 dBm at ff_cold, and every one of its 45 whole-amplifier transistor points lies within 0.149 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.5 dB to spare. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
+The model's sweep and burst run outside CI. `make p1db` (run on commit 6c18bb8, whose circuits are those of the whole run) gives P1dB of 11.85 dBm out at tt, 8.94 dBm at ss_hot and 13.11 dBm at ff_cold, and every one of its 45 whole-amplifier transistor points lies within 0.136 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.3 dB to spare. `make curves` was run on the same commit. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
 
 The whole run above took 15 minutes 43 seconds of wall time and 86.6 CPU minutes (user and system time of `make signoff`) on 8 cores, with nothing else running. The CPU time of each bench and fault below was read from /proc every half second by a scratch script beside that run, which saw 85.3 of the 86.6 minutes (processes shorter than half a second are missed). On 2 cores, the 86.6 and 110 CPU minutes of this run and the clean-clone CI run below come to about 45 to 55 minutes, inside CI's 120.
 
