@@ -62,7 +62,7 @@ The output network in ``circuits/output_match.sp`` is the drain choke, the 2f0 t
      - 15 nH
      - 15 nH
 
-The trap is tuned to 4.73 GHz, below 2f0, because the MIM corner moves it from 4.47 to 5.05 GHz and H2 is worst at the low MIM corner.
+The trap is tuned to 4.73 GHz, below 2f0, because the MIM corner moves it from 4.47 to 5.05 GHz and H2 is worst at the low MIM corner. The trap's own MIM is outside the null. Over the MIM corner it moves the drain reactance from about +1.3 to -4.1 ohm and the drain resistance by about 1.5 % at first order (sizing script, hand figures). Holding the whole drain to second order would have cost about 0.06 dB more loss, some 0.2 PAE points that ff_hot_phigh cannot spare.
 
 The interstage and the input match were tuned in simulation from the sizing's first values, because the device impedances under drive differ from the first estimates in ``fairload/sizing.py``:
 
@@ -1582,9 +1582,9 @@ Results of ``make p1db`` on this revision (the same fit as CI, with the transist
      - 0.21
      - 0.069
 
-The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (20.447 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.1 dB there. The driver stage compresses first at ss_hot (k of 0.90), and its own k reaches the bound at ff_cold. The bench took 43.1 CPU minutes over the nine corners in the whole run recorded in the README, about 5 a corner, within the 8 minutes that the design review budgeted.
+The model's small-signal gain equals the whole amplifier's S21 to 0.0001 dB at every corner (20.447 dB at ss_hot in both), as it must, because the ratio of RFOUT to G2 in a linear network does not depend on what drives G2. The output stage's expansion factor k reaches its bound of 1.4 at the four ss corners. The bound keeps the lowest level near the small-signal gain, so that a wrong g cannot be absorbed, and the fit still lies within 0.1 dB there. The driver stage compresses first at ss_hot (k of 0.90), and its own k reaches the bound at ff_cold. The bench took 39.4 CPU minutes over the nine corners in the clean-clone CI run recorded in the README, about 4.4 a corner, within the 8 minutes that the design review budgeted.
 
-With the fault planted, the fault check of the whole run on commit 0712458 gave a gain error of 0.59 to 1.66 dB at all nine corners (the largest at ff_cold), so the row fails at every corner. The fault now reruns only ``model_agreement_ff_cold``, a twin of the row at that corner, and the whole run recorded in the README gave 1.69 dB there (1.66 dB in the previous revision's run, 4.2 CPU minutes, where the nine corners took 34.5). The output stage then idles from VB1 and its replica shares the driver replica's current. On the revision before the drawn core's repairs, the output stage idled at 1.27 mA and the driver at 0.58 mA at tt under the fault (wakeup bench on the patched copy, against 5.54 mA and 3.78 mA). The whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
+With the fault planted, the fault check of the whole run on commit 0712458 gave a gain error of 0.59 to 1.66 dB at all nine corners (the largest at ff_cold), so the row fails at every corner. The fault now reruns only ``model_agreement_ff_cold``, a twin of the row at that corner, and the whole run recorded in the README gave 1.69 dB there (1.66 dB in the previous revision's run; the one corner takes 4.2 CPU minutes, where the nine corners took 34.5). The output stage then idles from VB1 and its replica shares the driver replica's current. On the revision before the drawn core's repairs, the output stage idled at 1.27 mA and the driver at 0.58 mA at tt under the fault (wakeup bench on the patched copy, against 5.54 mA and 3.78 mA). The whole amplifier's S21 falls and its spot drive rises far beyond the fitted range.
 
 Design failures
 ---------------

@@ -51,7 +51,7 @@ The plan was reviewed before design work, a second set of cases was taken from a
      - Long bias settling and a six-level model fit push the whole run past 30 minutes.
      - moderate
      - Transients of 60 ns (drive) and 40 ns (stress) at 4 ps steps, drive applied on the settled bias.
-     - clean-clone CI (``.ci/run`` on commit 760221a) in 18 min 58 s of wall time and 110 CPU minutes on 8 cores, and the whole run in the README in 15 min 43 s and 86.6 CPU minutes, with nine corners, 30 mismatch samples of sparam, wakeup and drive, the model bench and three faults, each fault at one corner.
+     - clean-clone CI (``.ci/run`` on commit 3b15342) in 16 min 33 s of wall time and 98.7 CPU minutes on 8 cores, with nine corners, 30 mismatch samples of sparam, wakeup, drive and stress, the model bench and three faults, each fault at one corner.
    * - R9
      - With PD high the host's 50 uA still flows, so counting it as supply current would read 50 uA.
      - moderate
@@ -216,4 +216,4 @@ The plan was reviewed before design work, a second set of cases was taken from a
      - The model fault re-simulated byte-identical block runs at nine corners, 34.5 CPU minutes, although it fails at every corner.
      - moderate
      - Each circuit fault aims at a one-corner twin of its locked row: the wiring fault at ``model_agreement_ff_cold`` and the IREF clamp fault at ``powerdown_current_ff_hot``.
-     - Whole run in the README: 86.6 CPU minutes and 15 min 43 s on 8 cores, with the wiring fault at 4.2 CPU minutes. Wiring fault caught at ff_cold with a gain error of 1.66 dB, IREF clamp fault with 50.5 uA at ff_hot.
+     - Clean-clone CI in the README: 98.7 CPU minutes and 16 min 33 s on 8 cores, with the wiring fault at 4.2 CPU minutes. Wiring fault caught at ff_cold with a gain error of 1.69 dB, IREF clamp fault with 64.5 uA at ff_hot, in the whole run.

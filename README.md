@@ -91,23 +91,23 @@ The output stage's bus resistance is not held by the C-only extraction, so `layo
 
 The model's sweep and burst run outside CI. `make p1db` (run on commit 6c18bb8, whose circuits are those of the whole run) gives P1dB of 11.85 dBm out at tt, 8.94 dBm at ss_hot and 13.11 dBm at ff_cold, and every one of its 45 whole-amplifier transistor points lies within 0.136 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.3 dB to spare. `make curves` was run on the same commit. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
 
-The whole run above took 15 minutes 43 seconds of wall time and 86.6 CPU minutes (user and system time of `make signoff`) on 8 cores, with nothing else running. The CPU time of each bench and fault below was read from /proc every half second by a scratch script beside that run, which saw 85.3 of the 86.6 minutes (processes shorter than half a second are missed). On 2 cores, the 86.6 and 110 CPU minutes of this run and the clean-clone CI run below come to about 45 to 55 minutes, inside CI's 120.
+The whole run above shared the machine with scratch runs, so its time is not recorded. Clean-clone CI with an empty HOME (`.ci/run` on commit 3b15342, which also installs the Python packages, runs the tests and draws the core) exited 0 after 16 minutes 33 seconds of wall time and 98.7 CPU minutes (user and system time) on 8 cores, with nothing else running, and its reports give the same verdicts and the same figure for every row as the whole run. The CPU time of each bench and fault below was read from /proc every half second by a scratch script beside that CI run. It saw 100.3 CPU minutes, a little more than the total, because it also counts processes that `time` does not wait for, and it misses processes shorter than half a second. On 2 cores the 98.7 CPU minutes come to about 50 minutes, inside CI's 120 and under the 150 CPU minutes of the budget.
 
 | item | runs | CPU minutes |
 |---|---|---|
-| model bench (fairload) | nine corners, three transients each | 43.1 |
-| drive bench (fairload) | nine corners and 30 samples at ff_hot_phigh | 26.9 |
-| wakeup bench (fairload) | nine corners, 30 samples at tt and 30 at ss_cold | 5.0 |
-| stress bench (fairload) | nine corners at 1.9 V | 3.7 |
-| pdstress bench (fairload) | nine corners at 1.9 V | 0.6 |
-| sparam bench (fairload) | nine corners and 30 samples at tt | 0.5 |
+| model bench (fairload) | nine corners, three transients each | 39.4 |
+| drive bench (fairload) | nine corners and 30 samples at ff_hot_phigh | 23.4 |
+| stress bench (fairload) | nine corners and 30 samples at ss_cold_plow, at 1.9 V | 15.4 |
+| pdstress bench (fairload) | nine corners at 1.9 V, two transients each | 8.5 |
+| wakeup bench (fairload) | nine corners, 30 samples at tt and 30 at ss_cold | 4.2 |
+| sparam bench (fairload) | nine corners and 30 samples at tt | 0.6 |
 | block benches of output_stage and bias_gen | nine corners each | 0.3 |
 | fault output_stage_on_vb1 | model bench at ff_cold | 4.2 |
 | fault iref_clamp_left_out | `make layout` and the wakeup bench at ff_hot | 0.1 |
 | fault vcas_clamp_via_left_out | extraction and LVS of bias_gen | under 0.1 |
-| DRC, extraction, LVS and signoff's own Python | | 0.8 |
+| DRC, extraction, LVS, tests and signoff's own Python | | 4.4 |
 
-Clean-clone CI with an empty HOME (`.ci/run` on commit 760221a, which also installs the Python packages, runs the tests and draws the core) exited 0 after 18 minutes 58 seconds of wall time and 110 CPU minutes on 8 cores, and its reports give the same verdicts and the same text for every row as the whole run above. The same work took a quarter more CPU time in that run than in the whole run, with nothing else running in either, so the machine's speed varies by that much from run to run. The wiring fault cost 34.5 CPU minutes at nine corners before it was aimed at one. The model bench took 43.1 minutes here where the earlier accounting gave 33.5 for the same decks, and that difference was not traced. Most of the CPU time goes to the model bench, which runs three transients a corner of about 5 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budgets and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
+Against the previous revision's accounting (stress 3.7 and pdstress 0.6 CPU minutes), the 30 stress samples at ss_cold_plow and the longer pdstress bench add about 20 CPU minutes. The previous revision's CI run took 110 CPU minutes for less work, because the machine's speed varies by about a quarter from run to run. Most of the CPU time goes to the model bench, which runs three transients a corner of about 4.4 CPU minutes together. What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.rst`) keep the crossing runs, the replica budgets and the design aims, and `doc/design_review.rst` the findings of the reviews with the figures that cover them.
 
 ## Release
 
