@@ -1190,7 +1190,7 @@ The previous bias generator clamped VCAS in about 3 ns while G2 drained through 
 - xrpark, 15 kohm of res_high_po from VDD to TOP across the header, gives TOP and HSRC a DC path with both switches off (failure 32).
 - VB2 is clamped as before, so G2 drains through Rfeed while VCAS is still high.
 
-At every corner of the whole run named in the README, G2 is under 0.1 V 14 to 23 ns after the edge, while VCAS still stands at 1.06 to 1.19 V. The nodes through an assertion, a park and a release at ff_cold without the carrier, before (commit 60b5c13, the bench as it is now) and after (the whole run), in volts:
+At every corner of the whole run named in the README, G2 is under 0.1 V 14 to 24 ns after the edge, while VCAS still stands at 1.06 to 1.28 V. The nodes through an assertion, a park and a release at ff_cold without the carrier, before (commit 60b5c13, the bench as it is now) and after (the whole run), in volts:
 
 Before:
 

@@ -191,7 +191,7 @@ The plan was reviewed before design work, a second set of cases was taken from a
      - Asserting PD from the running state clamped VCAS in about 2 ns while G2 drained through 2.2 kohm: mid fell to -0.095 V and M3 held 1.97 to 2.00 V, and the drain rang to 2.06 V. The pdstress bench started parked from an operating point and read 1.900 V.
      - serious
      - pdstress starts running, with and without the carrier, asserts PD, parks for 600 ns and releases. The VCAS clamp is weak and sits on rb1, so VCAS falls over some 60 ns after G2, and a new PD-gated clamp holds mid at ground.
-     - project row ``powerdown_voltage`` over the assertion, the park and the release at every corner: worst 1.909 V (M1 at release, ss_cold). G2 under 0.1 V 14 to 23 ns after the edge with VCAS still at 1.06 to 1.19 V.
+     - project row ``powerdown_voltage`` over the assertion, the park and the release at every corner: worst 1.909 V (M1 at release, ss_cold). G2 under 0.1 V 14 to 24 ns after the edge with VCAS still at 1.06 to 1.28 V.
    * - R47
      - The same assertion lifted HSRC and TOP to 1.99 V with both divider switches off (xmh2 at 1.99 V, ff_cold), still 1.98 V after 250 ns.
      - serious
