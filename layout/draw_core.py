@@ -950,10 +950,9 @@ def draw_bias_gen(layout):
     cuts(cell, "via1", drop[0], rb[1][1], drop[2], rb[1][3])
 
     # Join the clamp gates on the gc track
-    c3_bar = gate_contact(cell, c3, 0, 1, "top")
-    box(cell, "m2", c3_bar[0] - 0.1, gc_track[0], c4.sd(1) + 0.3, gc_track[1])
-    for row in (c3, c2, c1, c4):
-        bar = c3_bar if row is c3 else gate_contact(cell, row, 0, CLAMP_FINGERS, "top")
+    bars = [gate_contact(cell, row, 0, row.fingers, "top") for row in (c3, c2, c1, c4)]
+    box(cell, "m2", bars[0][0] - 0.1, gc_track[0], c4.sd(1) + 0.3, gc_track[1])
+    for bar in bars:
         box(cell, "m1", bar[0], bar[1], bar[2], gc_track[1])
         via_on_bar(cell, bar, *gc_track)
     cuts(cell, "via2", gmid_x - 0.2, gc_track[0], gmid_x + 0.2, gc_track[1])
