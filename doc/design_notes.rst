@@ -339,7 +339,7 @@ Each replica finger at M2's density needs its own 56 uA of copy current, and a w
 
 The tail uses the PAE sensitivity to idle current from the same runs with the six-finger copy at 24, 27 and 30 fingers: 4.7 PAE points per 100 % of idle current at ss_hot and 6.1 at ff_hot, less PAE for more current. The tail and the copy cost trade almost evenly, so from four fingers on the budget is flat. Six fingers were taken because they hold the schematic's spread under the 3 % aim. On the extracted core the same six fingers give 3.6 %, which would need ten to twelve fingers to reach 3 %, at about 0.13 PAE points more copy cost. The ``idle_spread`` row is therefore set at 4.5 %: the extracted 3.6 % with the 26 % two-sigma uncertainty of a 30-sample estimate, while a replica cut to three fingers (5.3 % on the extracted core) still fails it. ``idle_spread`` was first written at 3 % on the schematic figure, before the extracted core showed the narrow fingers' spread, and was set to 4.5 % before the rows landed. ``driver_spread`` keeps 3 %.
 
-On the first drawn core the budget read 13.01 % less 0.34 points of tail, 12.67 % at ss_hot, and the worst of the 30 samples gave 12.73 %, both under the 12.8 % aim. With the output network of this revision the worst corner for PAE is ff_hot_phigh, where the drive samples now run, and the worst of its 30 samples gives 12.83 % (see Design aims).
+On the first drawn core the budget read 13.01 % less 0.34 points of tail, 12.67 % at ss_hot, and the worst of the 30 samples gave 12.73 %, both under the 12.8 % aim. The worst corner for PAE is now ff_hot_phigh, where the drive samples run. Its worst sample gave 12.83 % with the tapped network of the previous revision and gives 12.02 % with the low-pass T in the whole run named in the README (see Design aims).
 
 Driver replica budget
 ^^^^^^^^^^^^^^^^^^^^^
