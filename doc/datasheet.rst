@@ -1,9 +1,9 @@
 fairload datasheet
 ==================
 
-fairload is a 2.44 GHz two-stage class-AB power amplifier driver for SKY130, delivered as a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio. You feed it a constant-envelope carrier of about -16 dBm from 50 ohm, and it delivers about 8 dBm into 50 ohm with under 1 dB of gain compression. It runs from one 1.7 to 1.9 V supply and takes a 50 uA reference current from your bias block. A power-down pin parks it between bursts and it is ready within 115 ns after you release that pin.
+fairload is a 2.44 GHz two-stage class-AB power amplifier driver for SKY130, delivered as a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio. You feed it a constant-envelope carrier from 50 ohm at its spot drive, an available power of 8 dBm less the small-signal S21 of the part at its own supply and temperature, and it delivers about 8 dBm into 50 ohm with under 1 dB of gain compression. The input must follow the part's gain. S21 spans 20.45 to 29.02 dB over the corners, so the spot drive runs from about -21 dBm (ff, -40 C) to about -12.5 dBm (ss, 85 C), and no single input level serves every corner. It runs from one 1.7 to 1.9 V supply and takes a 50 uA reference current from your bias block. A power-down pin parks it between bursts and it is ready within 115 ns after you release that pin.
 
-The output stage is a cascode whose load line follows Cripps' method as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4). The 26 ohm load at the drain, a little under the load line's 28 ohm, takes the output power from current rather than swing, so no device sees more than 1.8 V at 1.9 V and full drive.
+The output stage is a cascode whose load line follows Cripps' method as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4). The 26 ohm load at the drain, a little under the load line's 28 ohm, takes the output power from current rather than swing, so no device sees more than 1.8 V at 1.9 V and up to 3 dB above the spot drive.
 
 Block diagram
 -------------
@@ -45,7 +45,7 @@ Ports
      - 1.7 to 1.9 V
    * - VSS
      - ground
-     - substrate and signal ground
+     - substrate and signal ground. The grounds of the RF source and load must join VSS at the macro with no inductance between them. With inductance between them, even a fraction of a nanohenry, the amplifier is not stable and can oscillate.
    * - PD
      - input
      - power-down, a CMOS level on VDD. High, at least VDD - 0.2 V, parks the amplifier. Low runs it.
@@ -154,6 +154,12 @@ Operating conditions
      - 50
      - 50
      - ohm
+   * - RF input, available power
+     - 
+     - spot drive + 3
+     - dBm
+
+Driven to 1 dB of gain compression at ff, 1.9 V and -40 C, the output cascode exceeds 1.8 V.
 
 The figures below hold over nine corners:
 
@@ -206,7 +212,7 @@ The spot drive is an available input power of 8 dBm less the small-signal S21 of
 
 .. include:: characteristics.rst
 
-Over 30 fixed-seed mismatch samples, the same run gives S21 of at least 24.13 dB at tt, DC power of at most 19.68 mW at tt, compression of at most 0.77 dB, PAE of at least 12.02 % and output power of at least 7.23 dBm at ff_hot_phigh, a peak device voltage of at most 1.776 V at 1.9 V and full drive at ss, -40 C with low passives, and a wake-up time of at most 115.3 ns at ss_cold. The output-stage idle current spreads by 3.2 % (sigma over mean) and the driver's by 4.6 % at tt, above the project's 3 % aim for the driver.
+Over 30 fixed-seed mismatch samples, the same run gives S21 of at least 24.13 dB at tt, DC power of at most 19.68 mW at tt, compression of at most 0.77 dB, PAE of at least 12.02 % and output power of at least 7.23 dBm at ff_hot_phigh, a peak device voltage of at most 1.776 V at 1.9 V and 3 dB above the spot drive at ss, -40 C with low passives, and a wake-up time of at most 115.3 ns at ss_cold. The output-stage idle current spreads by 3.2 % (sigma over mean) and the driver's by 4.6 % at tt, above the project's 3 % aim for the driver.
 
 The output network's low-pass T holds every harmonic from H2 to H5 at least 30 dB under the carrier at every corner (H2 at -30.7 dBc at worst, at ss, -40 C). If your regulatory limits are lower than that, you need an external harmonic filter.
 
@@ -220,7 +226,7 @@ S-parameters
 
    S11, S21 and S22 from 0.1 to 10 GHz, tt bold and the other eight corners thin. Made by ``make curves`` (bench ``sparam_curve``, extracted core).
 
-The amplifier is unconditionally stable from 0.1 to 10 GHz at every corner (K of at least 15.4) and from 10 to 30 GHz (K of at least 3.7e6).
+With the grounds of the RF source and load joined to VSS at the macro, as in every bench, the amplifier is unconditionally stable from 0.1 to 10 GHz at every corner (K of at least 15.4) and from 10 to 30 GHz (K of at least 3.7e6). With inductance between them, even a fraction of a nanohenry, the amplifier is not stable and can oscillate. The output network's shunt branches and the input's return meet in VSS, so any impedance there couples the output back into the input of a part with 20 to 29 dB of gain.
 
 Output power, gain, PAE and AM-PM
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -217,3 +217,8 @@ The plan was reviewed before design work, a second set of cases was taken from a
      - moderate
      - Each circuit fault aims at a one-corner twin of its locked row: the wiring fault at ``model_agreement_ff_cold`` and the IREF clamp fault at ``powerdown_current_ff_hot``.
      - Clean-clone CI in the README: 98.7 CPU minutes and 16 min 33 s on 8 cores, with the wiring fault at 4.2 CPU minutes. Wiring fault caught at ff_cold with a gain error of 1.69 dB, IREF clamp fault with 64.5 uA at ff_hot, in the whole run.
+   * - R52
+     - The documents gave the 1.8 V stress, stability and a -16 dBm input without their conditions.
+     - serious
+     - They state the 3 dB limit above the spot drive and VSS joined to the RF grounds.
+     - No bench covers it.

@@ -1,8 +1,8 @@
 # fairload
 
-fairload is a 2.44 GHz two-stage class-AB power amplifier driver on SKY130. It is a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio, with 50 ohm ports, one 1.7 to 1.9 V supply, a power-down pin and a 50 uA reference-current input. It delivers 8 dBm into 50 ohm at the spot drive with under 1 dB of gain compression.
+fairload is a 2.44 GHz two-stage class-AB power amplifier driver on SKY130. It is a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio, with 50 ohm ports, one 1.7 to 1.9 V supply, a power-down pin and a 50 uA reference-current input. It delivers 8 dBm into 50 ohm at the spot drive, an available input power of 8 dBm less the part's own small-signal S21, with under 1 dB of gain compression.
 
-The output load follows Cripps' load line as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4), Ropt = (VDD - Vknee - Rchoke*Idc)^2 / (2*Popt). `make sizing` gives 27.7 ohm at ss, 1.7 V and 85 C. The output network, a 2f0 trap and a low-pass T (series L, shunt MIM, series L and the series MIM that is also the DC block) ahead of a 15 nH output inductor, presents 26.2 - j1.2 ohm to the drain, just under Ropt, and holds its resistance to second order over the MIM corner. It keeps H2 to H5 under -30 dBc at every corner. The load is low, so the output power comes from current rather than swing and every device stays under 1.8 V at 1.9 V. Both stages carry a series gate resistor for stability, as in the same paper (section 3).
+The output load follows Cripps' load line as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4), Ropt = (VDD - Vknee - Rchoke*Idc)^2 / (2*Popt). `make sizing` gives 27.7 ohm at ss, 1.7 V and 85 C. The output network, a 2f0 trap and a low-pass T (series L, shunt MIM, series L and the series MIM that is also the DC block) ahead of a 15 nH output inductor, presents 26.2 - j1.2 ohm to the drain, just under Ropt, and holds its resistance to second order over the MIM corner. It keeps H2 to H5 under -30 dBc at every corner. The load is low, so the output power comes from current rather than swing and every device stays under 1.8 V at 1.9 V up to 3 dB above the spot drive. Both stages carry a series gate resistor for stability, as in the same paper (section 3).
 
 The output stage and the bias generator form the drawn core. `layout/draw_core.py` draws them with klayout.db, `signoff` checks them with Magic DRC and netgen LVS, and every whole-amplifier bench simulates their extracted netlists. The other blocks (the matching networks, the driver and the lumped Q=10 inductors) stay schematic.
 
@@ -27,7 +27,7 @@ PD ----->|   reference pair, PMOS copies, M1 replica, VCAS divider, clamps   |
 | RFIN | input | 50 ohm RF input, DC-blocked |
 | RFOUT | output | 50 ohm RF output, DC-blocked from the drain, at VSS through 15 nH |
 | VDD | supply | 1.7 to 1.9 V |
-| VSS | ground | substrate and signal ground |
+| VSS | ground | substrate and signal ground, joined to the grounds of the RF source and load at the macro with no inductance between them (datasheet, S-parameters) |
 | PD | input | power-down, CMOS level on VDD, high (at least VDD - 0.2 V) parks the amplifier |
 | IREF | input | 50 uA reference current sourced into the pin by the host |
 
@@ -49,7 +49,7 @@ The tables give the worst value of every row and its corner from the last whole 
 | wakeup_overshoot | at most 10 % | 0.0001 % | ss_cold_plow | extracted |
 | powerdown_current (PD at VDD - 0.2 V) | at most 10 uA | 6.06 uA | ff_hot | extracted |
 | dc_power (30 samples) | at most 40 mW | 19.68 mW | tt sample 14 | extracted |
-| stress (1.9 V, full drive) | at most 1.8 V | 1.754 V | ss_hot_plow (M1) | extracted |
+| stress (1.9 V, 3 dB above the spot drive) | at most 1.8 V | 1.754 V | ss_hot_plow (M1) | extracted |
 | model_agreement | at most 0.5 dB | 0.110 dB | ff_hot_phigh | model against extracted |
 | s11 (stretch) | at most -10 dB | -10.58 dB | ss_hot_plow | extracted |
 | h2 (stretch) | at most -30 dBc | -30.67 dBc | ss_cold | extracted |
@@ -71,7 +71,7 @@ Project rows of `signoff/fairload.toml`:
 | compression_mismatch (30 samples at ff_hot_phigh) | at most 1 dB | 0.77 dB | ff_hot_phigh sample 19 | extracted |
 | pae_mismatch (30 samples at ff_hot_phigh) | at least 12 % | 12.02 % | ff_hot_phigh sample 19 | extracted |
 | function_mismatch (30 samples at ff_hot_phigh) | at least 7 dBm | 7.23 dBm | ff_hot_phigh sample 19 | extracted |
-| stress_mismatch (30 samples at ss_cold_plow, 1.9 V) | at most 1.8 V | 1.776 V | ss_cold_plow sample 7 | extracted |
+| stress_mismatch (30 samples at ss_cold_plow, 1.9 V, 3 dB above the spot drive) | at most 1.8 V | 1.776 V | ss_cold_plow sample 7 | extracted |
 | wakeup_mismatch (30 samples at ss_cold) | at most 200 ns | 115.3 ns | ss_cold sample 14 | extracted |
 | powerdown_current_ff_hot (target of the IREF clamp fault) | at most 10 uA | 6.06 uA | ff_hot | extracted |
 | model_agreement_ff_cold (target of the wiring fault) | at most 0.5 dB | 0.041 dB | ff_cold | model against extracted |
