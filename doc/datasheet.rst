@@ -1,7 +1,7 @@
 fairload datasheet
 ==================
 
-fairload is a 2.44 GHz two-stage class-AB power amplifier driver for SKY130, delivered as a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio. You feed it a constant-envelope carrier from 50 ohm at its spot drive, an available power of 8 dBm less the small-signal S21 of the part at its own supply and temperature, and it delivers about 8 dBm into 50 ohm with under 1 dB of gain compression. The input must follow the part's gain. S21 spans 20.45 to 29.02 dB over the corners, so the spot drive runs from about -21 dBm (ff, -40 C) to about -12.5 dBm (ss, 85 C), and no single input level serves every corner. It runs from one 1.7 to 1.9 V supply and takes a 50 uA reference current from your bias block. A power-down pin parks it between bursts and it is ready within 115 ns after you release that pin.
+fairload is a 2.44 GHz two-stage class-AB power amplifier driver for SKY130, delivered as a hard macro for the transmit path of a Bluetooth LE or IEEE 802.15.4 radio. You feed it a constant-envelope carrier from 50 ohm at its spot drive, an available power of 8 dBm less the small-signal S21 of the part at its own supply and temperature, and it delivers about 8 dBm into 50 ohm with under 1 dB of gain compression. The input must follow the part's gain. S21 spans 20.45 to 29.02 dB over the corners (Electrical characteristics), so the spot drive runs from about -21 dBm (ff, -40 C) to about -12.5 dBm (ss, 85 C), and no single input level serves every corner. It runs from one 1.7 to 1.9 V supply and takes a 50 uA reference current from your bias block. A power-down pin parks it between bursts and it is ready within 115 ns after you release that pin.
 
 The output stage is a cascode whose load line follows Cripps' method as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4). The 26 ohm load at the drain, a little under the load line's 28 ohm, takes the output power from current rather than swing, so no device sees more than 1.8 V at 1.9 V and up to 3 dB above the spot drive.
 
