@@ -342,7 +342,7 @@ Drawn core
 
    bias_gen, 2687 um2. Made by ``make layout-plots``.
 
-Both cells have zero DRC errors (Magic full rules and the kit's KLayout deck) and match their schematics in netgen LVS, in the last sign-off run.
+Both cells have zero DRC errors (Magic full rules and the kit's KLayout deck ``sky130A_mr.drc``) and match their schematics in netgen LVS, in the last sign-off run. Neither DRC holds licon.8 (poly enclosure of a licon) or licon.15 (NPC enclosure of a poly licon) for a GDS drawn outside Magic, so ``make test`` runs those two rules of the kit's ``sky130A.lydrc`` on both cells, and neither cell of this revision violates them.
 
 Power-down
 ----------

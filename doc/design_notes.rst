@@ -1675,6 +1675,8 @@ Design failures
 
 41. **Mismatch samples re-dealt.** The low-Vt instances and the mid clamp change the extracted device list, so each fixed-seed sample draws other values for every later device, the driver included. The samples are a new set of 30: idle spread read 4.41 % on one intermediate drawing and 3.22 % in the whole run named in the README, and the driver spread 5.00 % and 4.60 %. Not a circuit fault, and nothing was tuned to a draw.
 
+42. **Resistor slots against licon.8 and licon.15.** In the upper head of every res_high_po the slots ended at the poly's end, so the poly did not enclose them (licon.8) and the NPC enclosed them by 0.095 um (licon.15), in 55 slots of bias_gen and 73 of output_stage. signoff's DRC holds neither rule for a GDS drawn outside Magic. Fix: in both heads the slots sit against the body, 0.08 um inside the poly's end and 0.175 um inside the NPC, and ``make test`` runs both rules of the kit's ``sky130A.lydrc`` on both cells. ``signoff extract`` gives the same netlists for both cells as before the fix.
+
 Margins to watch
 ----------------
 

@@ -418,9 +418,11 @@ def res_high_po(cell, x, y, width, length, strips=1, gap=0.5):
         box(cell, "poly", x0, y, x1, y + height)
         box(cell, "polyres", x0, y + RES_HEAD, x1, y + RES_HEAD + length)
         terminals = []
-        for y0, li_low, li_high in ((y, 0, 0.08), (y + RES_HEAD + length, 0.08, 0)):
+        # Place each head's slots against the body, 0.08 um inside the poly's end and 0.175 um inside the NPC
+        top = y + RES_HEAD + length
+        for y0, slot_y, li_low, li_high in ((y, y + RES_HEAD - RES_SLOT[1], 0, 0.08), (top, top, 0.08, 0)):
             for slot in cut_line(x0 + 0.08, x1 - 0.08, RES_SLOT[0], RES_SLOT_PITCH):
-                box(cell, "licon", slot, y0 + 0.08, slot + RES_SLOT[0], y0 + 0.08 + RES_SLOT[1])
+                box(cell, "licon", slot, slot_y, slot + RES_SLOT[0], slot_y + RES_SLOT[1])
             box(cell, "li", x0, y0 - li_low, x1, y0 + RES_HEAD + li_high)
             inner = (x0 + 0.05, y0 + 0.06, x1 - 0.05, y0 + RES_HEAD - 0.06)
             for mx in cut_line(inner[0] + 0.03, inner[2] - 0.03, 0.17, MCON_PITCH):

@@ -4,7 +4,7 @@ fairload is a 2.44 GHz two-stage class-AB power amplifier driver on SKY130. It i
 
 The output load follows Cripps' load line as used in "A 2GHz Power Amplifier Realized in IBM SiGe BiCMOS Technology 5PAe" (section 3, equation 4), Ropt = (VDD - Vknee - Rchoke*Idc)^2 / (2*Popt). `make sizing` gives 27.7 ohm at ss, 1.7 V and 85 C. The output network, a 2f0 trap and a low-pass T (series L, shunt MIM, series L and the series MIM that is also the DC block) ahead of a 15 nH output inductor, presents 26.2 - j1.2 ohm to the drain, just under Ropt, and holds its resistance to second order over the MIM corner. It keeps H2 to H5 under -30 dBc at every corner. The load is low, so the output power comes from current rather than swing and every device stays under 1.8 V at 1.9 V up to 3 dB above the spot drive. Both stages carry a series gate resistor for stability, as in the same paper (section 3).
 
-The output stage and the bias generator form the drawn core. `layout/draw_core.py` draws them with klayout.db, `signoff` checks them with Magic DRC and netgen LVS, and every whole-amplifier bench simulates their extracted netlists. The other blocks (the matching networks, the driver and the lumped Q=10 inductors) stay schematic.
+The output stage and the bias generator form the drawn core. `layout/draw_core.py` draws them with klayout.db, and `signoff` checks them with Magic DRC, the kit's KLayout deck `sky130A_mr.drc` and netgen LVS. Neither DRC holds licon.8 (poly enclosure of a licon) or licon.15 (NPC enclosure of a poly licon) for a GDS drawn outside Magic, so `make test` runs those two rules of the kit's `sky130A.lydrc` on both cells. Every whole-amplifier bench simulates their extracted netlists. The other blocks (the matching networks, the driver and the lumped Q=10 inductors) stay schematic.
 
 ## Block diagram
 
@@ -33,7 +33,7 @@ PD ----->|   reference pair, PMOS copies, M1 replica, VCAS divider, clamps   |
 
 ## Results
 
-The tables give the worst value of every row and its corner from the last whole run, `make signoff` (signoff 1.6c, ngspice 45) on commit 8517954, whose circuits, benches, layout and configurations are those of this revision. It ran every check of `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. signoff's own table marks these rows "met on the schematic", and its note names the four blocks that stay schematic (input_match, driver, interstage, output_match). The corners are the five locked ones, ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`), and ff and ss at 1.9 V and 85 C with high passives (`ff_hot_phigh`, `ss_hot_19`). bias_gen and output_stage end SIGNOFF PASS. fairload ends SIGNOFF OPEN, because `driver_spread` is missed and stands in `signoff/pending` with four recorded attempts. Every planted fault is caught, each by a row of one corner: the IREF clamp left out (by powerdown_current_ff_hot, 64.5 uA at ff_hot), the VCAS clamp's via left out of the layout (by the LVS of bias_gen), and the output stage wired to VB1 in the top level (by model_agreement_ff_cold, 1.69 dB at ff_cold).
+The tables give the worst value of every row and its corner from the last whole run, `make signoff` (signoff 1.6c, ngspice 45) on commit 8517954, whose circuits, benches and configurations are those of this revision. It ran every check of `signoff/fairload.toml`, `signoff/output_stage.toml` and `signoff/bias_gen.toml`. Its layout differs from this revision's only in the licon layer, where the resistor slots of the upper heads sit, and `signoff extract` gives the same netlists from both. Every whole-amplifier figure comes from the extracted core: output_stage and bias_gen from their drawn layouts, the other blocks from their schematics. signoff's own table marks these rows "met on the schematic", and its note names the four blocks that stay schematic (input_match, driver, interstage, output_match). The corners are the five locked ones, ss with low passives at -40 C and 85 C (`ss_cold_plow`, `ss_hot_plow`), and ff and ss at 1.9 V and 85 C with high passives (`ff_hot_phigh`, `ss_hot_19`). bias_gen and output_stage end SIGNOFF PASS. fairload ends SIGNOFF OPEN, because `driver_spread` is missed and stands in `signoff/pending` with four recorded attempts. Every planted fault is caught, each by a row of one corner: the IREF clamp left out (by powerdown_current_ff_hot, 64.5 uA at ff_hot), the VCAS clamp's via left out of the layout (by the LVS of bias_gen), and the output stage wired to VB1 in the top level (by model_agreement_ff_cold, 1.69 dB at ff_cold).
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
