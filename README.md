@@ -91,7 +91,7 @@ The output stage's bus resistance is not held by the C-only extraction, so `layo
 
 The model's sweep and burst run outside CI. `make p1db` (run on commit 6c18bb8, whose circuits are those of the whole run) gives P1dB of 11.85 dBm out at tt, 8.94 dBm at ss_hot and 13.11 dBm at ff_cold, and every one of its 45 whole-amplifier transistor points lies within 0.136 dB of the model, so it records no miss. `make burst` passes an LE 1 Mb/s burst through the model at the spot drive of every corner, and the in-band emission limits (-20 dBm at 2 MHz, -30 dBm at 3 MHz and beyond) hold with at least 19.3 dB to spare. `make curves` was run on the same commit. The datasheet (`doc/datasheet.rst`) has the curves, the pin currents and the characteristics over the corners.
 
-The whole run above shared the machine with scratch runs, so its time is not recorded. Clean-clone CI with an empty HOME (`.ci/run` on commit 3b15342, which also installs the Python packages, runs the tests and draws the core) exited 0 after 16 minutes 33 seconds of wall time and 98.7 CPU minutes (user and system time) on 8 cores, with nothing else running, and its reports give the same verdicts and the same figure for every row as the whole run. The same CI on commit 9655cf9, which changed the documents only, exited 0 after 17 minutes 25 seconds and 102.7 CPU minutes on 8 cores, with the same verdicts and figures. The CPU time of each bench and fault below was read from /proc every half second by a scratch script beside that CI run. It saw 100.3 CPU minutes, a little more than the total, because it also counts processes that `time` does not wait for, and it misses processes shorter than half a second. On 2 cores the 98.7 CPU minutes come to about 50 minutes, inside CI's 120 and under the 150 CPU minutes of the budget.
+The whole run above shared the machine with scratch runs, so its time is not recorded. Clean-clone CI with an empty HOME (`.ci/run` on commit 3b15342, which also installs the Python packages, runs the tests and draws the core) exited 0 after 16 minutes 33 seconds of wall time and 98.7 CPU minutes (user and system time) on 8 cores, with nothing else running, and its reports give the same verdicts and the same figure for every row as the whole run. The same CI on commit 9d742a8, whose layout differs only in the resistor slots and whose tests add the two licon rules, exited 0 after 16 minutes 56 seconds and 100.5 CPU minutes on 8 cores, with the same verdicts and figures. The CPU time of each bench and fault below was read from /proc every half second by a scratch script beside that CI run. It saw 100.3 CPU minutes, a little more than the total, because it also counts processes that `time` does not wait for, and it misses processes shorter than half a second. On 2 cores the 98.7 CPU minutes come to about 50 minutes, inside CI's 120 and under the 150 CPU minutes of the budget.
 
 | item | runs | CPU minutes |
 |---|---|---|
