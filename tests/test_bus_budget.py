@@ -1,19 +1,6 @@
 # Bus budget of the drawn output stage
 
-import importlib.util
-from pathlib import Path
-
 import pytest
-
-LAYOUT = Path(__file__).parent.parent / "layout"
-
-
-@pytest.fixture(scope="module")
-def draw_core():
-    spec = importlib.util.spec_from_file_location("draw_core", LAYOUT / "draw_core.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_kit_resistance_at_res_high_and_85c(draw_core):

@@ -1,6 +1,5 @@
 # Poly contact rules of the kit's sky130A.lydrc
 
-import importlib.util
 import os
 import re
 import subprocess
@@ -9,7 +8,6 @@ from pathlib import Path
 
 import pytest
 
-LAYOUT = Path(__file__).parent.parent / "layout"
 DECK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A.lydrc"
 RULES = ("licon.8", "licon.15")
 SWITCHES = {r"^FEOL\s*=\s*false": "FEOL = true", r"^BEOL\s*=\s*true": "BEOL = false",
@@ -17,19 +15,15 @@ SWITCHES = {r"^FEOL\s*=\s*false": "FEOL = true", r"^BEOL\s*=\s*true": "BEOL = fa
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    spec = importlib.util.spec_from_file_location("draw_core", LAYOUT / "draw_core.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-
+def drawn(draw_core, tmp_path_factory):
     # Draw both cells into a folder of their own
-    module.OUTPUT = tmp_path_factory.mktemp("gds")
+    draw_core.OUTPUT = tmp_path_factory.mktemp("gds")
     paths = {}
-    for name, draw in module.CELLS.items():
-        layout = module.db.Layout()
+    for name, draw in draw_core.CELLS.items():
+        layout = draw_core.db.Layout()
         layout.dbu = 0.001
         cell, _ = draw(layout)
-        paths[name] = module.write(cell)
+        paths[name] = draw_core.write(cell)
     return paths
 
 
